@@ -1,0 +1,45 @@
+# Ridvane build: leaf netlists from xschem, then benches through signoff
+
+PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIG := signoff/ridvane.toml
+CORNER ?= tt
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists symbols test walk bench signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, which CI starts without
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) -o $(dir $@) $<
+	@test -s $@
+
+# symbols are generated from the schematics and committed
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	cd cells && for cell in $(CELLS); do \
+	  xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
+	done
+
+test: netlists
+	python3 -m pytest -q tests
+
+walk: netlists
+	signoff sim $(CONFIG) walk --corner $(CORNER)
+
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDD}
+C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VSS}
+C {ipin.sym} -600 -360 0 0 {name=p-360 lab=A}
+C {ipin.sym} -600 -340 0 0 {name=p-340 lab=B}
+C {ipin.sym} -600 -320 0 0 {name=p-320 lab=C}
+C {ipin.sym} -600 -300 0 0 {name=p-300 lab=D}
+C {opin.sym} -600 -280 0 0 {name=p-280 lab=Y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=Y}
+C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {parallel pull-ups, one on each input} 90 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -270 0 0 {name=l6 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 180 -300 0 0 {name=l7 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 -300 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPC l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -270 0 0 {name=l10 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 380 -300 0 0 {name=l11 sig_type=std_logic lab=C}
+C {lab_pin.sym} 420 -300 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPD l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -270 0 0 {name=l14 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 580 -300 0 0 {name=l15 sig_type=std_logic lab=D}
+C {lab_pin.sym} 620 -300 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -20 0 0 0 {name=l19 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {four in series, so 4x width} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l21 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 130 0 0 {name=l22 sig_type=std_logic lab=n2}
+C {lab_pin.sym} -20 100 0 0 {name=l23 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNC l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=n3}
+C {lab_pin.sym} -20 200 0 0 {name=l27 sig_type=std_logic lab=C}
+C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MND l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 20 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 300 0 0 {name=l31 sig_type=std_logic lab=D}
+C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
