@@ -14,13 +14,25 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 all: netlists
 
-netlists: $(NETLISTS)
+HAND := $(wildcard netlist/*.spice)
+PROBES := build/bench/hv_macro.inc build/bench/hv_startup.inc
+
+netlists: $(NETLISTS) $(PROBES)
 
 # xschem needs its own folder under HOME, which CI starts without
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) -o $(dir $@) $<
 	@test -s $@
+
+# hv gate probes of the whole-macro benches, from the built netlists
+build/bench/hv_macro.inc: benches/lib/macro.sp $(NETLISTS) $(HAND) ridvane/hvprobe.py
+	@mkdir -p $(dir $@)
+	python3 -m ridvane.hvprobe $< --master ridvane --netlist $(NETLISTS) $(HAND) --out $@
+
+build/bench/hv_startup.inc: benches/startup.sp $(NETLISTS) $(HAND) ridvane/hvprobe.py
+	@mkdir -p $(dir $@)
+	python3 -m ridvane.hvprobe $< --master ridvane --netlist $(NETLISTS) $(HAND) --out $@
 
 # symbols are generated from the schematics and committed
 symbols:

@@ -1,0 +1,107 @@
+"""Waveform measurements that ngspice's meas cannot make."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    width = len(header)
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: a value is not a number ({error})") from error
+    if data.ndim != 2 or data.shape[1] != width:
+        raise MeasureError(f"{path}: rows do not have the {width} columns of the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {}
+    for index, name in enumerate(header):
+        key = name.lower()
+        if key in columns:
+            # complex vectors are written as two columns of one name: real, then imaginary
+            columns[key] = columns[key] + 1j * data[:, index]
+        else:
+            columns[key] = data[:, index]
+    return columns
+
+
+def column(columns, name):
+    try:
+        return columns[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no column {name}; there are {', '.join(columns)}") from None
+
+
+# CROSSINGS
+
+def crossing(time, wave, level, edge, after=None):
+    """First time after `after` at which the wave crosses `level`, rising (edge=+1) or falling (-1)."""
+    if edge not in (1, -1):
+        raise MeasureError("edge is +1 (rising) or -1 (falling)")
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    start = 0 if after is None else int(np.searchsorted(time, after, side="left"))
+    for index in range(max(start, 1), len(time)):
+        before, now = wave[index - 1] - level, wave[index] - level
+        if edge * before < 0 <= edge * now:
+            fraction = before / (before - now)
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    raise MeasureError(f"no {'rising' if edge > 0 else 'falling'} crossing of {level:g} after {after}")
+
+
+def settled_at(time, wave, target, band, start):
+    """Time from `start` after which the wave stays within `band` of `target` to the end of the record."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    outside = np.abs(wave - target) > band
+    if outside[-1]:
+        raise MeasureError(f"still {wave[-1] - target:+.4g} from {target:.4g} at the end of the record")
+    window = time >= start
+    if not np.any(window):
+        raise MeasureError(f"the record ends before {start:g}")
+    late = np.nonzero(outside & window)[0]
+    if len(late) == 0:
+        return 0.0
+    last = late[-1]
+    # interpolate the last exit from the band
+    edge = target + math.copysign(band, wave[last] - target)
+    fraction = (wave[last] - edge) / (wave[last] - wave[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last]) - start
+
+
+# LOOP GAIN
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees from a complex loop gain, at its first fall through unity magnitude."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the sweep needs three or more rising frequencies")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, not above 1")
+    if gain[0].real <= 0:
+        raise MeasureError("the loop gain is not positive at the lowest frequency, so its sign is wrong")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls to 1")
+    index = below[0]
+    low, high = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+    fraction = low / (low - high)
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    log_unity = math.log10(frequency[index - 1]) + fraction * (math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+    return 180.0 + crossing_phase, 10 ** log_unity

@@ -1,0 +1,174 @@
+"""Figures from the data files that the benches write, printed as name = number."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, column, crossing, phase_margin, read_wrdata, settled_at
+
+ROWS = 16
+
+
+def far(row, prefix="xarray"):
+    return f"v({prefix}.w{row}_16)"
+
+
+# WALK
+
+def walk_errors(columns, start, step, rail_band=0.06, high=0.9, low=0.1):
+    """Wrong wordline levels, third-row pulses and rail excursions of the address walk 0 to 15, then EN low."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    rows = [column(columns, far(row)) for row in range(ROWS)]
+    if time[-1] < start + (ROWS + 1) * step * 0.999:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before the walk does")
+    idle = np.interp(start, time, rail)
+    errors = []
+    for index in range(ROWS + 1):
+        begin, end = start + index * step, start + (index + 1) * step
+        sample = end - 0.02 * step
+        level = np.interp(sample, time, rail)
+        selected = index if index < ROWS else None
+        previous = index - 1 if index > 0 else None
+        window = (time >= begin) & (time <= end)
+        for row in range(ROWS):
+            value = np.interp(sample, time, rows[row])
+            if row == selected and value < high * level:
+                errors.append(f"step {index}: row {row} at {value:.3f} V, under {high:.0%} of the rail")
+            if row != selected and value > low * level:
+                errors.append(f"step {index}: row {row} at {value:.3f} V, over {low:.0%} of the rail")
+            if row not in (selected, previous) and np.max(rows[row][window]) > low * level:
+                errors.append(f"step {index}: third row {row} pulsed to {np.max(rows[row][window]):.3f} V")
+        excursion = np.max(np.abs(rail[window] - idle))
+        if excursion > rail_band:
+            errors.append(f"step {index}: rail {excursion * 1e3:.1f} mV from its idle {idle:.4f} V")
+    return errors, idle
+
+
+# WORDLINE EDGES
+
+def parse_edges(text):
+    """'7:8@1.2e-6,0:15@2.4e-6' as [(from_row, to_row, time)]."""
+    edges = []
+    for part in text.split(","):
+        try:
+            rows, when = part.split("@")
+            before, after = rows.split(":")
+            edges.append((int(before), int(after), float(when)))
+        except ValueError:
+            raise MeasureError(f"an edge is FROM:TO@TIME, not {part!r}") from None
+    return edges
+
+
+def wordline_figures(columns, edges, vdd, window, address_pins=("v(a0)", "v(a1)", "v(a2)", "v(a3)")):
+    """Worst rise, glitch beside the rising row, droop and recovery over the edges."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    pins = [column(columns, name) for name in address_pins]
+    rise, glitch, droop, recover = {}, {}, {}, {}
+    for before, after, when in edges:
+        name = f"{before}to{after}"
+        # the edge is the first address pin through half of VDD
+        start = min(pins_crossing(time, pin, vdd / 2, when) for pin in pins)
+        level = np.interp(start, time, rail)
+        end = start + window
+        span = (time >= start) & (time <= end)
+        rise[name] = crossing(time, column(columns, far(after)), 0.9 * level, 1, start) - start
+        beside = [row for row in (after - 1, after + 1) if 0 <= row < ROWS and row != before]
+        glitch[name] = max(np.max(column(columns, far(row))[span]) for row in beside)
+        droop[name] = level - np.min(rail[span])
+        recover[name] = settled_at(time[span], rail[span], level, 0.02, start)
+    return rise, glitch, droop, recover
+
+
+def pins_crossing(time, wave, level, near):
+    """The crossing of an address pin, either way, nearest after `near` minus a little."""
+    found = []
+    for edge in (1, -1):
+        try:
+            found.append(crossing(time, wave, level, edge, near - 1e-9))
+        except MeasureError:
+            pass
+    if not found:
+        raise MeasureError(f"no address pin crossing near {near:g} s")
+    return min(found)
+
+
+# START-UP
+
+def startup_settle(columns, suffix, band=0.02, low=0.1):
+    """Settle time from the later supply at 90% until the rail is within band of its end value and every row low."""
+    time = column(columns, "time")
+    rail = column(columns, f"v(vwl_{suffix})")
+    supplies = [column(columns, f"v(vdd_{suffix})"), column(columns, f"v(vddh_{suffix})")]
+    ready = max(crossing(time, supply, 0.9 * supply[-1], 1) for supply in supplies)
+    final = rail[-1]
+    settled = settled_at(time, rail, final, band, ready)
+    for row in range(ROWS):
+        wave = column(columns, f"v(wl{row}_{suffix})")
+        high = wave > low * np.maximum(rail, final)
+        if high[-1]:
+            raise MeasureError(f"row {row} of supply order {suffix} is still high at the end")
+        late = np.nonzero(high & (time >= ready))[0]
+        if len(late):
+            settled = max(settled, time[late[-1] + 1] - ready)
+    return settled
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["walk", "wordline", "startup", "loop"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--start", type=float, help="walk: time of the first step, s")
+    parser.add_argument("--step", type=float, help="walk: step length, s")
+    parser.add_argument("--edges", help="wordline: FROM:TO@TIME,...")
+    parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        figures = run(args, folder, vdd)
+    except MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def run(args, folder, vdd):
+    if args.bench == "loop":
+        columns = read_wrdata(folder / "loop.dat")
+        margin, unity = phase_margin(column(columns, "frequency"), column(columns, "lg"))
+        return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+    figures = {}
+    if args.bench == "walk":
+        if args.start is None or args.step is None:
+            raise MeasureError("walk needs --start and --step")
+        errors, idle = walk_errors(read_wrdata(folder / "walk.dat"), args.start, args.step)
+        for line in errors:
+            print(f"walk error: {line}", file=sys.stderr)
+        figures |= {"errors": len(errors), "idle_rail_v": idle}
+    elif args.bench == "wordline":
+        if not args.edges or args.window is None:
+            raise MeasureError("wordline needs --edges and --window")
+        rise, glitch, droop, recover = wordline_figures(read_wrdata(folder / "wordline.dat"), parse_edges(args.edges), vdd, args.window)
+        for name in rise:
+            print(f"edge {name}: rise {rise[name] * 1e9:.3f} ns, glitch {glitch[name] * 1e3:.1f} mV, "
+                  f"droop {droop[name] * 1e3:.1f} mV, recovery {recover[name] * 1e9:.1f} ns", file=sys.stderr)
+        figures |= {"rise_ns": max(rise.values()) * 1e9, "glitch_mv": max(glitch.values()) * 1e3,
+                    "droop_mv": max(droop.values()) * 1e3, "recover_ns": max(recover.values()) * 1e9}
+    elif args.bench == "startup":
+        columns = read_wrdata(folder / "startup.dat")
+        orders = {suffix: startup_settle(columns, suffix) for suffix in ("hf", "lf")}
+        figures["settle_us"] = max(orders.values()) * 1e6
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())

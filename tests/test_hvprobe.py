@@ -1,0 +1,46 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ridvane import hvprobe
+from ridvane.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def devices():
+    subcircuits = hvprobe.read_subcircuits([CASES / "hv_cells.spice"])
+    return hvprobe.hv_devices(subcircuits, hvprobe.deck_instances(CASES / "hv_top.sp", ["block"]))
+
+
+def test_nets_are_named_as_ngspice_names_them():
+    assert devices() == [("xdut.xm1", "a", "b", "xdut.n1"), ("xdut.x1.xm2", "xdut.n1", "a", "0")]
+
+
+def test_deck_without_the_master_fails():
+    with pytest.raises(MeasureError):
+        hvprobe.deck_instances(CASES / "hv_top.sp", ["nothing"])
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("t\nxdut a b block\n.end\n")
+    subcircuits = hvprobe.read_subcircuits([CASES / "hv_cells.spice"])
+    with pytest.raises(MeasureError):
+        hvprobe.hv_devices(subcircuits, hvprobe.deck_instances(deck, ["block"]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_gate_voltage_in_ngspice(tmp_path, order):
+    for name in ("hv_top.sp", "hv_cells.spice"):
+        shutil.copy(CASES / name, tmp_path)
+    (tmp_path / "hv.inc").write_text(hvprobe.include_text(devices()[::order]))
+    run = subprocess.run(["ngspice", "-b", "hv_top.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.search(r"hv_vgs_max_v = (\S+)", run.stdout)
+    assert found, run.stdout + run.stderr
+    # xm1 sees 3.5 V (b against a and n1 at 0 V), xm2 sees 4 V (a against ground at 1 us)
+    assert float(found[1]) == pytest.approx(4.0, abs=1e-3)
+    assert "hv_device: xdut.x1.xm2" in run.stdout

@@ -1,0 +1,115 @@
+import math
+
+import numpy as np
+import pytest
+
+from ridvane.measure import MeasureError, crossing, phase_margin, read_wrdata, settled_at
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# CROSSINGS
+
+def test_crossing_of_a_ramp():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.clip((time - 2e-9) / 4e-9, 0, 1) * 2.5
+    assert crossing(time, wave, 0.9 * 2.5, 1) == pytest.approx(5.6e-9, rel=1e-3)
+    assert crossing(time, 2.5 - wave, 0.25, -1) == pytest.approx(5.6e-9, rel=1e-3)
+
+
+def test_crossing_edge_matters():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.clip((time - 2e-9) / 4e-9, 0, 1)
+    with pytest.raises(MeasureError):
+        crossing(time, wave, 0.5, -1)
+    with pytest.raises(MeasureError):
+        crossing(time, wave, 0.5, 0)
+
+
+def test_crossing_after_a_time():
+    time = np.linspace(0, 4, 4001)
+    wave = np.sin(2 * math.pi * time)
+    assert crossing(time, wave, 0, 1, after=0.5) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_settled_exponential():
+    time = np.linspace(0, 1e-6, 20001)
+    wave = 2.5 - 0.05 * np.exp(-time / 100e-9)
+    # 50 mV decays to 20 mV after tau * ln(2.5)
+    assert settled_at(time, wave, 2.5, 0.02, 0) == pytest.approx(100e-9 * math.log(2.5), rel=2e-3)
+    assert settled_at(time, wave, 2.5, 0.02, 20e-9) == pytest.approx(100e-9 * math.log(2.5) - 20e-9, rel=2e-3)
+
+
+def test_settled_needs_the_end_inside():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        settled_at(time, np.ones(11), 0, 0.1, 0)
+
+
+def test_settled_counts_a_late_excursion():
+    time = np.linspace(0, 10, 1001)
+    wave = np.where((time > 6) & (time < 7), 1.0, 0.0)
+    assert settled_at(time, wave, 0, 0.1, 1) == pytest.approx(6.0, abs=0.02)
+
+
+# LOOP GAIN
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def exact_margin(gain, first, second):
+    frequencies = np.logspace(0, 10, 200001)
+    magnitude = np.abs(two_pole(frequencies, gain, first, second))
+    unity = frequencies[np.argmin(np.abs(magnitude - 1))]
+    return 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+def test_phase_margin_two_poles():
+    frequency = np.logspace(1, 9, 161)
+    for second in (1e6, 3e6):
+        margin, unity = phase_margin(frequency, two_pole(frequency, 1000, 1e3, second))
+        assert margin == pytest.approx(exact_margin(1000, 1e3, second), abs=0.5)
+        assert 0.5e6 < unity < 3e6
+
+
+def test_phase_margin_wrong_sign_fails():
+    frequency = np.logspace(1, 9, 161)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def test_phase_margin_no_crossing_fails():
+    frequency = np.logspace(1, 4, 31)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+# FILES
+
+def test_read_complex_columns(tmp_path):
+    frequency = np.logspace(1, 9, 161)
+    gain = two_pole(frequency, 1000, 1e3, 1e6)
+    path = tmp_path / "loop.dat"
+    path.write_text(" frequency lg lg\n" + "".join(f" {f:.8e} {g.real:.8e} {g.imag:.8e}\n" for f, g in zip(frequency, gain)))
+    columns = read_wrdata(path)
+    margin, _ = phase_margin(columns["frequency"], columns["lg"])
+    assert margin == pytest.approx(exact_margin(1000, 1e3, 1e6), abs=0.5)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.dat")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "garbled.dat")
+
+
+def test_ragged_file_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "ragged.dat")

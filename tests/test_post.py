@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+from ridvane import post
+from ridvane.measure import MeasureError
+
+START, STEP, RAIL = 1e-6, 200e-9, 2.5
+
+
+def walk_record(third=None, stuck=None, sag=0.0):
+    """An ideal walk: row k rises 2 ns after step k and falls 1 ns after step k+1."""
+    time = np.arange(0, START + 17.5 * STEP, 0.5e-9)
+    columns = {"time": time, "v(vwl)": np.full_like(time, RAIL)}
+    for row in range(16):
+        on = (time > START + row * STEP + 2e-9) & (time < START + (row + 1) * STEP + 1e-9)
+        wave = np.where(on, RAIL, 0.0)
+        if row == stuck:
+            wave[:] = 0.0
+        columns[f"v(xarray.w{row}_16)"] = wave
+    if third is not None:
+        row, step = third
+        pulse = (time > START + step * STEP + 5e-9) & (time < START + step * STEP + 8e-9)
+        columns[f"v(xarray.w{row}_16)"] = np.where(pulse, 0.6, columns[f"v(xarray.w{row}_16)"])
+    if sag:
+        dip = (time > START + 3 * STEP + 5e-9) & (time < START + 3 * STEP + 30e-9)
+        columns["v(vwl)"] = np.where(dip, RAIL - sag, RAIL)
+    return columns
+
+
+def test_ideal_walk_has_no_error():
+    errors, idle = post.walk_errors(walk_record(), START, STEP)
+    assert errors == []
+    assert idle == pytest.approx(RAIL)
+
+
+def test_third_row_pulse_counts_once():
+    errors, _ = post.walk_errors(walk_record(third=(9, 4)), START, STEP)
+    assert len(errors) == 1 and "third row 9" in errors[0]
+
+
+def test_stuck_row_counts():
+    errors, _ = post.walk_errors(walk_record(stuck=5), START, STEP)
+    assert len(errors) == 1 and "row 5" in errors[0]
+
+
+def test_rail_sag_counts_only_past_60_mv():
+    assert post.walk_errors(walk_record(sag=0.055), START, STEP)[0] == []
+    errors, _ = post.walk_errors(walk_record(sag=0.065), START, STEP)
+    assert len(errors) == 1 and "rail" in errors[0]
+
+
+def test_short_walk_record_fails():
+    columns = walk_record()
+    cut = columns["time"] < START + 10 * STEP
+    with pytest.raises(MeasureError):
+        post.walk_errors({name: wave[cut] for name, wave in columns.items()}, START, STEP)
+
+
+def edge_record(glitch_low, glitch_high):
+    """Edge 7 to 8 at 100 ns: pins switch at 100 ns, row 8 far end ramps 2.5 V in 2 ns from 102 ns."""
+    time = np.arange(0, 400e-9, 0.05e-9)
+    ramp = lambda start, length: np.clip((time - start) / length, 0, 1)
+    columns = {"time": time}
+    for bit in range(4):
+        columns[f"v(a{bit})"] = 1.2 * (1 - ramp(99.95e-9, 0.1e-9)) if bit < 3 else 1.2 * ramp(99.95e-9, 0.1e-9)
+    columns["v(xarray.w8_16)"] = RAIL * ramp(102e-9, 2e-9)
+    bump = lambda peak: peak * np.exp(-((time - 103e-9) / 1e-9) ** 2)
+    columns["v(xarray.w7_16)"] = RAIL * (1 - ramp(101e-9, 1e-9))
+    columns["v(xarray.w9_16)"] = bump(glitch_high)
+    # rail: 40 mV dip at 103 ns, recovering with 50 ns time constant
+    dip = np.where(time >= 103e-9, 0.04 * np.exp(-(time - 103e-9) / 50e-9), 0.0)
+    columns["v(vwl)"] = RAIL - dip
+    return columns
+
+
+def test_wordline_known_rise_droop_recovery():
+    rise, glitch, droop, recover = post.wordline_figures(edge_record(0, 0.08), [(7, 8, 100e-9)], 1.2, 250e-9)
+    # 50% of VDD at 100 ns, far end at 90% at 102 + 1.8 ns
+    assert rise["7to8"] == pytest.approx(3.8e-9, abs=0.02e-9)
+    assert glitch["7to8"] == pytest.approx(0.08, abs=1e-3)
+    assert droop["7to8"] == pytest.approx(0.04, abs=1e-3)
+    # 40 mV decays to 20 mV in 50 ns * ln 2 after 103 ns
+    assert recover["7to8"] == pytest.approx(3e-9 + 50e-9 * np.log(2), abs=0.2e-9)
+
+
+def test_wordline_worst_is_taken_in_both_orders():
+    record = edge_record(0, 0.08)
+    record["v(xarray.w15_16)"] = record["v(xarray.w8_16)"]
+    record["v(xarray.w14_16)"] = 0.5 * record["v(xarray.w9_16)"]
+    record["v(xarray.w0_16)"] = record["v(xarray.w7_16)"]
+    record["v(xarray.w1_16)"] = np.zeros_like(record["time"])
+    rise, glitch, _, _ = post.wordline_figures(record, [(7, 8, 100e-9), (0, 15, 100e-9)], 1.2, 250e-9)
+    assert glitch == pytest.approx({"7to8": 0.08, "0to15": 0.04}, abs=1e-3)
+    rise, glitch, _, _ = post.wordline_figures(record, [(0, 15, 100e-9), (7, 8, 100e-9)], 1.2, 250e-9)
+    assert max(glitch.values()) == pytest.approx(0.08, abs=1e-3)
+
+
+def test_edge_text():
+    assert post.parse_edges("7:8@1e-6,15:0@2e-6") == [(7, 8, 1e-6), (15, 0, 2e-6)]
+    with pytest.raises(MeasureError):
+        post.parse_edges("7-8@1e-6")
+
+
+def startup_record(late_row=None):
+    time = np.arange(0, 40e-6, 10e-9)
+    ramp = np.clip(time / 10e-6, 0, 1)
+    columns = {"time": time}
+    for suffix, rail_delay in (("hf", 12e-6), ("lf", 14e-6)):
+        columns[f"v(vdd_{suffix})"] = 1.2 * ramp
+        columns[f"v(vddh_{suffix})"] = 3.3 * ramp
+        columns[f"v(vwl_{suffix})"] = 2.5 * np.clip((time - rail_delay + 2e-6) / 2e-6, 0, 1)
+        for row in range(16):
+            columns[f"v(wl{row}_{suffix})"] = np.zeros_like(time)
+    if late_row is not None:
+        columns[f"v(wl{late_row}_lf)"] = np.where((time > 20e-6) & (time < 21e-6), 2.5, 0.0)
+    return columns
+
+
+def test_startup_settle_known_answer():
+    # supplies at 90% at 9 us; rails reach 2.48 V at 11.984 and 13.984 us
+    assert post.startup_settle(startup_record(), "hf") == pytest.approx(2.984e-6, abs=0.02e-6)
+    assert post.startup_settle(startup_record(), "lf") == pytest.approx(4.984e-6, abs=0.02e-6)
+
+
+def test_startup_late_wordline_counts():
+    assert post.startup_settle(startup_record(late_row=3), "lf") == pytest.approx(12e-6, abs=0.02e-6)
+
+
+def test_post_missing_data_fails(tmp_path, capsys):
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
