@@ -32,7 +32,7 @@ build/bench/hv_macro.inc: benches/lib/macro.sp $(NETLISTS) $(HAND) ridvane/hvpro
 
 build/bench/hv_startup.inc: benches/startup.sp $(NETLISTS) $(HAND) ridvane/hvprobe.py
 	@mkdir -p $(dir $@)
-	python3 -m ridvane.hvprobe $< --master ridvane --netlist $(NETLISTS) $(HAND) --out $@
+	python3 -m ridvane.hvprobe $< --master startup_bench --netlist $< $(NETLISTS) $(HAND) --out $@
 
 # symbols are generated from the schematics and committed
 symbols:

@@ -15,21 +15,25 @@ HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 # NETLIST
 
+def logical_lines(text):
+    """Lines with continuations joined, comments dropped, in lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
 def read_subcircuits(paths):
     """Subcircuits by lower-case name: (ports, [(instance, nets, master)])."""
     found = {}
     for path in paths:
-        text = Path(path).read_text()
-        lines = []
-        for raw in text.splitlines():
-            line = raw.split(";")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line.strip())
         current = None
-        for line in lines:
-            words = line.lower().split()
+        for line in logical_lines(Path(path).read_text()):
+            words = line.split()
             if words[0] == ".subckt":
                 current = words[1]
                 found[current] = ([word for word in words[2:] if "=" not in word], [])
@@ -44,9 +48,15 @@ def read_subcircuits(paths):
 def deck_instances(deck, masters):
     """Top-level instances of the deck whose master is one of `masters`: (instance, nets, master)."""
     found = []
-    for raw in Path(deck).read_text().lower().splitlines():
-        words = [word for word in raw.split() if "=" not in word]
-        if words and words[0].startswith("x") and words[-1] in masters:
+    inside = False
+    for line in logical_lines(Path(deck).read_text()):
+        words = [word for word in line.split() if "=" not in word]
+        if not words:
+            continue
+        inside = (inside or words[0] == ".subckt") and not words[0].startswith(".ends")
+        if inside:
+            continue
+        if words[0].startswith("x") and words[-1] in masters:
             found.append((words[0], words[1:-1], words[-1]))
     if not found:
         raise MeasureError(f"{deck} instantiates none of {', '.join(masters)}")

@@ -84,6 +84,23 @@ def wordline_figures(columns, edges, vdd, window, address_pins=("v(a0)", "v(a1)"
     return rise, glitch, droop, recover
 
 
+def third_rows(columns, edges, vdd, window, low=0.1, address_pins=("v(a0)", "v(a1)", "v(a2)", "v(a3)")):
+    """Rows other than the old and the new one that pass 10% of the rail after an edge."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    pins = [column(columns, name) for name in address_pins]
+    found = []
+    for before, after, when in edges:
+        start = min(pins_crossing(time, pin, vdd / 2, when) for pin in pins)
+        span = (time >= start) & (time <= start + window)
+        level = np.interp(start, time, rail)
+        for row in range(ROWS):
+            peak = np.max(column(columns, far(row))[span])
+            if row not in (before, after) and peak > low * level:
+                found.append(f"edge {before} to {after}: row {row} reached {peak:.3f} V")
+    return found
+
+
 def pins_crossing(time, wave, level, near):
     """The crossing of an address pin, either way, nearest after `near` minus a little."""
     found = []
@@ -95,6 +112,26 @@ def pins_crossing(time, wave, level, near):
     if not found:
         raise MeasureError(f"no address pin crossing near {near:g} s")
     return min(found)
+
+
+# ALTERNATING ACCESSES
+
+def access_figures(columns, start, access, count, first=6, second=5):
+    """Rail sag below its value at `start`, and the lowest level of the selected row at the end of its access, in % of the rail."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    end = start + count * access
+    if time[-1] < end:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before the last access at {end:g} s")
+    level = np.interp(start, time, rail)
+    span = (time >= start) & (time <= end)
+    sag = level - np.min(rail[span])
+    lowest = np.inf
+    for index in range(count):
+        row = first if index % 2 == 0 else second
+        sample = start + (index + 1) * access - 0.02 * access
+        lowest = min(lowest, np.interp(sample, time, column(columns, far(row))) / np.interp(sample, time, rail))
+    return sag, 100 * lowest
 
 
 # START-UP
@@ -122,11 +159,13 @@ def startup_settle(columns, suffix, band=0.02, low=0.1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["walk", "wordline", "startup", "loop"])
+    parser.add_argument("bench", choices=["walk", "wordline", "startup", "loop", "power"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--start", type=float, help="walk: time of the first step, s")
-    parser.add_argument("--step", type=float, help="walk: step length, s")
+    parser.add_argument("--step", type=float, help="walk: step length; power: access length, s")
+    parser.add_argument("--count", type=int, help="power: accesses judged")
     parser.add_argument("--edges", help="wordline: FROM:TO@TIME,...")
+    parser.add_argument("--more", default="", help="wordline: further edges judged for third rows only")
     parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -157,12 +196,23 @@ def run(args, folder, vdd):
     elif args.bench == "wordline":
         if not args.edges or args.window is None:
             raise MeasureError("wordline needs --edges and --window")
-        rise, glitch, droop, recover = wordline_figures(read_wrdata(folder / "wordline.dat"), parse_edges(args.edges), vdd, args.window)
+        columns = read_wrdata(folder / "wordline.dat")
+        edges = parse_edges(args.edges)
+        rise, glitch, droop, recover = wordline_figures(columns, edges, vdd, args.window)
+        thirds = third_rows(columns, edges + (parse_edges(args.more) if args.more else []), vdd, args.window)
+        for line in thirds:
+            print(f"third row: {line}", file=sys.stderr)
         for name in rise:
             print(f"edge {name}: rise {rise[name] * 1e9:.3f} ns, glitch {glitch[name] * 1e3:.1f} mV, "
                   f"droop {droop[name] * 1e3:.1f} mV, recovery {recover[name] * 1e9:.1f} ns", file=sys.stderr)
         figures |= {"rise_ns": max(rise.values()) * 1e9, "glitch_mv": max(glitch.values()) * 1e3,
-                    "droop_mv": max(droop.values()) * 1e3, "recover_ns": max(recover.values()) * 1e9}
+                    "droop_mv": max(droop.values()) * 1e3, "recover_ns": max(recover.values()) * 1e9,
+                    "third_rows": len(thirds)}
+    elif args.bench == "power":
+        if args.start is None or args.step is None or not args.count:
+            raise MeasureError("power needs --start, --step and --count")
+        sag, lowest = access_figures(read_wrdata(folder / "power.dat"), args.start, args.step, args.count)
+        figures |= {"sag_mv": sag * 1e3, "row_level_pct": lowest}
     elif args.bench == "startup":
         columns = read_wrdata(folder / "startup.dat")
         orders = {suffix: startup_settle(columns, suffix) for suffix in ("hf", "lf")}

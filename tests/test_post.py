@@ -129,3 +129,38 @@ def test_startup_late_wordline_counts():
 def test_post_missing_data_fails(tmp_path, capsys):
     assert post.main(["loop", "--dir", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_third_row_after_a_skewed_edge():
+    record = edge_record(0, 0.08)
+    time = record["time"]
+    for row in range(16):
+        record.setdefault(f"v(xarray.w{row}_16)", np.zeros_like(time))
+    assert post.third_rows(record, [(7, 8, 100e-9)], 1.2, 250e-9) == []
+    record["v(xarray.w0_16)"] = np.where((time > 101e-9) & (time < 102e-9), 0.3, 0.0)
+    found = post.third_rows(record, [(7, 8, 100e-9)], 1.2, 250e-9)
+    assert len(found) == 1 and "row 0" in found[0]
+    # the neighbour glitch of 80 mV stays under 10% of the rail
+    record["v(xarray.w0_16)"] = np.zeros_like(time)
+    record["v(xarray.w9_16)"] = np.where((time > 101e-9) & (time < 102e-9), 0.26, 0.0)
+    assert len(post.third_rows(record, [(7, 8, 100e-9)], 1.2, 250e-9)) == 1
+
+
+def test_access_sag_and_row_level():
+    time = np.arange(0, 1.2e-6, 0.1e-9)
+    start, access = 100e-9, 25e-9
+    index = np.floor((time - start) / access)
+    selected_six = (time >= start) & (index % 2 == 0)
+    rail = RAIL - np.where((time > 500e-9) & (time < 510e-9), 0.07, 0.0)
+    columns = {"time": time, "v(vwl)": rail,
+               "v(xarray.w6_16)": np.where(selected_six, 0.95 * RAIL, 0.0),
+               "v(xarray.w5_16)": np.where(~selected_six, 0.97 * RAIL, 0.0)}
+    sag, lowest = post.access_figures(columns, start, access, 40)
+    assert sag == pytest.approx(0.07, abs=1e-6)
+    assert lowest == pytest.approx(95, abs=0.01)
+    # the rows swapped: the worst is still the row at 95%
+    columns["v(xarray.w6_16)"], columns["v(xarray.w5_16)"] = (np.where(selected_six, 0.97 * RAIL, 0.0),
+                                                              np.where(~selected_six, 0.95 * RAIL, 0.0))
+    assert post.access_figures(columns, start, access, 40)[1] == pytest.approx(95, abs=0.01)
+    with pytest.raises(MeasureError):
+        post.access_figures(columns, start, access, 60)

@@ -16,18 +16,20 @@ xpad vtest bondpad
 cpad vtest 0 0.3p
 
 * LOGIC DRIVERS
-xbuf_a0 a0 a0_in vdd 0 sg13g2_buf_4
-xbuf_a1 a1 a1_in vdd 0 sg13g2_buf_4
-xbuf_a2 a2 a2_in vdd 0 sg13g2_buf_4
-xbuf_a3 a3 a3_in vdd 0 sg13g2_buf_4
-xbuf_en en en_in vdd 0 sg13g2_buf_4
-xbuf_t0 trim0 trim0_in vdd 0 sg13g2_buf_4
-xbuf_t1 trim1 trim1_in vdd 0 sg13g2_buf_4
-xbuf_t2 trim2 trim2_in vdd 0 sg13g2_buf_4
-xbuf_t3 trim3 trim3_in vdd 0 sg13g2_buf_4
-xbuf_t4 trim4 trim4_in vdd 0 sg13g2_buf_4
-xbuf_cmpen cmpen cmpen_in vdd 0 sg13g2_buf_4
-xload_cmpout cmpout_load cmpout vdd 0 sg13g2_inv_1
+* The drivers have a supply of their own, so the macro's VDD current is its own.
+edrive vdd_drive 0 vdd 0 1
+xbuf_a0 a0 a0_in vdd_drive 0 sg13g2_buf_4
+xbuf_a1 a1 a1_in vdd_drive 0 sg13g2_buf_4
+xbuf_a2 a2 a2_in vdd_drive 0 sg13g2_buf_4
+xbuf_a3 a3 a3_in vdd_drive 0 sg13g2_buf_4
+xbuf_en en en_in vdd_drive 0 sg13g2_buf_4
+xbuf_t0 trim0 trim0_in vdd_drive 0 sg13g2_buf_4
+xbuf_t1 trim1 trim1_in vdd_drive 0 sg13g2_buf_4
+xbuf_t2 trim2 trim2_in vdd_drive 0 sg13g2_buf_4
+xbuf_t3 trim3 trim3_in vdd_drive 0 sg13g2_buf_4
+xbuf_t4 trim4 trim4_in vdd_drive 0 sg13g2_buf_4
+xbuf_cmpen cmpen cmpen_in vdd_drive 0 sg13g2_buf_4
+xload_cmpout cmpout_load cmpout vdd_drive 0 sg13g2_inv_1
 
 * MACRO AND ARRAY
 xdut vdd vddh 0 a0 a1 a2 a3 en trim0 trim1 trim2 trim3 trim4 vref ibias cmpen vtest cmpout vwl

@@ -12,7 +12,8 @@ r d s 1meg
 .include hv_cells.spice
 va a 0 pwl(0 0 1u 4)
 vb b 0 3.5
-xdut a b 0 block
+xdut a b
++ 0 block
 .control
 set num_threads=1
 tran 10n 1u

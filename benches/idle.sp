@@ -1,0 +1,43 @@
+Ridvane idle: rail current into the rows with every row deselected
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../netlist/ridvane_rows.spice
+.include ../netlist/ridvane_ldo.spice
+.include lib/ridvane_array.sp
+
+* SUPPLIES, REFERENCE AND BIAS
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddh vddh 0 pwl(0 0 1u {vddh})
+edrive vdd_drive 0 vdd 0 1
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ibias vddh ibias 5u
+rbias vddh ibias 100meg
+
+* EN LOW, ADDRESS 0, UNTRIMMED CODE
+xbuf_a0 a0 0 vdd_drive 0 sg13g2_buf_4
+xbuf_a1 a1 0 vdd_drive 0 sg13g2_buf_4
+xbuf_a2 a2 0 vdd_drive 0 sg13g2_buf_4
+xbuf_a3 a3 0 vdd_drive 0 sg13g2_buf_4
+xbuf_en en 0 vdd_drive 0 sg13g2_buf_4
+xbuf_t0 trim0 0 vdd_drive 0 sg13g2_buf_4
+xbuf_t1 trim1 0 vdd_drive 0 sg13g2_buf_4
+xbuf_t2 trim2 0 vdd_drive 0 sg13g2_buf_4
+xbuf_t3 trim3 0 vdd_drive 0 sg13g2_buf_4
+xbuf_t4 trim4 vdd_drive vdd_drive 0 sg13g2_buf_4
+
+* REGULATOR AND ROWS SPLIT AT THE RAIL
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias ridvane_ldo
+vrows vwl vwl_rows 0
+xrows vdd vwl_rows 0 a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane_rows
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
+
+.control
+set num_threads=1
+tran 1n 8u
+meas tran rail_a avg i(vrows) from=7u to=8u
+meas tran vwl_v avg v(vwl) from=7u to=8u
+let rail_ua = rail_a * 1e6
+echo "rail_ua = $&rail_ua"
+echo "vwl_v = $&vwl_v"
+.endc
+.end

@@ -1,0 +1,58 @@
+Ridvane start-up: supplies ramp in 10 us, VDDH first (hf) and VDD first (lf)
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../netlist/ridvane.spice
+.include lib/ridvane_array.sp
+
+* MACRO WITH ITS BENCH, EN LOW, UNTRIMMED CODE
+.subckt startup_bench vdd vddh vwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ibias vddh ibias 5u
+rbias vddh ibias 100meg
+vtest vtest_source 0 2.5
+rtest vtest_source vtest 50
+xpad vtest bondpad
+cpad vtest 0 0.3p
+xbuf_a0 a0 0 vdd 0 sg13g2_buf_4
+xbuf_a1 a1 0 vdd 0 sg13g2_buf_4
+xbuf_a2 a2 0 vdd 0 sg13g2_buf_4
+xbuf_a3 a3 0 vdd 0 sg13g2_buf_4
+xbuf_en en 0 vdd 0 sg13g2_buf_4
+xbuf_t0 trim0 0 vdd 0 sg13g2_buf_4
+xbuf_t1 trim1 0 vdd 0 sg13g2_buf_4
+xbuf_t2 trim2 0 vdd 0 sg13g2_buf_4
+xbuf_t3 trim3 0 vdd 0 sg13g2_buf_4
+xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_4
+xbuf_cmpen cmpen 0 vdd 0 sg13g2_buf_4
+xload_cmpout cmpout_load cmpout vdd 0 sg13g2_inv_1
+xdut vdd vddh 0 a0 a1 a2 a3 en trim0 trim1 trim2 trim3 trim4 vref ibias cmpen vtest cmpout vwl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
+.ends startup_bench
+
+* SUPPLY ORDERS
+vvdd_hf vdd_hf 0 pwl(0 0 10u 0 20u {vdd})
+vvddh_hf vddh_hf 0 pwl(0 0 10u {vddh})
+vvdd_lf vdd_lf 0 pwl(0 0 10u {vdd})
+vvddh_lf vddh_lf 0 pwl(0 0 10u 0 20u {vddh})
+x_hf vdd_hf vddh_hf vwl_hf wl0_hf wl1_hf wl2_hf wl3_hf wl4_hf wl5_hf wl6_hf wl7_hf wl8_hf wl9_hf wl10_hf
++ wl11_hf wl12_hf wl13_hf wl14_hf wl15_hf startup_bench
+x_lf vdd_lf vddh_lf vwl_lf wl0_lf wl1_lf wl2_lf wl3_lf wl4_lf wl5_lf wl6_lf wl7_lf wl8_lf wl9_lf wl10_lf
++ wl11_lf wl12_lf wl13_lf wl14_lf wl15_lf startup_bench
+
+.save v(vdd_hf) v(vddh_hf) v(vwl_hf) v(vdd_lf) v(vddh_lf) v(vwl_lf)
++ v(wl0_hf) v(wl1_hf) v(wl2_hf) v(wl3_hf) v(wl4_hf) v(wl5_hf) v(wl6_hf) v(wl7_hf)
++ v(wl8_hf) v(wl9_hf) v(wl10_hf) v(wl11_hf) v(wl12_hf) v(wl13_hf) v(wl14_hf) v(wl15_hf)
++ v(wl0_lf) v(wl1_lf) v(wl2_lf) v(wl3_lf) v(wl4_lf) v(wl5_lf) v(wl6_lf) v(wl7_lf)
++ v(wl8_lf) v(wl9_lf) v(wl10_lf) v(wl11_lf) v(wl12_lf) v(wl13_lf) v(wl14_lf) v(wl15_lf)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 40u
+wrdata startup.dat v(vdd_hf) v(vddh_hf) v(vwl_hf) v(vdd_lf) v(vddh_lf) v(vwl_lf) v(wl0_hf) v(wl1_hf) v(wl2_hf) v(wl3_hf) v(wl4_hf) v(wl5_hf) v(wl6_hf) v(wl7_hf) v(wl8_hf) v(wl9_hf) v(wl10_hf) v(wl11_hf) v(wl12_hf) v(wl13_hf) v(wl14_hf) v(wl15_hf) v(wl0_lf) v(wl1_lf) v(wl2_lf) v(wl3_lf) v(wl4_lf) v(wl5_lf) v(wl6_lf) v(wl7_lf) v(wl8_lf) v(wl9_lf) v(wl10_lf) v(wl11_lf) v(wl12_lf) v(wl13_lf) v(wl14_lf) v(wl15_lf)
+.endc
+
+.include ../build/bench/hv_startup.inc
+.end

@@ -1,0 +1,41 @@
+Ridvane wordline: edges 7 to 8, 0 to 15 and 15 to 0, then 7 to 8 and back with A3 late by the allowed skew
+.include lib/macro.sp
+.param tstart=6u tstep=300n tskew=0.2n
+
+* SUPPLIES
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddh vddh 0 pwl(0 0 1u {vddh})
+
+* UNTRIMMED CODE, COMPARATOR OFF
+vtrim0 trim0_in 0 0
+vtrim1 trim1_in 0 0
+vtrim2 trim2_in 0 0
+vtrim3 trim3_in 0 0
+vtrim4 trim4_in 0 {vdd}
+vcmpen cmpen_in 0 0
+
+* ADDRESS 7, 8, 0, 15, 0, 7, 8 (A3 late), 7 (A3 late)
+.param t1={tstart+tstep} t2={tstart+2*tstep} t3={tstart+3*tstep} t4={tstart+4*tstep}
+.param t5={tstart+5*tstep} t6={tstart+6*tstep} t7={tstart+7*tstep}
+va0 a0_in 0 pwl(0 {vdd} {t1} {vdd} {t1+100p} 0 {t3} 0 {t3+100p} {vdd} {t4} {vdd} {t4+100p} 0
++ {t5} 0 {t5+100p} {vdd} {t6} {vdd} {t6+100p} 0 {t7} 0 {t7+100p} {vdd})
+va1 a1_in 0 pwl(0 {vdd} {t1} {vdd} {t1+100p} 0 {t3} 0 {t3+100p} {vdd} {t4} {vdd} {t4+100p} 0
++ {t5} 0 {t5+100p} {vdd} {t6} {vdd} {t6+100p} 0 {t7} 0 {t7+100p} {vdd})
+va2 a2_in 0 pwl(0 {vdd} {t1} {vdd} {t1+100p} 0 {t3} 0 {t3+100p} {vdd} {t4} {vdd} {t4+100p} 0
++ {t5} 0 {t5+100p} {vdd} {t6} {vdd} {t6+100p} 0 {t7} 0 {t7+100p} {vdd})
+va3 a3_in 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd} {t4} {vdd} {t4+100p} 0
++ {t6+tskew} 0 {t6+tskew+100p} {vdd} {t7+tskew} {vdd} {t7+tskew+100p} 0)
+ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
+
+.save v(vwl) v(a0) v(a1) v(a2) v(a3) v(xarray.w0_16) v(xarray.w1_16) v(xarray.w2_16) v(xarray.w3_16) v(xarray.w4_16)
++ v(xarray.w5_16) v(xarray.w6_16) v(xarray.w7_16) v(xarray.w8_16) v(xarray.w9_16) v(xarray.w10_16)
++ v(xarray.w11_16) v(xarray.w12_16) v(xarray.w13_16) v(xarray.w14_16) v(xarray.w15_16)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 8.4u
+wrdata wordline.dat v(vwl) v(a0) v(a1) v(a2) v(a3) v(xarray.w0_16) v(xarray.w1_16) v(xarray.w2_16) v(xarray.w3_16) v(xarray.w4_16) v(xarray.w5_16) v(xarray.w6_16) v(xarray.w7_16) v(xarray.w8_16) v(xarray.w9_16) v(xarray.w10_16) v(xarray.w11_16) v(xarray.w12_16) v(xarray.w13_16) v(xarray.w14_16) v(xarray.w15_16)
+.endc
+.end
