@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 all: netlists
 
 HAND := $(wildcard netlist/*.spice)
-PROBES := build/bench/hv_macro.inc build/bench/hv_startup.inc
+PROBES := build/bench/hv_macro.inc build/bench/hv_startup.inc build/bench/hv_static.inc
 
 netlists: $(NETLISTS) $(PROBES)
 
@@ -26,13 +26,17 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # hv gate probes of the whole-macro benches, from the built netlists
-build/bench/hv_macro.inc: benches/lib/macro.sp $(NETLISTS) $(HAND) ridvane/hvprobe.py
-	@mkdir -p $(dir $@)
-	python3 -m ridvane.hvprobe $< --master ridvane --netlist $(NETLISTS) $(HAND) --out $@
+PROBE_SOURCE_macro := benches/lib/macro.sp
+PROBE_MASTER_macro := ridvane
+PROBE_SOURCE_startup := benches/startup.sp
+PROBE_MASTER_startup := startup_bench
+PROBE_SOURCE_static := benches/static.sp
+PROBE_MASTER_static := static_bench
 
-build/bench/hv_startup.inc: benches/startup.sp $(NETLISTS) $(HAND) ridvane/hvprobe.py
+.SECONDEXPANSION:
+build/bench/hv_%.inc: $$(PROBE_SOURCE_$$*) $(NETLISTS) $(HAND) ridvane/hvprobe.py
 	@mkdir -p $(dir $@)
-	python3 -m ridvane.hvprobe $< --master startup_bench --netlist $< $(NETLISTS) $(HAND) --out $@
+	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) --out $@
 
 # symbols are generated from the schematics and committed
 symbols:

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only
+the specification and the plan. They worked concrete cases through it by hand and reported faults
+with a failing case each. A second reading of the plan and the specification found four more cases
+(S1 to S4). The table keeps each fault, the fix that was made, and the test or run that covers it.
+Where the part that a fix lives in is not built yet, the case stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Regulator at zero load, slow_hot. The pass device carries only the string current, its second
+       pole sits near 0.6 to 1 MHz and a plain Miller zero near 7 MHz, leaving 25 to 33 degrees.
+     - breaks phase margin and recovery
+     - Compensation designed at zero load and slow_hot (ridvane_pass).
+     - loop bench at iload 0, 10u, 100u and 1m at every corner (row phase_margin); wordline bench
+       (row recovery)
+   * - R2
+     - Trim shifters on VDDH at 3.6 V put 3.6 V on hv PMOS gates and fail to write at VDD 1.08 V.
+       Moved to the rail, the tap tree opens at the lowest codes.
+     - breaks the device rating and the trim
+     - ridvane_trimls on VDDH with its low level clamped one hv threshold above ground and long,
+       weak PMOS.
+     - trim bench at every corner (rows trim_reach_up, trim_reach_down); largest hv gate voltage in
+       the walk, start-up and static benches (own rows hv_gate_walk, hv_gate_startup,
+       hv_gate_static)
+   * - R3
+     - VDDH rises before VDD. The row shifters have no input, so any row may latch selected and
+       drive its wordline to the rail.
+     - breaks start-up, read hazard
+     - VDD-absent detector in ridvane_addrbuf drives HOLD, and an hv NMOS in each ridvane_wldrv
+       holds its row deselected.
+     - startup bench in both supply orders at every corner (row startup); settle time counts only
+       once every wordline is low
+   * - R4
+     - One trim decision per 10 MHz clock leaves about 44 mV unsettled at the decision, and CMPOUT
+       is not synchronised.
+     - breaks the production trim
+     - The engine holds each trial code for 32 clocks and samples CMPOUT through two flip-flops.
+     - pending: the trim engine and its transient trim on the transistor-level regulator are not
+       built yet
+   * - R5
+     - START arrives with or before CMPEN, so the MSB is decided with the comparator's tail off and
+       the trim ends on 11111.
+     - breaks the trim
+     - The engine raises CMPEN, waits 32 clocks, and drops it at DONE. CMPOUT is held low while the
+       comparator is disabled (ridvane_cmp).
+     - pending: trim engine bench and reset test are not built yet
+   * - R6
+     - Address edge 0 to 15. Each complement line lags its true line, so every row is selected for
+       that moment.
+     - breaks droop and function
+     - Predecoded lines are break-before-make by construction (ridvane_addrbuf).
+     - wordline bench, edges 7 to 8, 0 to 15 and 15 to 0 (own row address_skew counts any third
+       row); walk bench counts any third row above 10% of the rail (rows function_tt, function)
+   * - R7
+     - Droop on one wordline charge at the bcs capacitor, with the deselecting driver's gate charge
+       and junction and crowbar charge, is 47 to 52 mV against 60 mV.
+     - costs margin
+     - Budget corrected. More MIM is added if the droop row misses.
+     - wordline bench at every corner (row droop)
+   * - R8
+     - CPU time of the whole sign-off run was under-counted.
+     - costs margin against 30 minutes
+     - Budget corrected. The two mismatch rows of the trim share one set of 30 runs.
+     - CI wall time, printed by .ci/run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The engine drives TRIM but has no input for the stored code. After a power cycle in the field
+       it drives its reset value 10000, and a part trimmed to 11000 runs 124 mV low.
+     - breaks the trimmed rail after every power cycle
+     - The engine gets a stored-code input. TRIM follows it from reset and whenever no trim runs, and
+       carries trial codes only between START and DONE (rule in the trim engine's description in
+       the datasheet).
+     - pending: trim engine not built; its bench must reset with a stored code other than 10000
+   * - S2
+     - The trim shifter's clamp carries only leakage at rest and decays to 0.1 to 0.2 V, so the
+       cross-coupled PMOS on that node sees 3.4 to 3.5 V at VDDH 3.6 V.
+     - breaks the device rating at the fast corners
+     - Each clamp carries a standing current (ridvane_trimls).
+     - static bench, operating point at codes 10000 and 01111 at every corner, fast corners at VDDH
+       3.6 V and -40 and 125 C (own row hv_gate_static)
+   * - S3
+     - The walk at 50 ns a step adds up three droops of 47 mV before the regulator recovers, so it
+       must break its own 60 mV rail check.
+     - breaks the function rows by bench design
+     - The walk steps every 200 ns, which the 150 ns recovery supports, and keeps the 60 mV check.
+       The power bench records the rail sag and the selected row's level for accesses every 25 ns.
+     - walk bench (rows function_tt, function); power bench figures sag_mv and row_level_pct,
+       recorded only
+   * - S4
+     - A skew of 1 ns between address bits decodes 0000 between rows 7 and 8, and row 0 starts to
+       rise. The plan gave no skew limit and no bench applied skew.
+     - breaks droop and function for a user
+     - The port table states a maximum address skew of 0.2 ns. Each predecoded line rises at least
+       0.25 ns later than it falls (ridvane_addrbuf).
+     - wordline bench, edges 7 to 8 and 8 to 7 with A3 late by 0.2 ns (own row address_skew). One
+       circuit serves every bit, so only A3 is skewed.
