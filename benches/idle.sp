@@ -5,8 +5,8 @@ Ridvane idle: rail current into the rows with every row deselected
 .include lib/ridvane_array.sp
 
 * SUPPLIES, REFERENCE AND BIAS
-vvdd vdd 0 pwl(0 0 1u {vdd})
-vvddh vddh 0 pwl(0 0 1u {vddh})
+vvdd vdd 0 pwl(0 0 10u {vdd})
+vvddh vddh 0 pwl(0 0 10u {vddh})
 edrive vdd_drive 0 vdd 0 1
 vref vref_source 0 1.2
 rref vref_source vref 10k
@@ -33,9 +33,9 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 r
 
 .control
 set num_threads=1
-tran 1n 8u
-meas tran rail_a avg i(vrows) from=7u to=8u
-meas tran vwl_v avg v(vwl) from=7u to=8u
+tran 10n 15u
+meas tran rail_a avg i(vrows) from=14u to=15u
+meas tran vwl_v avg v(vwl) from=14u to=15u
 let rail_ua = rail_a * 1e6
 echo "rail_ua = $&rail_ua"
 echo "vwl_v = $&vwl_v"

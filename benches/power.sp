@@ -27,7 +27,7 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 7.6u
+tran 0.5n 7.6u
 meas tran vdd_a avg i(vvdd) from=6.6u to=7.6u
 meas tran vddh_a avg i(vvddh) from=6.6u to=7.6u
 meas tran vdd_v avg v(vdd) from=6.6u to=7.6u

@@ -35,7 +35,7 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 8.4u
+tran 0.5n 8.4u
 wrdata wordline.dat v(vwl) v(a0) v(a1) v(a2) v(a3) v(xarray.w0_16) v(xarray.w1_16) v(xarray.w2_16) v(xarray.w3_16) v(xarray.w4_16) v(xarray.w5_16) v(xarray.w6_16) v(xarray.w7_16) v(xarray.w8_16) v(xarray.w9_16) v(xarray.w10_16) v(xarray.w11_16) v(xarray.w12_16) v(xarray.w13_16) v(xarray.w14_16) v(xarray.w15_16)
 .endc
 .end

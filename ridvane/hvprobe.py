@@ -79,7 +79,8 @@ def hv_devices(subcircuits, instances):
             raise MeasureError(f"{path} has {len(nets)} nets, {master} has {len(ports)} ports")
         inner = dict(zip(ports, (names.get(net, net) for net in nets)))
         for child, child_nets, child_master in children:
-            mapped = {net: inner.get(net, f"{path}.{net}") for net in child_nets}
+            # node 0 is global in ngspice, inside a subcircuit too
+            mapped = {net: net if net == "0" else inner.get(net, f"{path}.{net}") for net in child_nets}
             walk(child, child_nets, child_master, f"{path}.{child}", mapped)
 
     for instance, nets, master in instances:

@@ -17,6 +17,7 @@ def devices():
 
 
 def test_nets_are_named_as_ngspice_names_them():
+    # the source of xm2 is node 0 inside a subcircuit, which ngspice keeps global
     assert devices() == [("xdut.xm1", "a", "b", "xdut.n1"), ("xdut.x1.xm2", "xdut.n1", "a", "0")]
 
 

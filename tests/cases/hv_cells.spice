@@ -1,6 +1,6 @@
 * hv probe case: one hv device at the top level and one nested, plus an lv device that is left out
 .subckt inner G D S
-XM2 D G S S sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XM2 D G 0 S sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 .ends
 
 .subckt block VA VB VSS
