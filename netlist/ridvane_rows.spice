@@ -1,0 +1,22 @@
+.subckt ridvane_rows VDD VWL VSS A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+xaddr VDD VWL VSS A0 A1 A2 A3 EN A0T A0C A1T A1C A2T A2C A3T A3C HOLD ridvane_addrbuf
+
+* SLICES
+xslice0 VDD VWL VSS A0T A0C A1T A1C A2C A3C HOLD WL0 WL1 WL2 WL3 ridvane_slice4
+xslice1 VDD VWL VSS A0T A0C A1T A1C A2T A3C HOLD WL4 WL5 WL6 WL7 ridvane_slice4
+xslice2 VDD VWL VSS A0T A0C A1T A1C A2C A3T HOLD WL8 WL9 WL10 WL11 ridvane_slice4
+xslice3 VDD VWL VSS A0T A0C A1T A1C A2T A3T HOLD WL12 WL13 WL14 WL15 ridvane_slice4
+
+* ESTIMATED WIRE LOADS
+* Address lines and HOLD run the height of the four slices, about 170 um each.
+xcA0T A0T VSS cparasitic c=35f
+xcA0C A0C VSS cparasitic c=35f
+xcA1T A1T VSS cparasitic c=35f
+xcA1C A1C VSS cparasitic c=35f
+xcA2T A2T VSS cparasitic c=35f
+xcA2C A2C VSS cparasitic c=35f
+xcA3T A3T VSS cparasitic c=35f
+xcA3C A3C VSS cparasitic c=35f
+xcHOLD HOLD VSS cparasitic c=35f
+xcVWL VWL VSS cparasitic c=150f
+.ends ridvane_rows
