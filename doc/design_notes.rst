@@ -1,13 +1,56 @@
 Design notes
 ============
 
-Each design failure met while building Ridvane, with its cause and the fix that was made.
+Each design failure met while building Ridvane, with its cause and the fix that was made. Figures
+come from the schematic, in the bench and at the corner named.
+
+Row path
+--------
+
+* The first address buffer fell in 0.41 ns at tt and rose 1.0 ns later, 1.7 ns at slow_cold. A
+  0.5 um NOR NMOS discharged the delay capacitor and three 1 um PMOS in series matched the delay
+  resistor, so the delay followed MOS speed. Wider NOR devices and stronger inverters leave the
+  rppd and the MIM to set the delay, which is now 0.30 to 0.66 ns (address buffer alone on 70 fF).
+* The VDD-absent detector released HOLD at VDD 0.53 V at fast_hot with a 0.5 um by 1 um sense
+  NMOS. A 0.3 um by 4 um device moves the release to 0.67 to 0.84 V over the corners.
+* At slow_cold with VDD at 0.95 V the shifter's OUTB took 17 ns to fall on deselect. Widening the
+  hv NMOS pair from 4 um to 6 um brings it to 1.65 ns for about 30 ps more rise.
+* The operating point of the whole row path fails at slow_cold ('timestep too small' on the rail)
+  although each cell converges alone. The static bench's operating point of two whole macros ran
+  for 15 minutes at slow_cold without an answer. It now sets rshunt=1e12, which puts 1 TOhm on
+  every node (about 1 pA at the rail) and converges in seconds. The loop bench gives Newton a
+  .nodeset near the regulated state instead, and the benches that power up start from zero
+  supplies.
+
+Regulator
+---------
+
+* The first trim string gave 2.41 V at code 10000. Its top and bottom resistors were equal, so the
+  ratio at the middle tap was wrong. They are now 17.3 um and 15.9 um long with taps 0.9 um apart,
+  and code 10000 gives 2.501 V at tt.
+* The loop bench's operating point failed at slow_cold with the rows present (NaN nodes and
+  'timestep too small' at three of four loads). A .nodeset near the regulated state (rail, string,
+  feedback and bias nodes) lets Newton start close to the answer, and every load then converges.
+* The trim shifter's clamp sagged to 0.46 V at fast_hot once its standing current was cut to
+  about 0.7 uA, which put 3.14 V on a cross-coupled PMOS gate. A narrower and longer clamp diode
+  (0.5 um by 2 um) holds the low level at 0.68 V, and the worst static gate voltage is 2.92 V.
+* With the supplies ramped in 1 us, the rail followed VDDH to 3.13 V at tt before the loop took
+  hold, because the OTA output can only slew at its 10 uA tail current into the 3.8 pF Miller
+  capacitor while VDDH rises at 3.3 V/us. With the 10 us ramp of the plan the largest hv gate
+  voltage in the walk is 3.03 V at fast_cold. Every bench that powers up now ramps the supplies in
+  10 us, and the port table gives 10 us as the fastest supply ramp.
 
 Benches
 -------
 
-* The walk at 50 ns a step could not meet its own 60 mV rail check. Each step takes about 2.3 pC
-  from the rail, and the regulator needs more than 100 ns to put it back, so three steps add up to
-  about 100 mV. The walk now steps every 200 ns.
+* The walk at 50 ns a step would add up the droop of three wordline charges before the regulator
+  recovers (about 100 mV against the 60 mV check, by hand calculation), so the walk steps every
+  200 ns.
 * The first wordline array named its coupling capacitors with a K prefix, which ngspice reads as
-  mutual inductance. They are now C elements.
+  mutual inductance. They are C elements now.
+* The loop bench's phase-margin step found no column names, because wrdata writes no header by
+  default. The decks set wr_singlescale and wr_vecnames before every wrdata.
+* The hv gate probe named ground inside a subcircuit x_hf.0, which ngspice does not know. Node 0
+  is global, and the probe now keeps it so.
+* With the maximum time step tied to a 0.1 ns print step, the walk took more than 17 minutes at tt.
+  The print step is now 1 to 2 ns, and ngspice still takes short steps on every edge.
