@@ -38,11 +38,11 @@ build/bench/hv_%.inc: $$(PROBE_SOURCE_$$*) $(NETLISTS) $(HAND) ridvane/hvprobe.p
 	@mkdir -p $(dir $@)
 	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) --out $@
 
-# symbols are generated from the schematics and committed
+# symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	cd cells && for cell in $(CELLS); do \
-	  xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
+	  xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set netlist_dir ../build/netlist' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
 	done
 
 test: netlists

@@ -1,9 +1,24 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {ENABLE} -40 -800 0 0 0.3 0.3 {}
+T {drives eight gates} 90 -710 0 0 0.2 0.2 {}
+T {BIT 0} -40 -490 0 0 0.3 0.3 {}
+T {three in series} 290 -410 0 0 0.2 0.2 {}
+T {sets the late rise} 860 -410 0 0 0.2 0.2 {}
+T {with the resistor} 1060 -410 0 0 0.2 0.2 {}
+T {fast fall} 290 -310 0 0 0.2 0.2 {}
+T {35 fF wire, eight gates} 1490 -410 0 0 0.2 0.2 {}
+T {BIT 1} -40 -190 0 0 0.3 0.3 {}
+T {BIT 2} -40 110 0 0 0.3 0.3 {}
+T {BIT 3} -40 410 0 0 0.3 0.3 {}
+T {VDD-ABSENT DETECTOR} -40 810 0 0 0.3 0.3 {}
+T {long, trips near 0.8 V} 90 990 0 0 0.2 0.2 {}
+T {long, under 100 nA} 90 890 0 0 0.2 0.2 {}
+T {sixteen gates and wire} 690 890 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VWL}
 C {iopin.sym} -600 -360 0 0 {name=p-360 lab=VSS}
@@ -21,19 +36,16 @@ C {opin.sym} -600 -140 0 0 {name=p-140 lab=A2C}
 C {opin.sym} -600 -120 0 0 {name=p-120 lab=A3T}
 C {opin.sym} -600 -100 0 0 {name=p-100 lab=A3C}
 C {opin.sym} -600 -80 0 0 {name=p-80 lab=HOLD}
-T {ENABLE} -40 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -670 0 0 {name=l2 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -20 -700 0 0 {name=l3 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -700 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {drives eight gates} 90 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MNEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l5 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 -570 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -600 0 0 {name=l7 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -600 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {BIT 0} -40 -490 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPAB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -370 0 0 {name=l10 sig_type=std_logic lab=AB0}
@@ -49,7 +61,6 @@ C {lab_pin.sym} 220 -430 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -370 0 0 {name=l18 sig_type=std_logic lab=ST0a}
 C {lab_pin.sym} 180 -400 0 0 {name=l19 sig_type=std_logic lab=AB0}
 C {lab_pin.sym} 220 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {three in series} 290 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MPXT0b l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l21 sig_type=std_logic lab=ST0a}
 C {lab_pin.sym} 420 -370 0 0 {name=l22 sig_type=std_logic lab=ST0b}
@@ -63,17 +74,14 @@ C {lab_pin.sym} 620 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=RXT0 w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l29 sig_type=std_logic lab=RT0}
 C {lab_pin.sym} 800 -370 0 0 {name=l30 sig_type=std_logic lab=XT0}
-T {sets the late rise} 860 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=CXT0 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=l31 sig_type=std_logic lab=XT0}
 C {lab_pin.sym} 1000 -370 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {with the resistor} 1060 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MNXT0a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l33 sig_type=std_logic lab=XT0}
 C {lab_pin.sym} 220 -270 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 -300 0 0 {name=l35 sig_type=std_logic lab=AB0}
 C {lab_pin.sym} 220 -300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {fast fall} 290 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MNXT0b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l37 sig_type=std_logic lab=XT0}
 C {lab_pin.sym} 420 -270 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -99,7 +107,6 @@ C {lab_pin.sym} 1420 -430 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 -370 0 0 {name=l54 sig_type=std_logic lab=A0T}
 C {lab_pin.sym} 1380 -400 0 0 {name=l55 sig_type=std_logic lab=YT0}
 C {lab_pin.sym} 1420 -400 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {35 fF wire, eight gates} 1490 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MNLT0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l57 sig_type=std_logic lab=A0T}
 C {lab_pin.sym} 1420 -270 0 0 {name=l58 sig_type=std_logic lab=VSS}
@@ -161,7 +168,6 @@ C {lab_pin.sym} 3020 -330 0 0 {name=l101 sig_type=std_logic lab=A0C}
 C {lab_pin.sym} 3020 -270 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 -300 0 0 {name=l103 sig_type=std_logic lab=YC0}
 C {lab_pin.sym} 3020 -300 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {BIT 1} -40 -190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPAB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -70 0 0 {name=l106 sig_type=std_logic lab=AB1}
@@ -284,7 +290,6 @@ C {lab_pin.sym} 3020 -30 0 0 {name=l197 sig_type=std_logic lab=A1C}
 C {lab_pin.sym} 3020 30 0 0 {name=l198 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 0 0 0 {name=l199 sig_type=std_logic lab=YC1}
 C {lab_pin.sym} 3020 0 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {BIT 2} -40 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPAB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l201 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 230 0 0 {name=l202 sig_type=std_logic lab=AB2}
@@ -407,7 +412,6 @@ C {lab_pin.sym} 3020 270 0 0 {name=l293 sig_type=std_logic lab=A2C}
 C {lab_pin.sym} 3020 330 0 0 {name=l294 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 300 0 0 {name=l295 sig_type=std_logic lab=YC2}
 C {lab_pin.sym} 3020 300 0 0 {name=l296 sig_type=std_logic lab=VSS}
-T {BIT 3} -40 410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPAB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l297 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 530 0 0 {name=l298 sig_type=std_logic lab=AB3}
@@ -530,19 +534,16 @@ C {lab_pin.sym} 3020 570 0 0 {name=l389 sig_type=std_logic lab=A3C}
 C {lab_pin.sym} 3020 630 0 0 {name=l390 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 600 0 0 {name=l391 sig_type=std_logic lab=YC3}
 C {lab_pin.sym} 3020 600 0 0 {name=l392 sig_type=std_logic lab=VSS}
-T {VDD-ABSENT DETECTOR} -40 810 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNDET l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l393 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 20 1030 0 0 {name=l394 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1000 0 0 {name=l395 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1000 0 0 {name=l396 sig_type=std_logic lab=VSS}
-T {long, trips near 0.8 V} 90 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPDET l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l397 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 20 930 0 0 {name=l398 sig_type=std_logic lab=DET}
 C {lab_pin.sym} -20 900 0 0 {name=l399 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 900 0 0 {name=l400 sig_type=std_logic lab=VWL}
-T {long, under 100 nA} 90 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MPH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l401 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 420 930 0 0 {name=l402 sig_type=std_logic lab=DETB}
@@ -558,7 +559,6 @@ C {lab_pin.sym} 620 870 0 0 {name=l409 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 620 930 0 0 {name=l410 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 580 900 0 0 {name=l411 sig_type=std_logic lab=DETB}
 C {lab_pin.sym} 620 900 0 0 {name=l412 sig_type=std_logic lab=VWL}
-T {sixteen gates and wire} 690 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MNH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l413 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 620 1030 0 0 {name=l414 sig_type=std_logic lab=VSS}

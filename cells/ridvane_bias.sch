@@ -1,9 +1,13 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {comparator copies this device} 90 -10 0 0 0.2 0.2 {}
+T {pin series resistor} 260 -10 0 0 0.2 0.2 {}
+T {absorbs comparator tail kicks} 460 -10 0 0 0.2 0.2 {}
+T {local VDDH decoupling} 660 -10 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDDH}
 C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VSS}
 C {iopin.sym} -600 -360 0 0 {name=p-360 lab=IBIAS}
@@ -13,16 +17,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {comparator copies this device} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RIN w=0.5u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 200 30 0 0 {name=l6 sig_type=std_logic lab=NBIAS}
-T {pin series resistor} 260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CNB model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 400 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {absorbs comparator tail kicks} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDH model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {local VDDH decoupling} 660 -10 0 0 0.2 0.2 {}

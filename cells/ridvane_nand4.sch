@@ -1,9 +1,11 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {parallel pull-ups, one on each input} 90 -310 0 0 0.2 0.2 {}
+T {four in series, so 4x width} 90 -10 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p-360 lab=A}
@@ -16,7 +18,6 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {parallel pull-ups, one on each input} 90 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -270 0 0 {name=l6 sig_type=std_logic lab=Y}
@@ -37,7 +38,6 @@ C {lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l19 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {four in series, so 4x width} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l21 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 130 0 0 {name=l22 sig_type=std_logic lab=n2}

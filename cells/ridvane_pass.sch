@@ -1,9 +1,15 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {gm/I near 14 at idle} 90 -10 0 0 0.2 0.2 {}
+T {sets unity gain near 1 MHz} 260 -10 0 0 0.2 0.2 {}
+T {zero near second pole} 460 -10 0 0 0.2 0.2 {}
+T {code 16 gives 2.50 V} 60 190 0 0 0.2 0.2 {}
+T {one LSB, 15.5 mV} 260 190 0 0 0.2 0.2 {}
+T {passes 1.2 V} 90 390 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDDH}
 C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p-360 lab=GATE}
@@ -25,23 +31,18 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDH}
-T {gm/I near 14 at idle} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CC model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 200 30 0 0 {name=l6 sig_type=std_logic lab=ZC}
-T {sets unity gain near 1 MHz} 260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RZ w=1u l=20u model=rppd body=VSS spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 sig_type=std_logic lab=ZC}
 C {lab_pin.sym} 400 30 0 0 {name=l8 sig_type=std_logic lab=GATE}
-T {zero near second pole} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RTOP w=1u l=17.3u model=rppd body=VSS spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l9 sig_type=std_logic lab=STR}
 C {lab_pin.sym} 0 230 0 0 {name=l10 sig_type=std_logic lab=TAP0}
-T {code 16 gives 2.50 V} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RU0 w=2u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l11 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 200 230 0 0 {name=l12 sig_type=std_logic lab=TAP1}
-T {one LSB, 15.5 mV} 260 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RU1 w=2u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l13 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 400 230 0 0 {name=l14 sig_type=std_logic lab=TAP2}
@@ -140,7 +141,6 @@ C {lab_pin.sym} 20 370 0 0 {name=l75 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 20 430 0 0 {name=l76 sig_type=std_logic lab=SEL0_0}
 C {lab_pin.sym} -20 400 0 0 {name=l77 sig_type=std_logic lab=T0B}
 C {lab_pin.sym} 20 400 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {passes 1.2 V} 90 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MS0_1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l79 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 220 430 0 0 {name=l80 sig_type=std_logic lab=SEL0_0}
