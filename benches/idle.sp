@@ -10,6 +10,7 @@ vvddh vddh 0 pwl(0 0 10u {vddh})
 edrive vdd_drive 0 vdd 0 1
 vref vref_source 0 1.2
 rref vref_source vref 10k
+cref vref 0 1p
 ibias vddh ibias 5u
 rbias vddh ibias 100meg
 

@@ -7,6 +7,7 @@ Ridvane start-up: supplies ramp in 10 us, VDDH first (hf) and VDD first (lf)
 .subckt startup_bench vdd vddh vwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 vref vref_source 0 1.2
 rref vref_source vref 10k
+cref vref 0 1p
 ibias vddh ibias 5u
 rbias vddh ibias 100meg
 vtest vtest_source 0 2.5

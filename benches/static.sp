@@ -7,6 +7,7 @@ Ridvane at rest: operating point with EN low, codes 10000 and 01111, so every tr
 .subckt static_bench vdd vddh trim0 trim1 trim2 trim3 trim4 vwl
 vref vref_source 0 1.2
 rref vref_source vref 10k
+cref vref 0 1p
 ibias vddh ibias 5u
 rbias vddh ibias 100meg
 vtest vtest_source 0 2.5

@@ -11,6 +11,7 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vref vref_source 0 1.2
 rref vref_source vref 10k
+cref vref 0 1p
 ibias vddh ibias 5u
 rbias vddh ibias 100meg
 

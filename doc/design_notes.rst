@@ -40,8 +40,27 @@ Regulator
   voltage in the walk is 3.03 V at fast_cold. Every bench that powers up now ramps the supplies in
   10 us, and the port table gives 10 us as the fastest supply ramp.
 
+Trim comparator
+---------------
+
+* The first tail transistor had its drain and source swapped, so no tail current flowed. It is
+  rewired.
+* The first mirror sizes gave an offset sigma of 1.74 mV, mostly from the small hv NMOS mirrors.
+  Mirrors of 4 um by 8 um bring it to 1.44 mV over 100 seeds at tt (dev deck, schematic).
+* OUT pulses high for 170 to 280 ns after EN rises, while the tail current builds up. It is not
+  fixed. The trim engine waits 32 clocks after raising CMPEN, so no decision sees it.
+
 Benches
 -------
+
+* ngspice's reset reloads the circuit and drops both the temperature set by option temp and a
+  VDDH altered by alter. The trim bench sets both again after every reset.
+* A failed operating point is silent: ngspice falls back to a transient solution, and a comparison
+  on a missing vector is false. The trim bench clears the plots before every analysis and ends
+  with exit 1 in the else branch of every check.
+* At slow_cold an operating point of the idle rows at -40 C does not converge from scratch, and the
+  fallback hangs for minutes or stops on 'timestep too small'. The trim bench reaches -40 C and
+  125 C by a temperature sweep from 27 C.
 
 * The walk at 50 ns a step would add up the droop of three wordline charges before the regulator
   recovers (about 100 mV against the 60 mV check, by hand calculation), so the walk steps every
@@ -52,5 +71,8 @@ Benches
   default. The decks set wr_singlescale and wr_vecnames before every wrdata.
 * The hv gate probe named ground inside a subcircuit x_hf.0, which ngspice does not know. Node 0
   is global, and the probe now keeps it so.
+* The wordline bench stopped at tt with 'timestep too small' on VREF 4 us into the supply ramp,
+  where the OTA input saw only its 10 kohm source and no capacitance. The benches now give VREF
+  1 pF, the pin and pad of a bench reference, and the run completes.
 * With the maximum time step tied to a 0.1 ns print step, the walk took more than 17 minutes at tt.
   The print step is now 1 to 2 ns, and ngspice still takes short steps on every edge.

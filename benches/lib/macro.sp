@@ -6,6 +6,7 @@
 * REFERENCE AND BIAS
 vref vref_source 0 1.2
 rref vref_source vref 10k
+cref vref 0 1p
 ibias vddh ibias 5u
 rbias vddh ibias 100meg
 

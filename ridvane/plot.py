@@ -1,0 +1,73 @@
+"""Plots for the documents, from the data files of a bench run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .measure import MeasureError, column, read_wrdata  # noqa: E402
+from .post import far  # noqa: E402
+
+
+def walk(folder, output, label):
+    columns = read_wrdata(Path(folder) / "walk.dat")
+    time = column(columns, "time") * 1e6
+    shown = time >= 11.5
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), height_ratios=[1, 2])
+    top.plot(time[shown], column(columns, "v(vwl)")[shown] * 1e3 - 2500, color="black", linewidth=0.8)
+    top.set_ylabel("VWL - 2.5 V (mV)")
+    for row in range(16):
+        bottom.plot(time[shown], column(columns, far(row))[shown], linewidth=0.8)
+    bottom.set_ylabel("far ends (V)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(f"Address walk 0 to 15, then EN low ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def edge(folder, output, label, start, stop):
+    columns = read_wrdata(Path(folder) / "wordline.dat")
+    time = column(columns, "time")
+    shown = (time >= start) & (time <= stop)
+    time = (time[shown] - start) * 1e9
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), height_ratios=[1, 2])
+    top.plot(time, column(columns, "v(vwl)")[shown] * 1e3 - 2500, color="black", linewidth=0.8)
+    top.set_ylabel("VWL - 2.5 V (mV)")
+    bottom.plot(time, column(columns, "v(a3)")[shown], label="A3 pin", linewidth=0.8)
+    for row, name in ((7, "row 7"), (8, "row 8"), (9, "row 9")):
+        bottom.plot(time, column(columns, far(row))[shown], label=f"{name} far end", linewidth=0.8)
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time from edge window start (ns)")
+    bottom.legend(fontsize=7)
+    top.set_title(f"Address edge 7 to 8 ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["walk", "edge"])
+    parser.add_argument("folder")
+    parser.add_argument("output")
+    parser.add_argument("--label", required=True, help="the run, e.g. 'signoff sim walk, tt, schematic'")
+    parser.add_argument("--start", type=float, default=12.29e-6)
+    parser.add_argument("--stop", type=float, default=12.36e-6)
+    args = parser.parse_args(argv)
+    try:
+        if args.kind == "walk":
+            walk(args.folder, args.output, args.label)
+        else:
+            edge(args.folder, args.output, args.label, args.start, args.stop)
+    except MeasureError as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
