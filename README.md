@@ -44,7 +44,48 @@ A3 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS CMPEN VTEST CMPOUT VWL WL0 ... WL
 
 ## Results
 
-RESULTS
+All figures below come from `signoff run signoff/ridvane.toml` as .ci/run calls it, on the
+schematic netlists with the estimated wire loads (no layout is drawn yet), at the five corners of
+the locked limits (tt; slow_hot and slow_cold: ss, VDD 1.08 V, VDDH 3.0 V, 125 and -40 C; fast_hot
+and fast_cold: ff, VDD 1.32 V, VDDH 3.6 V). Rows with mismatch run 30 fixed seeds at tt. The last
+line of that run is SIGNOFF OPEN, because the rows of parts not built yet stand in signoff/pending.
+
+| Row | Limit | Worst, schematic | Where | Status |
+|---|---|---|---|---|
+| function_tt: walk errors | 0 | 0 | tt | met |
+| function: walk errors | 0 | 0 | every corner | met |
+| startup: settle time | at most 20 us | 1.56 us | slow_hot | met |
+| rise: address edge to far end at 90% | at most 6 ns | 3.27 ns | slow_hot | met |
+| rise_stretch | at most 4 ns | 3.27 ns | slow_hot | met (stretch) |
+| glitch: far end beside the rising row | at most 150 mV | 98.0 mV | fast_hot | met |
+| droop on one wordline charge | at most 60 mV | 46.7 mV | fast_hot | met |
+| recovery to within 20 mV | at most 150 ns | 41.3 ns | slow_hot | met |
+| phase_margin, loads 0 to 1 mA | at least 50 deg | 91.3 deg | fast_hot, no load | met |
+| rail_trim_27 | at most 20 mV | 1.43 mV | slow_hot | met |
+| rail_trim_27_mismatch, 30 seeds | at most 20 mV | 9.88 mV | tt, seed 2 | met |
+| rail_trim_full | at most 45 mV | 3.70 mV | fast_hot | met |
+| rail_trim_full_mismatch, 30 seeds | at most 45 mV | 10.6 mV | tt, seed 24 | met |
+| trim_reach_up | at least 200 mV | 252 mV | slow_hot | met |
+| trim_reach_down | at least 200 mV | 217 mV | slow_hot | met |
+| idle_rail_current | at most 2 uA | 0.111 uA | fast_hot | met |
+| power, rows 5 and 6 at 20 MHz | at most 0.7 mW | 0.528 mW | tt | met |
+| model_rise | at most 10% | | | pending, model not built |
+| trim_engine rows (bench, reset, route, slack) | | | | pending, engine not built |
+| hv_gate_walk (own row) | at most 3.3 V | 3.05 V | slow_cold | met |
+| hv_gate_startup (own row) | at most 3.3 V | 2.99 V | slow_cold | met |
+| hv_gate_static (own row) | at most 3.3 V | 2.92 V | fast_hot | met |
+| address_skew (own row): third rows with A3 late by 0.2 ns | 0 | 0 | every corner | met |
+
+The power bench also records the rail sag and the selected row's level for accesses every 25 ns
+(62 mV and 99.98% at tt). These have no limit, and the sag is not the droop row, which is defined
+on one wordline charge.
+
+The plots come from the data files of the same run at tt (python3 -m ridvane.plot, which needs
+matplotlib).
+
+![Address walk at tt](doc/walk_tt.png)
+
+![Edge 7 to 8 at tt](doc/wordline_tt.png)
 
 ## Use
 
