@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building Ridvane, with its cause and the fix that was made. Figures
-come from the schematic, in the bench and at the corner named.
+Each design failure met while building Ridvane, with its cause and the fix that was made. Every
+figure here is from the schematic. Where no bench of the project is named, it comes from a
+development deck of one block that is not kept in the repository.
 
 Row path
 --------

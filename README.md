@@ -39,6 +39,11 @@ complementary-source level shifter and an hv CMOS driver.
 | VWL | output | 2.50 V | the rail, for observation |
 | WL[15:0] | output | 0 or VWL | wordlines |
 
+VDD and VDDH may come up in either order, each ramping in 10 us or more. With a 1 us VDDH ramp the
+rail follows VDDH to about 3.1 V before the loop takes hold. The address bits must reach the pins
+within 0.2 ns of each other. The predecoded lines are built to rise at least 0.25 ns after they
+fall, and the wordline bench applies 0.2 ns of skew on A3.
+
 The subcircuit `ridvane` in netlist/ridvane.spice has the ports in this order: VDD VDDH VSS A0 A1 A2
 A3 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS CMPEN VTEST CMPOUT VWL WL0 ... WL15.
 
