@@ -85,8 +85,8 @@ def settled_at(time, wave, target, band, start):
 
 # LOOP GAIN
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees from a complex loop gain, at its first fall through unity magnitude."""
+def loop_phase(frequency, gain):
+    """Checked sweep of a complex loop gain: frequency, magnitude and unwrapped phase in degrees."""
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
     if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the sweep needs three or more rising frequencies")
@@ -95,13 +95,47 @@ def phase_margin(frequency, gain):
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, not above 1")
     if gain[0].real <= 0:
         raise MeasureError("the loop gain is not positive at the lowest frequency, so its sign is wrong")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    below = np.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
+    return frequency, magnitude, np.degrees(np.unwrap(np.angle(gain)))
+
+
+def level_crossings(frequency, wave, level):
+    """Every crossing of `level` by a wave sampled against frequency, either way, interpolated on log frequency."""
+    found = []
+    above = wave > level
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+        found.append((index, fraction))
+    return found
+
+
+def interpolate(frequency, values, index, fraction):
+    log_frequency = math.log10(frequency[index]) + fraction * math.log10(frequency[index + 1] / frequency[index])
+    return 10 ** log_frequency, values[index] + fraction * (values[index + 1] - values[index])
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin in degrees over every unity crossing of a complex loop gain, and the frequency of that crossing."""
+    frequency, magnitude, phase = loop_phase(frequency, gain)
+    crossings = level_crossings(frequency, np.log10(magnitude), 0.0)
+    if not crossings:
         raise MeasureError("the loop gain never falls to 1")
-    index = below[0]
-    low, high = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
-    fraction = low / (low - high)
-    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    log_unity = math.log10(frequency[index - 1]) + fraction * (math.log10(frequency[index]) - math.log10(frequency[index - 1]))
-    return 180.0 + crossing_phase, 10 ** log_unity
+    margins = []
+    for index, fraction in crossings:
+        unity, crossing_phase = interpolate(frequency, phase, index, fraction)
+        margins.append((180.0 + crossing_phase, unity))
+    return min(margins)
+
+
+def gain_margin(frequency, gain):
+    """Worst gain margin in dB over every crossing of -180 degrees (and of -540, ...), and its frequency.
+
+    None where the phase never reaches -180 degrees inside the sweep: the margin is then unknown, not zero."""
+    frequency, magnitude, phase = loop_phase(frequency, gain)
+    margins = []
+    level = -180.0
+    while level >= np.min(phase):
+        for index, fraction in level_crossings(frequency, phase, level):
+            where, log_magnitude = interpolate(frequency, np.log10(magnitude), index, fraction)
+            margins.append((-20.0 * log_magnitude, where))
+        level -= 360.0
+    return min(margins) if margins else None

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, column, crossing, phase_margin, read_wrdata, settled_at
+from .measure import MeasureError, column, crossing, gain_margin, phase_margin, read_wrdata, settled_at
 
 ROWS = 16
 
@@ -183,8 +183,17 @@ def main(argv=None):
 def run(args, folder, vdd):
     if args.bench == "loop":
         columns = read_wrdata(folder / "loop.dat")
-        margin, unity = phase_margin(column(columns, "frequency"), column(columns, "lg"))
-        return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+        frequency, gain = column(columns, "frequency"), column(columns, "lg")
+        margin, unity = phase_margin(frequency, gain)
+        figures = {"pm_deg": margin, "pm_at_mhz": unity / 1e6}
+        worst_gain = gain_margin(frequency, gain)
+        if worst_gain is None:
+            # no figure, so the gain margin row fails as unmeasured rather than passing or reading zero
+            print(f"post loop: the phase never reaches -180 degrees up to {frequency[-1]:g} Hz, "
+                  "so the gain margin is not measured", file=sys.stderr)
+        else:
+            figures |= {"gm_db": worst_gain[0], "gm_at_mhz": worst_gain[1] / 1e6}
+        return figures
     figures = {}
     if args.bench == "walk":
         if args.start is None or args.step is None:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ridvane.measure import MeasureError, crossing, phase_margin, read_wrdata, settled_at
+from ridvane.measure import MeasureError, crossing, gain_margin, phase_margin, read_wrdata, settled_at
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -86,6 +86,69 @@ def test_phase_margin_no_crossing_fails():
         phase_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6))
     with pytest.raises(MeasureError):
         phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+def shaped_loop(magnitude_db, phase_deg):
+    """A loop gain whose dB and degrees are piecewise linear in log frequency through the given (decade, value) points."""
+    decades = np.linspace(1, 9, 1601)
+    magnitude = np.interp(decades, *zip(*magnitude_db))
+    phase = np.interp(decades, *zip(*phase_deg))
+    return 10 ** decades, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+
+# unity at 10^6 (falling), 10^6.3 (rising) and 10^6.6 (falling)
+DIP = [(1, 60), (6, 0), (6.2, -2), (6.4, 2), (6.6, 0), (9, -48)]
+
+
+def test_phase_margin_worst_of_three_crossings_last():
+    frequency, gain = shaped_loop(DIP, [(1, -90), (6, -100), (6.3, -110), (6.6, -150), (9, -200)])
+    margin, where = phase_margin(frequency, gain)
+    assert margin == pytest.approx(30, abs=0.2)
+    assert where == pytest.approx(10 ** 6.6, rel=0.01)
+
+
+def test_phase_margin_worst_of_three_crossings_first():
+    frequency, gain = shaped_loop(DIP, [(1, -90), (6, -140), (6.3, -100), (6.6, -95), (9, -200)])
+    margin, where = phase_margin(frequency, gain)
+    assert margin == pytest.approx(40, abs=0.2)
+    assert where == pytest.approx(1e6, rel=0.01)
+
+
+def test_gain_margin_single_crossing():
+    # phase through -180 at 10^8.04, where the magnitude is -40.8 dB
+    frequency, gain = shaped_loop([(1, 60), (6, 0), (9, -60)], [(1, -90), (6.6, -150), (9, -200)])
+    margin, where = gain_margin(frequency, gain)
+    assert margin == pytest.approx(40.8, abs=0.1)
+    assert where == pytest.approx(10 ** 8.04, rel=0.01)
+
+
+# phase through -180 at 10^6.8, 10^7.25 and 10^7.7
+WIGGLE = [(1, -90), (6, -100), (7, -200), (7.5, -160), (8.1, -220), (9, -230)]
+
+
+def test_gain_margin_worst_first():
+    frequency, gain = shaped_loop([(1, 60), (6, 0), (6.8, -16), (7.25, -25), (7.7, -34), (9, -60)], WIGGLE)
+    margin, where = gain_margin(frequency, gain)
+    assert margin == pytest.approx(16, abs=0.1)
+    assert where == pytest.approx(10 ** 6.8, rel=0.01)
+
+
+def test_gain_margin_worst_last():
+    frequency, gain = shaped_loop([(1, 60), (6, 0), (6.8, -40), (7.25, -30), (7.7, -12), (9, -60)], WIGGLE)
+    margin, where = gain_margin(frequency, gain)
+    assert margin == pytest.approx(12, abs=0.1)
+    assert where == pytest.approx(10 ** 7.7, rel=0.01)
+
+
+def test_gain_margin_of_two_poles_is_unknown_not_zero():
+    frequency = np.logspace(1, 9, 161)
+    assert gain_margin(frequency, two_pole(frequency, 1000, 1e3, 1e6)) is None
+
+
+def test_gain_margin_wrong_sign_fails():
+    frequency, gain = shaped_loop([(1, 60), (6, 0), (9, -60)], [(1, -90), (9, -200)])
+    with pytest.raises(MeasureError):
+        gain_margin(frequency, -gain)
 
 
 # FILES

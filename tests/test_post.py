@@ -164,3 +164,30 @@ def test_access_sag_and_row_level():
     assert post.access_figures(columns, start, access, 40)[1] == pytest.approx(95, abs=0.01)
     with pytest.raises(MeasureError):
         post.access_figures(columns, start, access, 60)
+
+
+def write_loop(path, frequency, gain):
+    path.write_text(" frequency lg lg\n" + "".join(f" {f:.10e} {g.real:.10e} {g.imag:.10e}\n"
+                                                   for f, g in zip(frequency, gain)))
+
+
+def test_loop_prints_worst_margins(tmp_path, capsys):
+    decades = np.linspace(1, 9, 1601)
+    magnitude = np.interp(decades, [1, 6, 6.2, 6.4, 6.6, 9], [60, 0, -2, 2, 0, -48])
+    phase = np.interp(decades, [1, 6, 6.3, 6.6, 9], [-90, -100, -110, -150, -200])
+    write_loop(tmp_path / "loop.dat", 10 ** decades, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase)))
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # worst of three unity crossings; phase -180 at 10^8.04 where the gain is -28.8 dB
+    assert float(figures["pm_deg"]) == pytest.approx(30, abs=0.2)
+    assert float(figures["gm_db"]) == pytest.approx(28.8, abs=0.1)
+
+
+def test_loop_without_phase_crossing_says_so(tmp_path, capsys):
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * np.pi * frequency
+    write_loop(tmp_path / "loop.dat", frequency, 1000 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e6 / np.pi)))
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "pm_deg" in captured.out and "gm_db" not in captured.out
+    assert "never reaches -180" in captured.err
