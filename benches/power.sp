@@ -1,10 +1,10 @@
 Ridvane power: rows 5 and 6 alternating at 20 MHz, comparator disabled
 .include lib/macro.sp
-.param tstart=12u taccess=25n
+.param tstart=1u taccess=25n
 
 * SUPPLIES
-vvdd vdd 0 pwl(0 0 10u {vdd})
-vvddh vddh 0 pwl(0 0 10u {vddh})
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
 
 * UNTRIMMED CODE, COMPARATOR OFF
 vtrim0 trim0_in 0 0
@@ -27,11 +27,11 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 13.6u
-meas tran vdd_a avg i(vvdd) from=12.6u to=13.6u
-meas tran vddh_a avg i(vvddh) from=12.6u to=13.6u
-meas tran vdd_v avg v(vdd) from=12.6u to=13.6u
-meas tran vddh_v avg v(vddh) from=12.6u to=13.6u
+tran 10n 2.6u
+meas tran vdd_a avg i(vvdd) from=1.6u to=2.6u
+meas tran vddh_a avg i(vvddh) from=1.6u to=2.6u
+meas tran vdd_v avg v(vdd) from=1.6u to=2.6u
+meas tran vddh_v avg v(vddh) from=1.6u to=2.6u
 let total_mw = -(vdd_a * vdd_v + vddh_a * vddh_v) * 1e3
 let vdd_mw = -vdd_a * vdd_v * 1e3
 let vddh_mw = -vddh_a * vddh_v * 1e3

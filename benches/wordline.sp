@@ -1,10 +1,10 @@
 Ridvane wordline: edges 7 to 8, 0 to 15 and 15 to 0, then 7 to 8 and back with A3 late by the allowed skew
 .include lib/macro.sp
-.param tstart=12u tstep=300n tskew=0.2n
+.param tstart=1u tstep=300n tskew=0.2n
 
 * SUPPLIES
-vvdd vdd 0 pwl(0 0 10u {vdd})
-vvddh vddh 0 pwl(0 0 10u {vddh})
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
 
 * UNTRIMMED CODE, COMPARATOR OFF
 vtrim0 trim0_in 0 0
@@ -35,7 +35,7 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 14.4u
+tran 10n 3.4u
 wrdata wordline.dat v(vwl) v(a0) v(a1) v(a2) v(a3) v(xarray.w0_16) v(xarray.w1_16) v(xarray.w2_16) v(xarray.w3_16) v(xarray.w4_16) v(xarray.w5_16) v(xarray.w6_16) v(xarray.w7_16) v(xarray.w8_16) v(xarray.w9_16) v(xarray.w10_16) v(xarray.w11_16) v(xarray.w12_16) v(xarray.w13_16) v(xarray.w14_16) v(xarray.w15_16)
 .endc
 .end

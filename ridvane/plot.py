@@ -17,7 +17,7 @@ from .post import far  # noqa: E402
 def walk(folder, output, label):
     columns = read_wrdata(Path(folder) / "walk.dat")
     time = column(columns, "time") * 1e6
-    shown = time >= 11.5
+    shown = time >= 0.5
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), height_ratios=[1, 2])
     top.plot(time[shown], column(columns, "v(vwl)")[shown] * 1e3 - 2500, color="black", linewidth=0.8)
     top.set_ylabel("VWL - 2.5 V (mV)")
@@ -55,8 +55,8 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--label", required=True, help="the run, e.g. 'signoff sim walk, tt, schematic'")
-    parser.add_argument("--start", type=float, default=12.29e-6)
-    parser.add_argument("--stop", type=float, default=12.36e-6)
+    parser.add_argument("--start", type=float, default=1.29e-6)
+    parser.add_argument("--stop", type=float, default=1.36e-6)
     args = parser.parse_args(argv)
     try:
         if args.kind == "walk":

@@ -16,6 +16,29 @@ def far(row, prefix="xarray"):
     return f"v({prefix}.w{row}_16)"
 
 
+# SETTLED START
+
+def settled_start(columns, until, band=0.005, low=0.1, regulated=(2.4, 2.6)):
+    """Check that a record opens in the regulated, idle state, with every row deselected.
+
+    The row benches start from an operating point, and a failed one falls back silently to a transient solution,
+    so the lead-in before the first edge must show a rail that neither moves nor sits outside regulation."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    lead = time < until
+    if np.count_nonzero(lead) < 2:
+        raise MeasureError(f"the record has no lead-in before {until:g} s")
+    swing = np.max(rail[lead]) - np.min(rail[lead])
+    if swing > band:
+        raise MeasureError(f"the rail moves {swing * 1e3:.1f} mV before {until:g} s, so the record does not start settled")
+    if not regulated[0] <= rail[0] <= regulated[1]:
+        raise MeasureError(f"the rail starts at {rail[0]:.3f} V, outside {regulated[0]} to {regulated[1]} V")
+    for row in range(ROWS):
+        name = far(row)
+        if name in columns and np.max(columns[name][lead]) > low * rail[0]:
+            raise MeasureError(f"row {row} is not deselected before {until:g} s")
+
+
 # WALK
 
 def walk_errors(columns, start, step, rail_band=0.06, high=0.9, low=0.1):
@@ -167,6 +190,7 @@ def main(argv=None):
     parser.add_argument("--edges", help="wordline: FROM:TO@TIME,...")
     parser.add_argument("--more", default="", help="wordline: further edges judged for third rows only")
     parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
+    parser.add_argument("--lead", type=float, help="walk, wordline, power: end of the settled lead-in, when EN rises, s")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -195,10 +219,14 @@ def run(args, folder, vdd):
             figures |= {"gm_db": worst_gain[0], "gm_at_mhz": worst_gain[1] / 1e6}
         return figures
     figures = {}
+    if args.bench in ("walk", "wordline", "power") and args.lead is None:
+        raise MeasureError(f"{args.bench} needs --lead")
     if args.bench == "walk":
         if args.start is None or args.step is None:
             raise MeasureError("walk needs --start and --step")
-        errors, idle = walk_errors(read_wrdata(folder / "walk.dat"), args.start, args.step)
+        columns = read_wrdata(folder / "walk.dat")
+        settled_start(columns, args.lead)
+        errors, idle = walk_errors(columns, args.start, args.step)
         for line in errors:
             print(f"walk error: {line}", file=sys.stderr)
         figures |= {"errors": len(errors), "idle_rail_v": idle}
@@ -207,6 +235,7 @@ def run(args, folder, vdd):
             raise MeasureError("wordline needs --edges and --window")
         columns = read_wrdata(folder / "wordline.dat")
         edges = parse_edges(args.edges)
+        settled_start(columns, args.lead)
         rise, glitch, droop, recover = wordline_figures(columns, edges, vdd, args.window)
         thirds = third_rows(columns, edges + (parse_edges(args.more) if args.more else []), vdd, args.window)
         for line in thirds:
@@ -220,7 +249,9 @@ def run(args, folder, vdd):
     elif args.bench == "power":
         if args.start is None or args.step is None or not args.count:
             raise MeasureError("power needs --start, --step and --count")
-        sag, lowest = access_figures(read_wrdata(folder / "power.dat"), args.start, args.step, args.count)
+        columns = read_wrdata(folder / "power.dat")
+        settled_start(columns, args.lead)
+        sag, lowest = access_figures(columns, args.start, args.step, args.count)
         figures |= {"sag_mv": sag * 1e3, "row_level_pct": lowest}
     elif args.bench == "startup":
         columns = read_wrdata(folder / "startup.dat")

@@ -191,3 +191,38 @@ def test_loop_without_phase_crossing_says_so(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "pm_deg" in captured.out and "gm_db" not in captured.out
     assert "never reaches -180" in captured.err
+
+
+def test_settled_start_passes_an_idle_lead_in():
+    post.settled_start(walk_record(), START)
+
+
+def test_settled_start_fails_a_moving_rail():
+    columns = walk_record()
+    columns["v(vwl)"] = RAIL - 0.05 * np.exp(-columns["time"] / 200e-9)
+    with pytest.raises(MeasureError, match="moves"):
+        post.settled_start(columns, START)
+    # 3 mV of drift is inside the band
+    columns["v(vwl)"] = RAIL - 0.003 * np.exp(-columns["time"] / 200e-9)
+    post.settled_start(columns, START)
+
+
+def test_settled_start_fails_an_unregulated_rail():
+    columns = walk_record()
+    columns["v(vwl)"] = np.full_like(columns["time"], 3.1)
+    with pytest.raises(MeasureError, match="outside"):
+        post.settled_start(columns, START)
+
+
+def test_settled_start_fails_a_selected_row():
+    columns = walk_record()
+    columns["v(xarray.w11_16)"] = np.full_like(columns["time"], 1.2)
+    with pytest.raises(MeasureError, match="row 11"):
+        post.settled_start(columns, START)
+
+
+def test_settled_start_needs_a_lead_in(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="lead-in"):
+        post.settled_start(walk_record(), 0)
+    assert post.main(["walk", "--dir", str(tmp_path), "--start", "1e-6", "--step", "2e-7"]) == 1
+    assert "needs --lead" in capsys.readouterr().err
