@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists symbols test walk bench signoff clean
+.PHONY: all netlists symbols test walk bench signoff plots clean
 
 all: netlists
 
@@ -56,6 +56,14 @@ bench: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# plots of the walk and the edge 7 to 8 at tt; matplotlib is needed only here
+PLOT_RUNS := build/plots
+plots: netlists
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) walk wordline --corner tt --out $(PLOT_RUNS)
+	python3 -m ridvane.plot walk $(PLOT_RUNS)/spec/walk/tt doc/walk_tt.png --label "signoff sim walk, tt"
+	python3 -m ridvane.plot edge $(PLOT_RUNS)/spec/wordline/tt doc/wordline_tt.png --label "signoff sim wordline, tt"
 
 clean:
 	rm -rf build
