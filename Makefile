@@ -19,10 +19,10 @@ PROBES := build/bench/hv_macro.inc build/bench/hv_startup.inc build/bench/hv_sta
 
 netlists: $(NETLISTS) $(PROBES)
 
-# xschem needs its own folder under HOME, which CI starts without
+# xschem needs its own folder under HOME, which CI starts without, and runs in cells to find the leaf symbols
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	$(XSCHEM) -o $(dir $@) $<
+	cd cells && $(XSCHEM) -o ../$(dir $@) $(notdir $<)
 	@test -s $@
 
 # hv gate probes of the whole-macro benches, from the built netlists
@@ -38,11 +38,13 @@ build/bench/hv_%.inc: $$(PROBE_SOURCE_$$*) $(NETLISTS) $(HAND) ridvane/hvprobe.p
 	@mkdir -p $(dir $@)
 	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) --out $@
 
-# symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way
+# symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way.
+# An existing symbol is removed first, because xschem without a display keeps it and says nothing. No netlist is
+# written here, because it would lack its subcircuit line and still look newer than the schematic to make.
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	cd cells && for cell in $(CELLS); do \
-	  xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set netlist_dir ../build/netlist' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
+	  rm -f $$cell.sym && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
 	done
 
 test: netlists
