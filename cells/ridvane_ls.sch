@@ -4,56 +4,95 @@ K {}
 V {}
 S {}
 E {}
-T {first input inverter} 90 -310 0 0 0.2 0.2 {}
-T {sinks the OUTB pull-down} 90 -110 0 0 0.2 0.2 {}
-T {second input inverter} 290 -310 0 0 0.2 0.2 {}
-T {sinks the OUT pull-down} 290 -110 0 0 0.2 0.2 {}
-T {wins down to 0.95 V, cold} 490 -110 0 0 0.2 0.2 {}
-T {sources crossed, off at -VDD} 690 -110 0 0 0.2 0.2 {}
-T {weak, loses to the NMOS} 490 -310 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDD}
-C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VWL}
-C {iopin.sym} -600 -360 0 0 {name=p-360 lab=VSS}
-C {ipin.sym} -600 -340 0 0 {name=p-340 lab=IN}
-C {opin.sym} -600 -320 0 0 {name=p-320 lab=OUT}
-C {opin.sym} -600 -300 0 0 {name=p-300 lab=OUTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=N1}
-C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 20 -70 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 -100 0 0 {name=l7 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -270 0 0 {name=l10 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 180 -300 0 0 {name=l11 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 220 -300 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 0 {name=l13 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 220 -70 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 -100 0 0 {name=l15 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 220 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MNA l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 0 {name=l17 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 420 -70 0 0 {name=l18 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 380 -100 0 0 {name=l19 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 420 -100 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MNB l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l21 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 620 -70 0 0 {name=l22 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 580 -100 0 0 {name=l23 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 620 -100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MPA l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l25 sig_type=std_logic lab=VWL}
-C {lab_pin.sym} 420 -270 0 0 {name=l26 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 380 -300 0 0 {name=l27 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 420 -300 0 0 {name=l28 sig_type=std_logic lab=VWL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPB l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l29 sig_type=std_logic lab=VWL}
-C {lab_pin.sym} 620 -270 0 0 {name=l30 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 580 -300 0 0 {name=l31 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 620 -300 0 0 {name=l32 sig_type=std_logic lab=VWL}
+T {first input inverter} 60 -300 0 0 0.2 0.2 {}
+T {sinks the OUTB pull-down} 60 -90 0 0 0.2 0.2 {}
+T {second input inverter} 260 -300 0 0 0.2 0.2 {}
+T {sinks the OUT pull-down} 260 -90 0 0 0.2 0.2 {}
+T {weak, loses to the NMOS} 960 -340 0 0 0.2 0.2 {}
+T {wins down to 0.95 V, cold} 400 -180 0 0 0.2 0.2 {}
+T {sources crossed, off at -VDD} 980 -120 0 0 0.2 0.2 {}
+N 20 -360 20 -290 {lab=VDD}
+N 20 -260 40 -260 {lab=VDD}
+N 40 -360 40 -260 {lab=VDD}
+N 20 -110 20 60 {lab=VSS}
+N 20 -140 40 -140 {lab=VSS}
+N 40 -140 40 60 {lab=VSS}
+N 20 -230 20 -200 {lab=#net1}
+N 20 -200 20 -170 {lab=#net1}
+N -20 -260 -20 -200 {lab=IN}
+N -20 -200 -20 -140 {lab=IN}
+N 220 -360 220 -290 {lab=VDD}
+N 220 -260 240 -260 {lab=VDD}
+N 240 -360 240 -260 {lab=VDD}
+N 220 -110 220 60 {lab=VSS}
+N 220 -140 240 -140 {lab=VSS}
+N 240 -140 240 60 {lab=VSS}
+N 220 -230 220 -200 {lab=#net2}
+N 220 -200 220 -170 {lab=#net2}
+N 180 -260 180 -200 {lab=#net1}
+N 180 -200 180 -140 {lab=#net1}
+N -200 -200 -20 -200 {lab=IN}
+N 20 -200 100 -200 {lab=#net1}
+N 100 -200 180 -200 {lab=#net1}
+N -240 -360 20 -360 {lab=VDD}
+N 20 -360 40 -360 {lab=VDD}
+N 40 -360 220 -360 {lab=VDD}
+N 220 -360 240 -360 {lab=VDD}
+N 640 -440 640 -350 {lab=VWL}
+N 620 -320 640 -320 {lab=VWL}
+N 620 -440 620 -320 {lab=VWL}
+N 880 -440 880 -350 {lab=VWL}
+N 880 -320 900 -320 {lab=VWL}
+N 900 -440 900 -320 {lab=VWL}
+N -240 -440 620 -440 {lab=VWL}
+N 620 -440 640 -440 {lab=VWL}
+N 640 -440 880 -440 {lab=VWL}
+N 880 -440 900 -440 {lab=VWL}
+N 680 -320 880 -250 {lab=OUTB}
+N 640 -250 840 -320 {lab=OUT}
+N 640 -290 640 -250 {lab=OUT}
+N 640 -250 640 -230 {lab=OUT}
+N 640 -230 640 -170 {lab=OUT}
+N 880 -290 880 -250 {lab=OUTB}
+N 880 -250 880 -200 {lab=OUTB}
+N 880 -200 880 -170 {lab=OUTB}
+N 640 -230 1120 -230 {lab=OUT}
+N 880 -200 1120 -200 {lab=OUTB}
+N 640 -140 660 -140 {lab=VSS}
+N 660 -140 660 60 {lab=VSS}
+N 860 -140 880 -140 {lab=VSS}
+N 860 -140 860 60 {lab=VSS}
+N 100 -200 100 -40 {lab=#net1}
+N 100 -40 560 -40 {lab=#net1}
+N 560 -70 560 -40 {lab=#net1}
+N 560 -140 560 -70 {lab=#net1}
+N 560 -140 600 -140 {lab=#net1}
+N 880 -110 880 -70 {lab=#net1}
+N 560 -70 880 -70 {lab=#net1}
+N 220 -200 320 -200 {lab=#net2}
+N 320 -200 320 -10 {lab=#net2}
+N 320 -10 640 -10 {lab=#net2}
+N 640 -10 960 -10 {lab=#net2}
+N 960 -140 960 -10 {lab=#net2}
+N 920 -140 960 -140 {lab=#net2}
+N 640 -110 640 -10 {lab=#net2}
+N -240 60 20 60 {lab=VSS}
+N 20 60 40 60 {lab=VSS}
+N 40 60 220 60 {lab=VSS}
+N 220 60 240 60 {lab=VSS}
+N 240 60 660 60 {lab=VSS}
+N 660 60 860 60 {lab=VSS}
+C {iopin.sym} -240 -360 0 1 {name=p1 lab=VDD sim_pinnumber=1}
+C {iopin.sym} -240 -440 0 1 {name=p2 lab=VWL sim_pinnumber=2}
+C {iopin.sym} -240 60 0 1 {name=p3 lab=VSS sim_pinnumber=3}
+C {ipin.sym} -200 -200 0 0 {name=p4 lab=IN sim_pinnumber=4}
+C {opin.sym} 1120 -230 0 0 {name=p5 lab=OUT sim_pinnumber=5}
+C {opin.sym} 1120 -200 0 0 {name=p6 lab=OUTB sim_pinnumber=6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -140 0 0 {name=MNA l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -140 0 1 {name=MNB l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -320 0 1 {name=MPA l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -320 0 0 {name=MPB l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

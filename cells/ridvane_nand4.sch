@@ -4,52 +4,76 @@ K {}
 V {}
 S {}
 E {}
-T {parallel pull-ups, one on each input} 90 -310 0 0 0.2 0.2 {}
-T {four in series, so 4x width} 90 -10 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VDD}
-C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VSS}
-C {ipin.sym} -600 -360 0 0 {name=p-360 lab=A}
-C {ipin.sym} -600 -340 0 0 {name=p-340 lab=B}
-C {ipin.sym} -600 -320 0 0 {name=p-320 lab=C}
-C {ipin.sym} -600 -300 0 0 {name=p-300 lab=D}
-C {opin.sym} -600 -280 0 0 {name=p-280 lab=Y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=Y}
-C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -270 0 0 {name=l6 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 180 -300 0 0 {name=l7 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 -300 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MPC l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 -270 0 0 {name=l10 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 380 -300 0 0 {name=l11 sig_type=std_logic lab=C}
-C {lab_pin.sym} 420 -300 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MPD l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -270 0 0 {name=l14 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 580 -300 0 0 {name=l15 sig_type=std_logic lab=D}
-C {lab_pin.sym} 620 -300 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -20 0 0 0 {name=l19 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l21 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 20 130 0 0 {name=l22 sig_type=std_logic lab=n2}
-C {lab_pin.sym} -20 100 0 0 {name=l23 sig_type=std_logic lab=B}
-C {lab_pin.sym} 20 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNC l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=n3}
-C {lab_pin.sym} -20 200 0 0 {name=l27 sig_type=std_logic lab=C}
-C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MND l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 20 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 300 0 0 {name=l31 sig_type=std_logic lab=D}
-C {lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {parallel pull-ups, one on each input} 80 -360 0 0 0.2 0.2 {}
+T {four in series, so 4x width} 660 -60 0 0 0.2 0.2 {}
+N 20 -300 20 -250 {lab=VDD}
+N 20 -220 40 -220 {lab=VDD}
+N 40 -300 40 -220 {lab=VDD}
+N 20 -190 20 -140 {lab=Y}
+N -20 -220 -20 -60 {lab=A}
+N 140 -300 140 -250 {lab=VDD}
+N 140 -220 160 -220 {lab=VDD}
+N 160 -300 160 -220 {lab=VDD}
+N 140 -190 140 -140 {lab=Y}
+N 100 -220 100 40 {lab=B}
+N 260 -300 260 -250 {lab=VDD}
+N 260 -220 280 -220 {lab=VDD}
+N 280 -300 280 -220 {lab=VDD}
+N 260 -190 260 -140 {lab=Y}
+N 220 -220 220 140 {lab=C}
+N 380 -300 380 -250 {lab=VDD}
+N 380 -220 400 -220 {lab=VDD}
+N 400 -300 400 -220 {lab=VDD}
+N 380 -190 380 -140 {lab=Y}
+N 340 -220 340 240 {lab=D}
+N -240 -300 20 -300 {lab=VDD}
+N 20 -300 40 -300 {lab=VDD}
+N 40 -300 140 -300 {lab=VDD}
+N 140 -300 160 -300 {lab=VDD}
+N 160 -300 260 -300 {lab=VDD}
+N 260 -300 280 -300 {lab=VDD}
+N 280 -300 380 -300 {lab=VDD}
+N 380 -300 400 -300 {lab=VDD}
+N 20 -140 140 -140 {lab=Y}
+N 140 -140 260 -140 {lab=Y}
+N 260 -140 380 -140 {lab=Y}
+N 380 -140 540 -140 {lab=Y}
+N 540 -140 720 -140 {lab=Y}
+N 540 -140 540 -90 {lab=Y}
+N 540 -60 570 -60 {lab=VSS}
+N -200 -60 -20 -60 {lab=A}
+N -20 -60 500 -60 {lab=A}
+N 540 -30 540 10 {lab=#net1}
+N 540 40 570 40 {lab=VSS}
+N -200 40 100 40 {lab=B}
+N 100 40 500 40 {lab=B}
+N 540 70 540 110 {lab=#net2}
+N 540 140 570 140 {lab=VSS}
+N -200 140 220 140 {lab=C}
+N 220 140 500 140 {lab=C}
+N 540 170 540 210 {lab=#net3}
+N 540 240 570 240 {lab=VSS}
+N -200 240 340 240 {lab=D}
+N 340 240 500 240 {lab=D}
+N 540 270 540 340 {lab=VSS}
+N 570 -60 570 40 {lab=VSS}
+N 570 40 570 140 {lab=VSS}
+N 570 140 570 240 {lab=VSS}
+N 570 240 570 340 {lab=VSS}
+N -240 340 540 340 {lab=VSS}
+N 540 340 570 340 {lab=VSS}
+C {iopin.sym} -240 -300 0 1 {name=p1 lab=VDD sim_pinnumber=1}
+C {iopin.sym} -240 340 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {ipin.sym} -200 -60 0 0 {name=p3 lab=A sim_pinnumber=3}
+C {ipin.sym} -200 40 0 0 {name=p4 lab=B sim_pinnumber=4}
+C {ipin.sym} -200 140 0 0 {name=p5 lab=C sim_pinnumber=5}
+C {ipin.sym} -200 240 0 0 {name=p6 lab=D sim_pinnumber=6}
+C {opin.sym} 720 -140 0 0 {name=p7 lab=Y sim_pinnumber=7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -220 0 0 {name=MPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -220 0 0 {name=MPC l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -220 0 0 {name=MPD l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -60 0 0 {name=MNA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=MNB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 140 0 0 {name=MNC l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 240 0 0 {name=MND l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

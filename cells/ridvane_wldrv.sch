@@ -4,38 +4,57 @@ K {}
 V {}
 S {}
 E {}
-T {only deselects} 90 -310 0 0 0.2 0.2 {}
-T {drives the output gate down} 90 -110 0 0 0.2 0.2 {}
-T {near 500 ohm on 0.65 pF} 290 -310 0 0 0.2 0.2 {}
-T {holds off the neighbour glitch} 290 -110 0 0 0.2 0.2 {}
-T {beats the shifter PMOS} 490 -110 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -400 0 0 {name=p-400 lab=VWL}
-C {iopin.sym} -600 -380 0 0 {name=p-380 lab=VSS}
-C {ipin.sym} -600 -360 0 0 {name=p-360 lab=IN}
-C {ipin.sym} -600 -340 0 0 {name=p-340 lab=HOLD}
-C {opin.sym} -600 -320 0 0 {name=p-320 lab=WL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=VWL}
-C {lab_pin.sym} 20 -270 0 0 {name=l2 sig_type=std_logic lab=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l3 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=VWL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 sig_type=std_logic lab=X}
-C {lab_pin.sym} 20 -70 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 -100 0 0 {name=l7 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 0 {name=l9 sig_type=std_logic lab=VWL}
-C {lab_pin.sym} 220 -270 0 0 {name=l10 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 180 -300 0 0 {name=l11 sig_type=std_logic lab=X}
-C {lab_pin.sym} 220 -300 0 0 {name=l12 sig_type=std_logic lab=VWL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MN2 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 0 {name=l13 sig_type=std_logic lab=WL}
-C {lab_pin.sym} 220 -70 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 -100 0 0 {name=l15 sig_type=std_logic lab=X}
-C {lab_pin.sym} 220 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MNH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 0 {name=l17 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 -70 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 -100 0 0 {name=l19 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 420 -100 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {only deselects} 70 -320 0 0 0.2 0.2 {}
+T {drives the output gate down} 70 -80 0 0 0.2 0.2 {}
+T {near 500 ohm on 0.65 pF} 310 -320 0 0 0.2 0.2 {}
+T {holds off the neighbour glitch} 310 -80 0 0 0.2 0.2 {}
+T {beats the shifter PMOS} -230 0 0 0 0.2 0.2 {}
+N 20 -360 20 -290 {lab=VWL}
+N 20 -260 40 -260 {lab=VWL}
+N 40 -360 40 -260 {lab=VWL}
+N 20 -110 20 60 {lab=VSS}
+N 20 -140 40 -140 {lab=VSS}
+N 40 -140 40 60 {lab=VSS}
+N 20 -230 20 -200 {lab=#net1}
+N 20 -200 20 -170 {lab=#net1}
+N -20 -260 -20 -200 {lab=IN}
+N -20 -200 -20 -140 {lab=IN}
+N 260 -360 260 -290 {lab=VWL}
+N 260 -260 280 -260 {lab=VWL}
+N 280 -360 280 -260 {lab=VWL}
+N 260 -110 260 60 {lab=VSS}
+N 260 -140 280 -140 {lab=VSS}
+N 280 -140 280 60 {lab=VSS}
+N 260 -230 260 -200 {lab=WL}
+N 260 -200 260 -170 {lab=WL}
+N 220 -260 220 -200 {lab=#net1}
+N 220 -200 220 -140 {lab=#net1}
+N -240 -200 -120 -200 {lab=IN}
+N -120 -200 -20 -200 {lab=IN}
+N 20 -200 220 -200 {lab=#net1}
+N 260 -200 480 -200 {lab=WL}
+N -120 -200 -120 -90 {lab=IN}
+N -240 -60 -160 -60 {lab=HOLD}
+N -120 -30 -120 60 {lab=VSS}
+N -120 -60 -100 -60 {lab=VSS}
+N -100 -60 -100 60 {lab=VSS}
+N -280 -360 20 -360 {lab=VWL}
+N 20 -360 40 -360 {lab=VWL}
+N 40 -360 260 -360 {lab=VWL}
+N 260 -360 280 -360 {lab=VWL}
+N -280 60 -120 60 {lab=VSS}
+N -120 60 -100 60 {lab=VSS}
+N -100 60 20 60 {lab=VSS}
+N 20 60 40 60 {lab=VSS}
+N 40 60 260 60 {lab=VSS}
+N 260 60 280 60 {lab=VSS}
+C {iopin.sym} -280 -360 0 1 {name=p1 lab=VWL sim_pinnumber=1}
+C {iopin.sym} -280 60 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {ipin.sym} -240 -200 0 0 {name=p3 lab=IN sim_pinnumber=3}
+C {ipin.sym} -240 -60 0 0 {name=p4 lab=HOLD sim_pinnumber=4}
+C {opin.sym} 480 -200 0 0 {name=p5 lab=WL sim_pinnumber=5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -140 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -260 0 0 {name=MP2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -140 0 0 {name=MN2 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -60 0 0 {name=MNH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
