@@ -25,6 +25,9 @@ build/netlist/%.spice: cells/%.sch
 	cd cells && $(XSCHEM) -o ../$(dir $@) $(notdir $<)
 	@test -s $@
 
+# the address buffer netlist carries the bit cell inside it
+build/netlist/ridvane_addrbuf.spice: cells/ridvane_addrbit.sch cells/ridvane_addrbit.sym
+
 # hv gate probes of the whole-macro benches, from the built netlists
 PROBE_SOURCE_macro := benches/lib/macro.sp
 PROBE_MASTER_macro := ridvane

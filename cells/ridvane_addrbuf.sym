@@ -6,54 +6,54 @@ template="name=x1"
 T {@symname} -85.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -132 0 0 0.2 0.2 {}
 P 4 5 130 -120 -130 -120 -130 120 130 120 130 -120 {}
-B 5 147.5 -112.5 152.5 -107.5 {name=VDD dir=inout}
+B 5 147.5 -112.5 152.5 -107.5 {name=VDD dir=inout sim_pinnumber=1}
 L 7 130 -110 150 -110 {}
 T {VDD} 125 -114 0 1 0.2 0.2 {}
-B 5 147.5 -92.5 152.5 -87.5 {name=VWL dir=inout}
-L 7 130 -90 150 -90 {}
-T {VWL} 125 -94 0 1 0.2 0.2 {}
-B 5 147.5 -72.5 152.5 -67.5 {name=VSS dir=inout}
-L 7 130 -70 150 -70 {}
-T {VSS} 125 -74 0 1 0.2 0.2 {}
-B 5 -152.5 -112.5 -147.5 -107.5 {name=A0 dir=in}
+B 5 -152.5 -112.5 -147.5 -107.5 {name=EN dir=in sim_pinnumber=8}
 L 4 -150 -110 -130 -110 {}
-T {A0} -125 -114 0 0 0.2 0.2 {}
-B 5 -152.5 -92.5 -147.5 -87.5 {name=A1 dir=in}
+T {EN} -125 -114 0 0 0.2 0.2 {}
+B 5 -152.5 -92.5 -147.5 -87.5 {name=A0 dir=in sim_pinnumber=4}
 L 4 -150 -90 -130 -90 {}
-T {A1} -125 -94 0 0 0.2 0.2 {}
-B 5 -152.5 -72.5 -147.5 -67.5 {name=A2 dir=in}
-L 4 -150 -70 -130 -70 {}
-T {A2} -125 -74 0 0 0.2 0.2 {}
-B 5 -152.5 -52.5 -147.5 -47.5 {name=A3 dir=in}
-L 4 -150 -50 -130 -50 {}
-T {A3} -125 -54 0 0 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=EN dir=in}
-L 4 -150 -30 -130 -30 {}
-T {EN} -125 -34 0 0 0.2 0.2 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=A0T dir=out}
+T {A0} -125 -94 0 0 0.2 0.2 {}
+B 5 147.5 -92.5 152.5 -87.5 {name=A0T dir=out sim_pinnumber=9}
+L 4 130 -90 150 -90 {}
+T {A0T} 125 -94 0 1 0.2 0.2 {}
+B 5 147.5 -72.5 152.5 -67.5 {name=A0C dir=out sim_pinnumber=10}
+L 4 130 -70 150 -70 {}
+T {A0C} 125 -74 0 1 0.2 0.2 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=A1T dir=out sim_pinnumber=11}
 L 4 130 -50 150 -50 {}
-T {A0T} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=A0C dir=out}
+T {A1T} 125 -54 0 1 0.2 0.2 {}
+B 5 -152.5 -72.5 -147.5 -67.5 {name=A1 dir=in sim_pinnumber=5}
+L 4 -150 -70 -130 -70 {}
+T {A1} -125 -74 0 0 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=A1C dir=out sim_pinnumber=12}
 L 4 130 -30 150 -30 {}
-T {A0C} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=A1T dir=out}
+T {A1C} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=A2T dir=out sim_pinnumber=13}
 L 4 130 -10 150 -10 {}
-T {A1T} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=A1C dir=out}
+T {A2T} 125 -14 0 1 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=A2 dir=in sim_pinnumber=6}
+L 4 -150 -50 -130 -50 {}
+T {A2} -125 -54 0 0 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=A2C dir=out sim_pinnumber=14}
 L 4 130 10 150 10 {}
-T {A1C} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=A2T dir=out}
+T {A2C} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=A3T dir=out sim_pinnumber=15}
 L 4 130 30 150 30 {}
-T {A2T} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=A2C dir=out}
+T {A3T} 125 26 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=A3 dir=in sim_pinnumber=7}
+L 4 -150 -30 -130 -30 {}
+T {A3} -125 -34 0 0 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=A3C dir=out sim_pinnumber=16}
 L 4 130 50 150 50 {}
-T {A2C} 125 46 0 1 0.2 0.2 {}
-B 5 147.5 67.5 152.5 72.5 {name=A3T dir=out}
-L 4 130 70 150 70 {}
-T {A3T} 125 66 0 1 0.2 0.2 {}
-B 5 147.5 87.5 152.5 92.5 {name=A3C dir=out}
+T {A3C} 125 46 0 1 0.2 0.2 {}
+B 5 147.5 67.5 152.5 72.5 {name=VWL dir=inout sim_pinnumber=2}
+L 7 130 70 150 70 {}
+T {VWL} 125 66 0 1 0.2 0.2 {}
+B 5 147.5 87.5 152.5 92.5 {name=HOLD dir=out sim_pinnumber=17}
 L 4 130 90 150 90 {}
-T {A3C} 125 86 0 1 0.2 0.2 {}
-B 5 147.5 107.5 152.5 112.5 {name=HOLD dir=out}
-L 4 130 110 150 110 {}
-T {HOLD} 125 106 0 1 0.2 0.2 {}
+T {HOLD} 125 86 0 1 0.2 0.2 {}
+B 5 147.5 107.5 152.5 112.5 {name=VSS dir=inout sim_pinnumber=3}
+L 7 130 110 150 110 {}
+T {VSS} 125 106 0 1 0.2 0.2 {}
