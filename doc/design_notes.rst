@@ -77,3 +77,16 @@ Benches
   1 pF, the pin and pad of a bench reference, and the run completes.
 * With the maximum time step tied to a 0.1 ns print step, the walk took more than 17 minutes at tt.
   The print step is now 1 to 2 ns, and ngspice still takes short steps on every edge.
+
+Schematics
+----------
+
+* make symbols never renewed a symbol. Without a display, xschem keeps a symbol that already exists
+  and says nothing, and the rule's own netlist run left files in build/netlist without their .subckt
+  line, which make then took as current. The rule now removes each symbol first and writes no
+  netlist.
+* make_symbol orders a symbol's pins by their height on the sheet, and the netlist follows the
+  symbol. A schematic drawn with ground at the bottom would move VSS in the port list. The cells
+  drawn with wires (ridvane_nand4, ridvane_ls, ridvane_wldrv, ridvane_addrbit, ridvane_addrbuf)
+  carry sim_pinnumber on every port instance in the order of their .subckt line, and a port added
+  later needs one too.
