@@ -10,14 +10,15 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists symbols test walk bench signoff clean
+.PHONY: all netlists layout picture symbols test walk bench signoff clean
 
-all: netlists
+all: netlists layout
 
 HAND := $(wildcard netlist/*.spice)
 PROBES := build/bench/hv_macro.inc build/bench/hv_startup.inc build/bench/hv_static.inc
 
-netlists: $(NETLISTS) $(PROBES)
+# The whole-macro benches simulate the extracted slice, so its layout is built with the netlists.
+netlists: $(NETLISTS) $(PROBES) layout
 
 # xschem needs its own folder under HOME, which CI starts without
 build/netlist/%.spice: cells/%.sch
@@ -37,6 +38,32 @@ PROBE_MASTER_static := static_bench
 build/bench/hv_%.inc: $$(PROBE_SOURCE_$$*) $(NETLISTS) $(HAND) ridvane/hvprobe.py
 	@mkdir -p $(dir $@)
 	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) --out $@
+
+# SLICE LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_GDS := build/layout/ridvane_slice4.gds
+
+layout: $(SLICE_GDS) build/netlist/ridvane_slice4_lvs.spice build/bench/ridvane_array6.sp
+
+# Magic does not stop on a script error in batch mode, so the GDS is removed first and checked after.
+$(SLICE_GDS): layout/ridvane_slice4.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "layout: no GDS, see $(dir $@)magic.log" >&2; exit 1; }
+	@grep -h '^ridvane_slice4:' $(dir $@)magic.log
+
+# the schematic that LVS reads: the slice and its leaf cells
+build/netlist/ridvane_slice4_lvs.spice: build/netlist/ridvane_nand4.spice build/netlist/ridvane_ls.spice build/netlist/ridvane_wldrv.spice netlist/ridvane_slice4.spice
+	cat $^ > $@
+
+# wordline ladder of the slice bench: its four rows and the neighbour on each side
+build/bench/ridvane_array6.sp: ridvane/array.py
+	@mkdir -p $(dir $@)
+	python3 -m ridvane.array --rows 6 > $@
+
+picture: $(SLICE_GDS)
+	$(PYTHON_EXE) -m ridvane.layout_png $< --out doc/slice_layout.png --width 900
 
 # symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way
 symbols:

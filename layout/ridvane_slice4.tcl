@@ -7,7 +7,7 @@
 proc um {value} {return [format %.3fum $value]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
@@ -84,7 +84,7 @@ proc place {cell x_left} {
     set x [expr {$x_left + ($nf * $step + 0.30) / 2.0}]
     set shift [expr {$side eq "top" ? 0.095 : -0.095}]
     set y [expr {$diff_bottom + $w / 2.0 + $shift}]
-    box [um $x] [um $y] [um $x] [um $y]
+    box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
     return $x
 }
@@ -343,7 +343,7 @@ load ridvane_slice4 -silent
 set rows 4
 set height [expr {$rows * $pitch}]
 for {set row 0} {$row < $rows} {incr row} {
-    box [um 0] [um [expr {$row * $pitch}]] [um 0] [um [expr {$row * $pitch}]]
+    box values [um 0] [um [expr {$row * $pitch}]] [um 0] [um [expr {$row * $pitch}]]
     getcell slice4_row child 0 0
 }
 
@@ -377,7 +377,7 @@ foreach name {A2 A3} row {1 2} {
 
 # PORT LABELS
 proc port_label {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     select area label
     port make

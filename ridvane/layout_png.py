@@ -1,0 +1,39 @@
+"""Picture of a GDS layout with the kit's layer colours, through KLayout's Python module."""
+
+import argparse
+import os
+import sys
+
+
+def render(gds, png, layers, width, height=None):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    if layers:
+        view.load_layer_props(layers)
+    view.max_hier()
+    view.zoom_fit()
+    if height is None:
+        box = view.box()
+        height = max(1, round(width * box.height() / box.width()))
+    view.save_image(png, width, height)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--width", type=int, default=1200)
+    default_layers = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    parser.add_argument("--layers", default=default_layers)
+    args = parser.parse_args(argv)
+    if not os.path.isfile(args.gds):
+        sys.exit(f"layout_png: no layout at {args.gds}")
+    if not os.path.isfile(args.layers):
+        sys.exit(f"layout_png: no layer properties at {args.layers}")
+    render(args.gds, args.out, args.layers, args.width)
+
+
+if __name__ == "__main__":
+    main()
