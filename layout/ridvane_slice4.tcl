@@ -1,6 +1,3 @@
-# Magic batch script: magic -dnull -noconsole -rcfile <kit magicrc> ridvane_slice4.tcl
-# Writes ridvane_slice4.gds into the working folder.
-
 # GEOMETRY HELPERS
 # Coordinates are in um. Row coordinates have the VSS rail at y = 0.
 
@@ -90,7 +87,7 @@ proc place {cell x_left} {
 }
 
 # Source and drain columns, numbered from the left
-proc col {cell x k} {
+proc column {cell x k} {
     global device
     lassign $device($cell) w nf step
     return [expr {$x + ($k - $nf / 2.0) * $step}]
@@ -112,8 +109,8 @@ proc gate_top {cell} {
     return [expr {$diff_bottom + [lindex $device($cell) 0] + 0.22}]
 }
 
-# Extend a source or drain strip of metal1 down to y, or up to y
-proc extend {x y} {
+# Source and drain strips of metal1 extended down or up to y
+proc extend_down {x y} {
     global diff_bottom
     set bottom [expr {$diff_bottom + 0.07}]
     vwire m1 $x $y $bottom 0.26
@@ -143,45 +140,45 @@ set upper_rail 6.31         ;# centre of the VDD and VWL rails, metal1, 0.30 wid
 # DEVICE CELLS
 device_cell slice4_nand_nmos lv_nmos 2.0 4 top
 device_cell slice4_nand_pmos lv_pmos 1.0 4 top
-device_cell slice4_ls_pmos lv_pmos 2.0 2 bottom
-device_cell slice4_ls_nmos lv_nmos 4.0 2 top
+device_cell slice4_shifter_pmos lv_pmos 2.0 2 bottom
+device_cell slice4_shifter_nmos lv_nmos 4.0 2 top
 device_cell slice4_pair_nmos hv_nmos 3.0 2 top 1
 device_cell slice4_pair_pmos hv_pmos 0.6 1 bottom
-device_cell slice4_drv_pmos_in hv_pmos 2.0 1 bottom
-device_cell slice4_drv_pmos_out hv_pmos 5.0 8 bottom 1
-device_cell slice4_drv_nmos_in hv_nmos 4.0 1 top
-device_cell slice4_drv_nmos_hold hv_nmos 1.0 1 top
-device_cell slice4_drv_nmos_out hv_nmos 3.0 2 top 1
+device_cell slice4_driver_mp1 hv_pmos 2.0 1 bottom
+device_cell slice4_driver_mp2 hv_pmos 5.0 8 bottom 1
+device_cell slice4_driver_mn1 hv_nmos 4.0 1 top
+device_cell slice4_driver_mnh hv_nmos 1.0 1 top
+device_cell slice4_driver_mn2 hv_nmos 3.0 2 top 1
 
 # ROW
 load slice4_row -silent
 
-set nn [place slice4_nand_nmos 5.70]
-set np [place slice4_nand_pmos 9.24]
-set lp [place slice4_ls_pmos 12.48]
-set ln [place slice4_ls_nmos 15.30]
-set ha [place slice4_pair_nmos 17.92]
-set hb [place slice4_pair_nmos 20.88]
-set pb [place slice4_pair_pmos 24.24]
-set pa [place slice4_pair_pmos 26.17]
-set p1 [place slice4_drv_pmos_in 28.40]
-set p2 [place slice4_drv_pmos_out 30.60]
-set n1 [place slice4_drv_nmos_in 39.00]
-set nh [place slice4_drv_nmos_hold 41.30]
-set n2 [place slice4_drv_nmos_out 43.23]
+set nand_nmos [place slice4_nand_nmos 5.70]
+set nand_pmos [place slice4_nand_pmos 9.24]
+set shifter_pmos [place slice4_shifter_pmos 12.48]
+set shifter_nmos [place slice4_shifter_nmos 15.30]
+set mna [place slice4_pair_nmos 17.92]
+set mnb [place slice4_pair_nmos 20.88]
+set mpb [place slice4_pair_pmos 24.24]
+set mpa [place slice4_pair_pmos 26.17]
+set mp1 [place slice4_driver_mp1 28.40]
+set mp2 [place slice4_driver_mp2 30.60]
+set mn1 [place slice4_driver_mn1 39.00]
+set mnh [place slice4_driver_mnh 41.30]
+set mn2 [place slice4_driver_mn2 43.23]
 
 set row_width 47.40
 set bus(vss_left) 4.60
-set bus(vdd) [col slice4_nand_pmos $np 2]
+set bus(vdd) [column slice4_nand_pmos $nand_pmos 2]
 set bus(vwl) 27.80
-set bus(hold) [gate slice4_drv_nmos_hold $nh 0]
+set bus(hold) [gate slice4_driver_mnh $mnh 0]
 set bus(vss_right) 46.30
 set input_start 3.90
 
-set x_y_stub 14.85          ;# Y rises to the shifter NMOS gate
-set x_outb_low 27.80        ;# OUTB reaches the lower gates of MPA and MP1
-set x_x_low 30.00           ;# X reaches the lower gate strap of MP2
-set x_outb_high 40.70       ;# OUTB drops to the hold NMOS drain
+set x_y_riser 14.85         ;# Y rises to the shifter NMOS gate
+set x_outb_riser 27.80      ;# OUTB reaches the lower gates of MPA and MP1
+set x_x_riser 30.00         ;# X reaches the lower gate strap of MP2
+set x_outb_drop 40.70       ;# OUTB drops to the drain of MNH
 
 # WELLS AND TAPS
 rect nwell 8.74 0 14.30 $pitch
@@ -191,10 +188,10 @@ tap psd psc 15.20 0 16.80 $rail_top
 tap hvpsd hvpsc 39.00 0 45.20 $rail_top
 tap nsd nsc 9.30 [expr {$upper_rail - 0.15}] 13.80 [expr {$upper_rail + 0.15}]
 
-# The VWL well tap sits beside MPA, away from the rail, because a thick-oxide tie needs 0.62 um of
-# well around it and the rail is only 0.24 um from the end of the well at the slice's top edge.
+# The VWL well tap sits beside MPA rather than under the rail, because a thick-oxide tie needs
+# 0.62 um of well around it and the well ends 0.24 um above the rail at the slice's top edge.
 tap hvnsd hvnsc 27.55 3.70 28.05 5.20
-rect m1 [expr {[col slice4_pair_pmos $pa 1] - 0.13}] 3.70 28.05 5.20
+rect m1 [expr {[column slice4_pair_pmos $mpa 1] - 0.13}] 3.70 28.05 5.20
 
 # RAILS
 rect m1 0 0 $row_width $rail_top
@@ -203,134 +200,134 @@ hwire m1 $upper_rail 23.90 38.00
 
 # NAND4
 # The NMOS stack runs from Y on the left to VSS on the right, gates A to D in that order.
-set x_y [col slice4_nand_nmos $nn 0]
-extend [col slice4_nand_nmos $nn 4] $rail_top
+set x_nand_nmos_y [column slice4_nand_nmos $nand_nmos 0]
+extend_down [column slice4_nand_nmos $nand_nmos 4] $rail_top
 foreach k {0 1 2 3} level {5 6 7 8} {
     set y $L($level)
-    set x_end [gate slice4_nand_pmos $np $k]
+    set x_end [gate slice4_nand_pmos $nand_pmos $k]
     hwire m2 $y $input_start [expr {$x_end + 0.15}]
-    gate_via slice4_nand_nmos [gate slice4_nand_nmos $nn $k] $y
+    gate_via slice4_nand_nmos [gate slice4_nand_nmos $nand_nmos $k] $y
     gate_via slice4_nand_pmos $x_end $y
 }
-foreach k {0 2 4} {via1 [col slice4_nand_pmos $np $k] $L(1)}
-via1 $x_y $L(1)
-extend [col slice4_nand_pmos $np 1] [expr {$gate_low - $m1_pc_half}]
-extend [col slice4_nand_pmos $np 3] [expr {$gate_low - $m1_pc_half}]
-low_line [expr {[col slice4_nand_pmos $np 1] - 0.13}] [expr {[col slice4_nand_pmos $np 3] + 0.13}]
+foreach k {0 2 4} {via1 [column slice4_nand_pmos $nand_pmos $k] $L(1)}
+via1 $x_nand_nmos_y $L(1)
+extend_down [column slice4_nand_pmos $nand_pmos 1] [expr {$gate_low - $m1_pc_half}]
+extend_down [column slice4_nand_pmos $nand_pmos 3] [expr {$gate_low - $m1_pc_half}]
+low_line [expr {[column slice4_nand_pmos $nand_pmos 1] - 0.13}] [expr {[column slice4_nand_pmos $nand_pmos 3] + 0.13}]
 line_via1 $bus(vdd) $gate_low
 stack $bus(vdd) $gate_low 2 4
 
 # Y
-hwire m2 $L(1) [expr {$x_y - 0.15}] [expr {$x_y_stub + 0.15}]
-set x_nand_out [col slice4_nand_pmos $np 4]
-extend $x_nand_out [expr {$gate_low - $m1_pc_half}]
-low_line [expr {$x_nand_out - 0.13}] [gate slice4_ls_pmos $lp 0]
-via2 $x_y_stub $L(1)
-vwire m3 $x_y_stub $L(1) $L(10)
-via2 $x_y_stub $L(10)
-set x_ln_y [gate slice4_ls_nmos $ln 0]
-hwire m2 $L(10) [expr {$x_y_stub - 0.15}] [expr {$x_ln_y + 0.15}]
-gate_via slice4_ls_nmos $x_ln_y $L(10)
+hwire m2 $L(1) [expr {$x_nand_nmos_y - 0.15}] [expr {$x_y_riser + 0.15}]
+set x_nand_y [column slice4_nand_pmos $nand_pmos 4]
+extend_down $x_nand_y [expr {$gate_low - $m1_pc_half}]
+low_line [expr {$x_nand_y - 0.13}] [gate slice4_shifter_pmos $shifter_pmos 0]
+via2 $x_y_riser $L(1)
+vwire m3 $x_y_riser $L(1) $L(10)
+via2 $x_y_riser $L(10)
+set x_shifter_y [gate slice4_shifter_nmos $shifter_nmos 0]
+hwire m2 $L(10) [expr {$x_y_riser - 0.15}] [expr {$x_shifter_y + 0.15}]
+gate_via slice4_shifter_nmos $x_shifter_y $L(10)
 
 # LEVEL SHIFTER, LOW SIDE
 # Shifter PMOS columns: N1, VDD, N2. Shifter NMOS columns: N1, VSS, N2.
-extend_up slice4_ls_pmos [col slice4_ls_pmos $lp 1] [expr {$upper_rail - 0.15}]
-extend [col slice4_ls_nmos $ln 1] $rail_top
-set x_n1 [col slice4_ls_nmos $ln 0]
-extend $x_n1 [expr {$gate_low - $m1_pc_half}]
-low_line [gate slice4_ls_pmos $lp 1] [expr {$x_n1 + 0.13}]
+extend_up slice4_shifter_pmos [column slice4_shifter_pmos $shifter_pmos 1] [expr {$upper_rail - 0.15}]
+extend_down [column slice4_shifter_nmos $shifter_nmos 1] $rail_top
+set x_shifter_n1 [column slice4_shifter_nmos $shifter_nmos 0]
+extend_down $x_shifter_n1 [expr {$gate_low - $m1_pc_half}]
+low_line [gate slice4_shifter_pmos $shifter_pmos 1] [expr {$x_shifter_n1 + 0.13}]
 
 # N1
-set x_hb_n1 [col slice4_pair_nmos $hb 1]
-hwire m2 $L(2) [expr {[col slice4_ls_pmos $lp 0] - 0.15}] [expr {$x_hb_n1 + 0.15}]
-via1 [col slice4_ls_pmos $lp 0] $L(2)
-via1 $x_n1 $L(2)
-via1 $x_hb_n1 $L(2)
-via2 $x_n1 $L(2)
-vwire m3 $x_n1 $L(2) $L(9)
-via2 $x_n1 $L(9)
-set x_ha_gate [gate slice4_pair_nmos $ha 0]
-hwire m2 $L(9) [expr {$x_n1 - 0.15}] [expr {$x_ha_gate + 0.15}]
-gate_via slice4_ls_nmos [gate slice4_ls_nmos $ln 1] $L(9)
-gate_via slice4_pair_nmos $x_ha_gate $L(9)
+set x_mnb_n1 [column slice4_pair_nmos $mnb 1]
+hwire m2 $L(2) [expr {[column slice4_shifter_pmos $shifter_pmos 0] - 0.15}] [expr {$x_mnb_n1 + 0.15}]
+via1 [column slice4_shifter_pmos $shifter_pmos 0] $L(2)
+via1 $x_shifter_n1 $L(2)
+via1 $x_mnb_n1 $L(2)
+via2 $x_shifter_n1 $L(2)
+vwire m3 $x_shifter_n1 $L(2) $L(9)
+via2 $x_shifter_n1 $L(9)
+set x_mna_gate [gate slice4_pair_nmos $mna 0]
+hwire m2 $L(9) [expr {$x_shifter_n1 - 0.15}] [expr {$x_mna_gate + 0.15}]
+gate_via slice4_shifter_nmos [gate slice4_shifter_nmos $shifter_nmos 1] $L(9)
+gate_via slice4_pair_nmos $x_mna_gate $L(9)
 
 # N2
-set x_ha_n2 [col slice4_pair_nmos $ha 1]
-hwire m2 $L(3) [expr {[col slice4_ls_pmos $lp 2] - 0.15}] [expr {$x_ha_n2 + 0.15}]
-via1 [col slice4_ls_pmos $lp 2] $L(3)
-via1 [col slice4_ls_nmos $ln 2] $L(3)
-via1 $x_ha_n2 $L(3)
-via2 $x_ha_n2 $L(3)
-vwire m3 $x_ha_n2 $L(3) $L(7)
-via2 $x_ha_n2 $L(7)
-hwire m2 $L(7) [expr {$x_ha_n2 - 0.15}] [expr {$x_hb_n1 + 0.15}]
-via1 $x_hb_n1 $L(7)
+set x_mna_n2 [column slice4_pair_nmos $mna 1]
+hwire m2 $L(3) [expr {[column slice4_shifter_pmos $shifter_pmos 2] - 0.15}] [expr {$x_mna_n2 + 0.15}]
+via1 [column slice4_shifter_pmos $shifter_pmos 2] $L(3)
+via1 [column slice4_shifter_nmos $shifter_nmos 2] $L(3)
+via1 $x_mna_n2 $L(3)
+via2 $x_mna_n2 $L(3)
+vwire m3 $x_mna_n2 $L(3) $L(7)
+via2 $x_mna_n2 $L(7)
+hwire m2 $L(7) [expr {$x_mna_n2 - 0.15}] [expr {$x_mnb_n1 + 0.15}]
+via1 $x_mnb_n1 $L(7)
 
 # LEVEL SHIFTER, HIGH SIDE
 # MNA columns: OUT, N2, OUT. MNB columns: OUTB, N1, OUTB. MPA and MPB: drain, then VWL.
-foreach x [list $pb $pa] {extend_up slice4_pair_pmos [col slice4_pair_pmos $x 1] [expr {$upper_rail - 0.15}]}
+foreach x [list $mpb $mpa] {extend_up slice4_pair_pmos [column slice4_pair_pmos $x 1] [expr {$upper_rail - 0.15}]}
 
 # OUT
-set x_pa_out [col slice4_pair_pmos $pa 0]
-hwire m2 $L(1) [expr {[col slice4_pair_nmos $ha 0] - 0.15}] [expr {$x_pa_out + 0.15}]
-via1 [col slice4_pair_nmos $ha 0] $L(1)
-via1 [col slice4_pair_nmos $ha 2] $L(1)
-via1 $x_pa_out $L(1)
-set x_out_low [col slice4_pair_nmos $ha 2]
-extend $x_out_low [expr {$gate_low - $m1_pc_half}]
-low_line [expr {$x_out_low - 0.13}] [gate slice4_pair_pmos $pb 0]
+set x_mpa_out [column slice4_pair_pmos $mpa 0]
+hwire m2 $L(1) [expr {[column slice4_pair_nmos $mna 0] - 0.15}] [expr {$x_mpa_out + 0.15}]
+via1 [column slice4_pair_nmos $mna 0] $L(1)
+via1 [column slice4_pair_nmos $mna 2] $L(1)
+via1 $x_mpa_out $L(1)
+set x_mna_out [column slice4_pair_nmos $mna 2]
+extend_down $x_mna_out [expr {$gate_low - $m1_pc_half}]
+low_line [expr {$x_mna_out - 0.13}] [gate slice4_pair_pmos $mpb 0]
 
 # OUTB
-set x_pb_outb [col slice4_pair_pmos $pb 0]
-hwire m2 $L(4) [expr {[col slice4_pair_nmos $hb 0] - 0.15}] [expr {$x_outb_low + 0.15}]
-via1 [col slice4_pair_nmos $hb 0] $L(4)
-via1 [col slice4_pair_nmos $hb 2] $L(4)
-extend_up slice4_pair_pmos $x_pb_outb [expr {$L(9) + 0.15}]
-via1 $x_pb_outb $L(4)
-via1 $x_pb_outb $L(9)
-low_line [gate slice4_pair_pmos $pa 0] [gate slice4_drv_pmos_in $p1 0]
-line_via1 $x_outb_low $gate_low
-vwire m2 $x_outb_low $gate_low $L(4)
-set x_n1_gate [gate slice4_drv_nmos_in $n1 0]
-hwire m2 $L(9) [expr {$x_pb_outb - 0.15}] [expr {$x_outb_high + 0.15}]
-gate_via slice4_drv_nmos_in $x_n1_gate $L(9)
-via2 $x_outb_high $L(9)
-vwire m3 $x_outb_high $L(1) $L(9)
-via2 $x_outb_high $L(1)
-set x_hold_drain [col slice4_drv_nmos_hold $nh 0]
-hwire m2 $L(1) [expr {$x_outb_high - 0.15}] [expr {$x_hold_drain + 0.15}]
-via1 $x_hold_drain $L(1)
+set x_mpb_outb [column slice4_pair_pmos $mpb 0]
+hwire m2 $L(4) [expr {[column slice4_pair_nmos $mnb 0] - 0.15}] [expr {$x_outb_riser + 0.15}]
+via1 [column slice4_pair_nmos $mnb 0] $L(4)
+via1 [column slice4_pair_nmos $mnb 2] $L(4)
+extend_up slice4_pair_pmos $x_mpb_outb [expr {$L(9) + 0.15}]
+via1 $x_mpb_outb $L(4)
+via1 $x_mpb_outb $L(9)
+low_line [gate slice4_pair_pmos $mpa 0] [gate slice4_driver_mp1 $mp1 0]
+line_via1 $x_outb_riser $gate_low
+vwire m2 $x_outb_riser $gate_low $L(4)
+set x_mn1_gate [gate slice4_driver_mn1 $mn1 0]
+hwire m2 $L(9) [expr {$x_mpb_outb - 0.15}] [expr {$x_outb_drop + 0.15}]
+gate_via slice4_driver_mn1 $x_mn1_gate $L(9)
+via2 $x_outb_drop $L(9)
+vwire m3 $x_outb_drop $L(1) $L(9)
+via2 $x_outb_drop $L(1)
+set x_mnh_drain [column slice4_driver_mnh $mnh 0]
+hwire m2 $L(1) [expr {$x_outb_drop - 0.15}] [expr {$x_mnh_drain + 0.15}]
+via1 $x_mnh_drain $L(1)
 
 # DRIVER
 # MP1: X, VWL. MP2: WL on even columns, VWL on odd. MN1: X, VSS. MNH: OUTB, VSS. MN2: WL, VSS, WL.
-extend_up slice4_drv_pmos_in [col slice4_drv_pmos_in $p1 1] [expr {$upper_rail - 0.15}]
-foreach k {1 3 5 7} {extend_up slice4_drv_pmos_out [col slice4_drv_pmos_out $p2 $k] [expr {$upper_rail - 0.15}]}
-extend [col slice4_drv_nmos_in $n1 1] $rail_top
-extend [col slice4_drv_nmos_hold $nh 1] $rail_top
-extend [col slice4_drv_nmos_out $n2 1] $rail_top
+extend_up slice4_driver_mp1 [column slice4_driver_mp1 $mp1 1] [expr {$upper_rail - 0.15}]
+foreach k {1 3 5 7} {extend_up slice4_driver_mp2 [column slice4_driver_mp2 $mp2 $k] [expr {$upper_rail - 0.15}]}
+extend_down [column slice4_driver_mn1 $mn1 1] $rail_top
+extend_down [column slice4_driver_mnh $mnh 1] $rail_top
+extend_down [column slice4_driver_mn2 $mn2 1] $rail_top
 
 # X
-set x_p1_x [col slice4_drv_pmos_in $p1 0]
-set x_n1_x [col slice4_drv_nmos_in $n1 0]
-hwire m2 $L(2) [expr {$x_p1_x - 0.15}] [expr {$x_n1_x + 0.15}]
-via1 $x_p1_x $L(2)
-via1 $x_n1_x $L(2)
-low_line [expr {$x_x_low - 0.145}] [expr {[gate slice4_drv_pmos_out $p2 0] + 0.1}]
-line_via1 $x_x_low $gate_low
-vwire m2 $x_x_low $gate_low $L(2)
-set x_n2_gate [col slice4_drv_nmos_out $n2 1]
-hwire m2 $L(7) [expr {$x_n1_x - 0.15}] [expr {$x_n2_gate + 0.15}]
-via1 $x_n1_x $L(7)
-via1 $x_n2_gate $L(7)
+set x_mp1_x [column slice4_driver_mp1 $mp1 0]
+set x_mn1_x [column slice4_driver_mn1 $mn1 0]
+hwire m2 $L(2) [expr {$x_mp1_x - 0.15}] [expr {$x_mn1_x + 0.15}]
+via1 $x_mp1_x $L(2)
+via1 $x_mn1_x $L(2)
+low_line [expr {$x_x_riser - 0.145}] [expr {[gate slice4_driver_mp2 $mp2 0] + 0.1}]
+line_via1 $x_x_riser $gate_low
+vwire m2 $x_x_riser $gate_low $L(2)
+set x_mn2_gate [column slice4_driver_mn2 $mn2 1]
+hwire m2 $L(7) [expr {$x_mn1_x - 0.15}] [expr {$x_mn2_gate + 0.15}]
+via1 $x_mn1_x $L(7)
+via1 $x_mn2_gate $L(7)
 
 # WL
-hwire m2 $L(3) [expr {[col slice4_drv_pmos_out $p2 0] - 0.15}] $row_width
-foreach k {0 2 4 6 8} {via1 [col slice4_drv_pmos_out $p2 $k] $L(3)}
-via1 [col slice4_drv_nmos_out $n2 0] $L(3)
-via1 [col slice4_drv_nmos_out $n2 2] $L(3)
+hwire m2 $L(3) [expr {[column slice4_driver_mp2 $mp2 0] - 0.15}] $row_width
+foreach k {0 2 4 6 8} {via1 [column slice4_driver_mp2 $mp2 $k] $L(3)}
+via1 [column slice4_driver_mn2 $mn2 0] $L(3)
+via1 [column slice4_driver_mn2 $mn2 2] $L(3)
 
 # HOLD
-gate_via slice4_drv_nmos_hold $bus(hold) $L(5)
+gate_via slice4_driver_mnh $bus(hold) $L(5)
 stack $bus(hold) $L(5) 2 4
 
 # SUPPLY TAPS

@@ -5,18 +5,16 @@ import os
 import sys
 
 
-def render(gds, png, layers, width, height=None):
+def render(gds, png, layers, width):
     import klayout.lay as lay
 
     view = lay.LayoutView()
-    view.load_layout(gds, True)
-    if layers:
-        view.load_layer_props(layers)
+    index = view.load_layout(gds, True)
+    view.load_layer_props(layers)
     view.max_hier()
-    view.zoom_fit()
-    if height is None:
-        box = view.box()
-        height = max(1, round(width * box.height() / box.width()))
+    box = view.cellview(index).layout().top_cell().dbbox()
+    height = max(1, round(width * box.height() / box.width()))
+    view.zoom_box(box.enlarged(0.02 * box.width(), 0.02 * box.height()))
     view.save_image(png, width, height)
 
 
