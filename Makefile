@@ -34,10 +34,13 @@ PROBE_MASTER_startup := startup_bench
 PROBE_SOURCE_static := benches/static.sp
 PROBE_MASTER_static := static_bench
 
+# cells that signoff/ridvane.toml simulates from their extracted layout, whose inner nets have flat names
+DRAWN := ridvane_slice4
+
 .SECONDEXPANSION:
 build/bench/hv_%.inc: $$(PROBE_SOURCE_$$*) $(NETLISTS) $(HAND) ridvane/hvprobe.py
 	@mkdir -p $(dir $@)
-	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) --out $@
+	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) $(addprefix --drawn ,$(DRAWN)) --out $@
 
 # SLICE LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

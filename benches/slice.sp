@@ -68,7 +68,7 @@ end
 let rail_start = v(vwl)
 echo "rail_start_v = $&rail_start"
 
-tran 0.5n 780n 0 0.5n
+tran 1n 780n 0 1n
 
 * RISE OF EACH ROW
 * Each figure runs from the selecting line at VDD/2 to the far end at 90% of the rail before the edge.

@@ -51,6 +51,19 @@ Trim comparator
 * OUT pulses high for 170 to 280 ns after EN rises, while the tail current builds up. It is not
   fixed. The trim engine waits 32 clocks after raising CMPEN, so no decision sees it.
 
+Layout
+------
+
+* The first drawing of the slice failed three rules of the kit's DRC deck (signoff run
+  signoff/slice.toml --only drc,lvs, on the drawn slice). LVS matched from the start.
+* The VWL well tap sat under the upper rail, and in the top row only 0.24 um of NWell was left above
+  it against the 0.62 um that a thick-oxide tie needs (NW.e1). The tap now sits beside MPA in the
+  middle of each row.
+* The via stacks down from the metal4 lines left metal2 and metal3 pads of 0.3 um by 0.3 um, under
+  the minimum area of 0.144 um2 (M2.d, M3.d). The pads inside a stack are now 0.52 um long.
+* The taps were drawn as a single contact box, so Magic placed cuts at the edge of their diffusion
+  (Cnt.c, Cnt.g2). Each tap is now diffusion with its contacts 0.07 um inside.
+
 Benches
 -------
 
@@ -77,3 +90,5 @@ Benches
   1 pF, the pin and pad of a bench reference, and the run completes.
 * With the maximum time step tied to a 0.1 ns print step, the walk took more than 17 minutes at tt.
   The print step is now 1 to 2 ns, and ngspice still takes short steps on every edge.
+* The first slice bench computed half of VDD from {vdd} inside its control block, where ngspice
+  substitutes no parameter, so every edge measure failed. The bench reads VDD from its supply node.

@@ -63,11 +63,17 @@ def deck_instances(deck, masters):
     return found
 
 
-def hv_devices(subcircuits, instances):
-    """(device path, drain, gate, source) with the node names that ngspice gives, for every hv MOS."""
+def hv_devices(subcircuits, instances, drawn=()):
+    """(device path, drain, gate, source) with the node names that ngspice gives, for every hv MOS.
+
+    Instances of a `drawn` cell are simulated as its flat extraction, in which net n of child x1 is
+    named x1_n.
+    """
+    drawn = {name.lower() for name in drawn}
+    entered = set()
     devices = []
 
-    def walk(instance, nets, master, path, names):
+    def walk(nets, master, path, names, base, prefix, flat):
         if master in HV_MODELS:
             drain, gate, source = (names.get(net, net) for net in nets[:3])
             devices.append((path, drain, gate, source))
@@ -78,13 +84,22 @@ def hv_devices(subcircuits, instances):
         if len(ports) != len(nets):
             raise MeasureError(f"{path} has {len(nets)} nets, {master} has {len(ports)} ports")
         inner = dict(zip(ports, (names.get(net, net) for net in nets)))
+        if master in drawn and not flat:
+            entered.add(master)
+            base, prefix, flat = path, "", True
         for child, child_nets, child_master in children:
             # node 0 is global in ngspice, inside a subcircuit too
-            mapped = {net: net if net == "0" else inner.get(net, f"{path}.{net}") for net in child_nets}
-            walk(child, child_nets, child_master, f"{path}.{child}", mapped)
+            mapped = {net: net if net == "0" else inner.get(net, f"{base}.{prefix}{net}") for net in child_nets}
+            if flat:
+                child_base, child_prefix = base, f"{prefix}{child}_"
+            else:
+                child_base, child_prefix = f"{path}.{child}", ""
+            walk(child_nets, child_master, f"{path}.{child}", mapped, child_base, child_prefix, flat)
 
     for instance, nets, master in instances:
-        walk(instance, nets, master, instance, {net: net for net in nets})
+        walk(nets, master, instance, {net: net for net in nets}, instance, "", False)
+    if drawn - entered:
+        raise MeasureError(f"no instance of the drawn cell {', '.join(sorted(drawn - entered))} is probed")
     return devices
 
 
@@ -115,11 +130,13 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--master", action="append", required=True, help="subcircuit whose instances are probed")
     parser.add_argument("--netlist", nargs="+", required=True, help="SPICE files with the subcircuits")
+    parser.add_argument("--drawn", action="append", default=[], help="cell simulated from its flat extraction")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         subcircuits = read_subcircuits(args.netlist)
-        devices = hv_devices(subcircuits, deck_instances(args.deck, [name.lower() for name in args.master]))
+        instances = deck_instances(args.deck, [name.lower() for name in args.master])
+        devices = hv_devices(subcircuits, instances, args.drawn)
     except (MeasureError, OSError) as error:
         print(f"hvprobe: {error}", file=sys.stderr)
         return 1

@@ -34,6 +34,31 @@ def test_port_count_mismatch_fails(tmp_path):
         hvprobe.hv_devices(subcircuits, hvprobe.deck_instances(deck, ["block"]))
 
 
+def drawn_devices(tmp_path, drawn):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("t\nxdut a y 0 column\n.end\n")
+    subcircuits = hvprobe.read_subcircuits([CASES / "hv_drawn.spice"])
+    return hvprobe.hv_devices(subcircuits, hvprobe.deck_instances(deck, ["column"]), drawn)
+
+
+def test_nets_below_a_drawn_cell_take_flat_names(tmp_path):
+    assert drawn_devices(tmp_path, ["pair"]) == [
+        ("xdut.xs.x0.xma", "xdut.xs.x0_mid", "a", "0"),
+        ("xdut.xs.x0.xmb", "xdut.xs.y0", "xdut.xs.x0_mid", "0"),
+        ("xdut.xs.x1.xma", "xdut.xs.x1_mid", "xdut.xs.y0", "0"),
+        ("xdut.xs.x1.xmb", "y", "xdut.xs.x1_mid", "0"),
+    ]
+
+
+def test_schematic_names_without_a_drawn_cell(tmp_path):
+    assert drawn_devices(tmp_path, [])[0] == ("xdut.xs.x0.xma", "xdut.xs.x0.mid", "a", "0")
+
+
+def test_drawn_cell_that_is_never_reached_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        drawn_devices(tmp_path, ["pairs"])
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_gate_voltage_in_ngspice(tmp_path, order):
     for name in ("hv_top.sp", "hv_cells.spice"):
