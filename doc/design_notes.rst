@@ -92,3 +92,9 @@ Benches
   The print step is now 1 to 2 ns, and ngspice still takes short steps on every edge.
 * The first slice bench computed half of VDD from {vdd} inside its control block, where ngspice
   substitutes no parameter, so every edge measure failed. The bench reads VDD from its supply node.
+* With the slice simulated from its layout, the static bench stopped at tt on 640 invalid probe
+  expressions (signoff sim signoff/ridvane.toml static, extracted slice). The hv gate probes named
+  nets inside the slice by their schematic path (xslice0.xls0.n1), and signoff renames such a probe
+  only where the drawn cell is instantiated at the top of the deck. The probe generator now names
+  every net below a drawn cell as the flat extraction does (xslice0.xls0_n1), and the static bench
+  gives 2.54 V at tt.
