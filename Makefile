@@ -1,6 +1,7 @@
 # Ridvane build: leaf netlists from xschem, then benches through signoff
 
 PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'

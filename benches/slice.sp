@@ -7,8 +7,6 @@ Ridvane slice of four rows alone: each row selected in turn from the predecoded 
 .include ../netlist/ridvane_ldo.spice
 .include ../build/bench/ridvane_array6.sp
 
-* Rows 0 and 3 of a slice have a quiet neighbour in the next slice, so the ladder has six rows and
-* the outer two are held low at their near ends.
 .param tfirst=100n tstep=200n twidth=60n
 
 * SUPPLIES, REFERENCE AND BIAS
@@ -48,6 +46,8 @@ xbuf_hold hold 0 vdd 0 sg13g2_buf_4
 * REGULATOR, SLICE AND ARRAY
 xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias ridvane_ldo
 xslice vdd vwl 0 a0t a0c a1t a1c a2 a3 hold wl0 wl1 wl2 wl3 ridvane_slice4
+* Rows 0 and 3 of a slice have a quiet neighbour in the next slice, so the ladder has six rows and
+* the outer two are held low at their near ends.
 xarray 0 wl0 wl1 wl2 wl3 0 0 ridvane_array
 
 .nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85
