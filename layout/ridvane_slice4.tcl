@@ -57,6 +57,7 @@ set diff_bottom 1.0         ;# every diffusion starts here in a row
 set gate_low 0.78           ;# gate contacts on the lower side
 set m1_pc_half 0.08         ;# half height of metal1 on a gate contact
 
+# generator, gate length and finger pitch of each device family
 array set family {
     lv_nmos {sg13_lv_nmos 0.13 0.51} lv_pmos {sg13_lv_pmos 0.13 0.51}
     hv_nmos {sg13_hv_nmos 0.45 0.83} hv_pmos {sg13_hv_pmos 0.45 0.83}
