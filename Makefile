@@ -1,6 +1,7 @@
 # Ridvane build: leaf netlists from xschem, then benches through signoff
 
 PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -10,14 +11,15 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists symbols test walk bench signoff plots clean
+.PHONY: all netlists layout picture symbols test walk bench signoff plots crossings clean
 
-all: netlists
+all: netlists layout
 
 HAND := $(wildcard netlist/*.spice)
 PROBES := build/bench/hv_macro.inc build/bench/hv_startup.inc build/bench/hv_static.inc
 
-netlists: $(NETLISTS) $(PROBES)
+# The whole-macro benches simulate the extracted slice, so its layout is built with the netlists.
+netlists: $(NETLISTS) $(PROBES) layout
 
 # xschem needs its own folder under HOME, which CI starts without, and runs in cells to find the leaf symbols
 build/netlist/%.spice: cells/%.sch
@@ -36,10 +38,39 @@ PROBE_MASTER_startup := startup_bench
 PROBE_SOURCE_static := benches/static.sp
 PROBE_MASTER_static := static_bench
 
+# cells that signoff/ridvane.toml simulates from their extracted layout, whose inner nets have flat names
+DRAWN := ridvane_slice4
+
 .SECONDEXPANSION:
 build/bench/hv_%.inc: $$(PROBE_SOURCE_$$*) $(NETLISTS) $(HAND) ridvane/hvprobe.py
 	@mkdir -p $(dir $@)
-	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) --out $@
+	python3 -m ridvane.hvprobe $< --master $(PROBE_MASTER_$*) --netlist $< $(NETLISTS) $(HAND) $(addprefix --drawn ,$(DRAWN)) --out $@
+
+# SLICE LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_GDS := build/layout/ridvane_slice4.gds
+
+layout: $(SLICE_GDS) build/netlist/ridvane_slice4_lvs.spice build/bench/ridvane_array6.sp
+
+# Magic does not stop on a script error in batch mode, so the GDS is removed first and checked after.
+$(SLICE_GDS): layout/ridvane_slice4.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "layout: no GDS, see $(dir $@)magic.log" >&2; exit 1; }
+	@grep -h '^ridvane_slice4:' $(dir $@)magic.log
+
+# the schematic that LVS reads: the slice and its leaf cells
+build/netlist/ridvane_slice4_lvs.spice: build/netlist/ridvane_nand4.spice build/netlist/ridvane_ls.spice build/netlist/ridvane_wldrv.spice netlist/ridvane_slice4.spice
+	cat $^ > $@
+
+# wordline ladder of the slice bench: its four rows and the neighbour on each side
+build/bench/ridvane_array6.sp: ridvane/array.py
+	@mkdir -p $(dir $@)
+	python3 -m ridvane.array --rows 6 > $@
+
+picture: $(SLICE_GDS)
+	$(PYTHON_EXE) -m ridvane.layout_png $< --out doc/slice_layout.png --width 900
 
 # symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way.
 # An existing symbol is removed first, because xschem without a display keeps it and says nothing. No netlist is
@@ -67,8 +98,15 @@ PLOT_RUNS := build/plots
 plots: netlists
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) walk wordline --corner tt --out $(PLOT_RUNS)
-	python3 -m ridvane.plot walk $(PLOT_RUNS)/spec/walk/tt doc/walk_tt.png --label "signoff sim walk, tt"
-	python3 -m ridvane.plot edge $(PLOT_RUNS)/spec/wordline/tt doc/wordline_tt.png --label "signoff sim wordline, tt"
+	python3 -m ridvane.plot walk $(PLOT_RUNS)/spec/walk/tt doc/walk_tt.png --label "signoff sim walk, tt, extracted slice"
+	python3 -m ridvane.plot edge $(PLOT_RUNS)/spec/wordline/tt doc/wordline_tt.png --label "signoff sim wordline, tt, extracted slice"
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI; doc/crossings.rst keeps
+# the figures
+CROSSINGS := fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_apart
+CROSSING_BENCHES := wordline loop trim trim_write startup static
+crossings: netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build
