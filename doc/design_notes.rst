@@ -98,6 +98,21 @@ Benches
   only where the drawn cell is instantiated at the top of the deck. The probe generator now names
   every net below a drawn cell as the flat extraction does (xslice0.xls0_n1), and the static bench
   gives 2.54 V at tt.
+* The walk, wordline and power benches spent most of their CPU time in a 12 us supply ramp that
+  the startup bench already judges. They now start from an operating point with the supplies up and
+  EN low, and the post script fails a record whose rail moves more than 5 mV, sits outside 2.4 to
+  2.6 V or has a row above 10% of the rail before EN rises. The wordline bench then took 2.0 CPU
+  minutes at tt instead of 4.1 (signoff sim wordline, tt, extracted slice against schematic).
+* That operating point failed at ss, -40 C, VDD 1.08 V and VDDH 3.6 V ('Transient op failed,
+  timestep too small', signoff sim benches/crossings.toml wordline). The bench frame now shunts
+  every node with 1 TOhm, as the static bench does, and the run completes.
+* The print step bounds ngspice's time step, so a 2 ns print step held the quiet stretches between
+  edges to 2 ns. At 10 ns the wordline deck's transient took 96 s instead of 129 s at tt (hand run
+  of the deck that signoff wrote, schematic), and the rise moved by 3 ps, because ngspice still
+  takes short steps on every edge. The walk, wordline and power benches print every 10 ns.
+* The startup bench at a 50 ns print step stopped with 'timestep too small' on x_hf.vref 2.6 to
+  3.0 us into the VDDH ramp at three crossings. At 25 ns it completes at those crossings and at tt,
+  slow_hot and fast_cold in about 3 CPU minutes a corner, against 6 minutes at 10 ns.
 
 Schematics
 ----------
