@@ -72,7 +72,7 @@ end
 echo "trim_code = $code"
 
 * ERROR AT THE STORED CODE
-* Every trial that kept its bit was an operating point at the stored code so far, except when no bit was kept.
+* The last trial that kept its bit ran at the stored code. Only a search that keeps no bit needs one more point.
 if $code = 0
   destroy all
   op
@@ -87,7 +87,8 @@ end
 echo "err27_mv = $err27"
 
 * STORED CODE OVER TEMPERATURE AND VDDH
-* VDDH is the inner sweep, 125 C down to -40 C in 21 steps the outer one.
+* VDDH is the inner sweep and temperature the outer one, from 125 C down to -40 C at 21 points. 27 C is not one of
+* them, so the error at 27 C and 3.3 V is taken in as well.
 destroy all
 dc vvddh 3.0 3.6 0.3 temp 125 -40 -8.25
 if length(v(vwl)) = 63 and vecmin(v(vwl)) > 2.0 and vecmax(v(vwl)) < 3.0
@@ -102,6 +103,5 @@ else
   set worst = $err27
 end
 echo "errfull_mv = $worst"
-
 .endc
 .end
