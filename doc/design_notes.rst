@@ -54,14 +54,24 @@ Trim comparator
 Benches
 -------
 
-* ngspice's reset reloads the circuit and drops both the temperature set by option temp and a
-  VDDH altered by alter. The trim bench sets both again after every reset.
+* Every operating point of the trim bench goes through gmin stepping, about 400 to 900 iterations or
+  4 to 8 s, and the first trim bench spent about 140 s a run on 14 of them. Newton never converges
+  directly on this circuit. Nodesets near the regulated state and on the idle rows converged at tt for
+  some codes only and for none of three mismatch seeds, and a DC sweep cannot follow a code step
+  (every step fell back to gmin stepping, also with itl2 at 300). The trim decks now set the code with
+  alter instead of alterparam and reset, sweep the stored code over temperature and VDDH in one nested
+  DC sweep, and step gmin by 3 without the direct attempt (noopiter), which saves about a third of the
+  iterations and gives the same rail. A run of the trim bench now takes 46 to 64 s with the same
+  figures (signoff sim, schematic, one core).
 * A failed operating point is silent: ngspice falls back to a transient solution, and a comparison
   on a missing vector is false. The trim bench clears the plots before every analysis and ends
   with exit 1 in the else branch of every check.
 * At slow_cold an operating point of the idle rows at -40 C does not converge from scratch, and the
-  fallback hangs for minutes or stops on 'timestep too small'. The trim bench reaches -40 C and
-  125 C by a temperature sweep from 27 C.
+  fallback hangs for minutes or stops on 'timestep too small'. The trim bench reaches the corner
+  temperature by a sweep from 27 C, and sweeps the stored code from 125 C down to -40 C, because an
+  operating point at 125 C converges at every corner.
+* In ngspice's let, > redirects the output to a file instead of comparing. The first trim write bench
+  counted flips as failed for this reason, and its comparisons are now written gt and lt.
 
 * The walk at 50 ns a step would add up the droop of three wordline charges before the regulator
   recovers (about 100 mV against the 60 mV check, by hand calculation), so the walk steps every
