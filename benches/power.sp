@@ -27,11 +27,11 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 2.1u
-meas tran vdd_a avg i(vvdd) from=1.6u to=2.1u
-meas tran vddh_a avg i(vvddh) from=1.6u to=2.1u
-meas tran vdd_v avg v(vdd) from=1.6u to=2.1u
-meas tran vddh_v avg v(vddh) from=1.6u to=2.1u
+tran 10n 1.85u
+meas tran vdd_a avg i(vvdd) from=1.35u to=1.85u
+meas tran vddh_a avg i(vvddh) from=1.35u to=1.85u
+meas tran vdd_v avg v(vdd) from=1.35u to=1.85u
+meas tran vddh_v avg v(vddh) from=1.35u to=1.85u
 let total_mw = -(vdd_a * vdd_v + vddh_a * vddh_v) * 1e3
 let vdd_mw = -vdd_a * vdd_v * 1e3
 let vddh_mw = -vddh_a * vddh_v * 1e3

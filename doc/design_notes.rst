@@ -120,9 +120,13 @@ Benches
   edges to 2 ns. At 10 ns the wordline deck's transient took 96 s instead of 129 s at tt (hand run
   of the deck that signoff wrote, schematic), and the rise moved by 3 ps, because ngspice still
   takes short steps on every edge. The walk, wordline and power benches print every 10 ns.
-* The startup bench at a 50 ns print step stopped with 'timestep too small' on x_hf.vref 2.6 to
-  3.0 us into the VDDH ramp at three crossings. At 25 ns it completes at those crossings and at tt,
-  slow_hot and fast_cold in about 3 CPU minutes a corner, against 6 minutes at 10 ns.
+* The startup bench at a 25 or 50 ns print step stopped with 'timestep too small' 2.6 to 3.0 us
+  into the VDDH ramp at tt, fast_cold and three crossings. ngspice named x_hf.vref, but a dump of
+  every node showed the VDD-absent detector's first stage (xaddr net2) moving 0.3 V in 70 ns as the
+  rail passed 0.93 V, and a step that crosses it whole does not converge. Neither a 1 TOhm shunt nor
+  itl4=50 helped. At 10 ns the bench completes at the five corners and the four crossings (signoff
+  sim benches/crossings.toml startup), and the record now ends at 25 us instead of 40, which still
+  leaves 5 us after the later supply settles.
 
 Schematics
 ----------
