@@ -1,0 +1,177 @@
+Crossings
+=========
+
+The five corners of the sign-off pair slow process with low supplies and fast process with high
+supplies, and move resistors and capacitors with the transistors. We ran the shortest bench of each
+block once more at the four crossings that the specification's ranges also allow. They are kept out
+of CI and run by ``make crossings``, which calls ``signoff sim benches/crossings.toml`` with
+``--samples 0``. That configuration includes signoff/ridvane.toml and adds these corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - res and cap
+     - Temperature
+     - VDD
+     - VDDH
+     - What it stresses
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 125 C
+     - 1.08 V
+     - 3.0 V
+     - fast leakage and droop with the least headroom
+   * - slow_fast_passives
+     - ss
+     - bcs
+     - 125 C
+     - 1.08 V
+     - 3.0 V
+     - the break-before-make gap (rppd and MIM) against slow edges, the smallest rail capacitor
+   * - fast_slow_passives
+     - ff
+     - wcs
+     - -40 C
+     - 1.32 V
+     - 3.6 V
+     - fast edges against a long gap, loop gain at its highest
+   * - slow_cold_apart
+     - ss
+     - wcs
+     - -40 C
+     - 1.08 V
+     - 3.6 V
+     - the trim shifter's write against the widest VDDH
+
+Every figure below is from one ``make crossings`` run. The wordline, startup and static benches
+simulate the slice of four rows from its extracted layout (capacitance only) and every other block
+from its schematic. The loop, trim and trim_write benches have no rows, so they are schematic
+throughout. trim_write sets VDDH to 3.0 V and 3.6 V at each crossing, as its row does at every
+corner.
+
+Results
+-------
+
+Every row was met at every crossing, and no block had to be mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+     - slow_cold_apart
+   * - wordline rise (ns)
+     - at most 6, stretch 4
+     - 2.43
+     - 3.37
+     - 1.76
+     - 3.00
+   * - wordline glitch (mV)
+     - at most 150
+     - 98.3
+     - 92.2
+     - 97.1
+     - 89.1
+   * - droop (mV)
+     - at most 60
+     - 45.8
+     - 44.7
+     - 36.9
+     - 36.0
+   * - recovery (ns)
+     - at most 150
+     - 36.8
+     - 38.3
+     - 27.4
+     - 28.8
+   * - third rows, A3 late by 0.2 ns
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phase margin, worst of four loads (deg)
+     - at least 50
+     - 91.1 (0 A)
+     - 90.6 (0 A)
+     - 102.8 (0 A)
+     - 102.2 (0 A)
+   * - gain margin, worst of four loads (dB)
+     - at least 10
+     - 14.7 (1 mA)
+     - 15.2 (1 mA)
+     - 10.7 (1 mA)
+     - 11.4 (1 mA)
+   * - trim reach up (mV)
+     - at least 200
+     - 263.3
+     - 262.3
+     - 260.0
+     - 259.8
+   * - trim reach down (mV)
+     - at least 200
+     - 224.4
+     - 225.4
+     - 226.5
+     - 226.6
+   * - rail after trim at 27 C (mV)
+     - at most 20
+     - 1.43
+     - 1.19
+     - 1.68
+     - 1.43
+   * - rail after trim, -40 to 125 C, VDDH 3.0 to 3.6 V (mV)
+     - at most 45
+     - 3.70
+     - 2.66
+     - 4.22
+     - 2.97
+   * - trim bits that fail to flip, VDDH 3.0 and 3.6 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slowest trim bit flip, VDDH 3.0 / 3.6 V (ns)
+     - within 1000
+     - 84.9 / 69.2
+     - 98.9 / 78.8
+     - 51.9 / 40.0
+     - 60.5 / 47.1
+   * - start-up settle time (us)
+     - at most 20
+     - 1.36
+     - 1.38
+     - 1.26
+     - 1.29
+   * - largest hv gate voltage at power-up (V)
+     - at most 3.3
+     - 2.87
+     - 2.91
+     - 2.95
+     - 3.04
+   * - largest hv gate voltage at rest (V)
+     - at most 3.3
+     - 2.50
+     - 2.50
+     - 2.82
+     - 2.75
+
+Notes
+-----
+
+* The slowest rise, 3.37 ns, is at slow_fast_passives, a little above slow_hot, because the rail
+  capacitor is smallest there while the transistors are slow. It stays under the 4 ns stretch row.
+* The smallest gain margin, 10.7 dB at fast_slow_passives with 1 mA, is the closest any figure
+  comes to its limit at the crossings.
+* The first run of the wordline bench at slow_cold_apart failed its operating point. The bench frame
+  then got a 1 TOhm shunt on every node (design notes, Benches), and the figures above are from the
+  run after that change.
+* The startup bench at 25 and 50 ns print steps stopped with 'timestep too small' at three of these
+  crossings. It now prints every 10 ns (design notes, Benches).
