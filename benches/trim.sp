@@ -87,11 +87,11 @@ end
 echo "err27_mv = $err27"
 
 * STORED CODE OVER TEMPERATURE AND VDDH
-* VDDH is the inner sweep and temperature the outer one, from 125 C down to -40 C at 21 points. 27 C is not one of
+* VDDH is the inner sweep and temperature the outer one, from 125 C down to -40 C at 11 points. 27 C is not one of
 * them, so the error at 27 C and 3.3 V is taken in as well.
 destroy all
-dc vvddh 3.0 3.6 0.3 temp 125 -40 -8.25
-if length(v(vwl)) = 63 and vecmin(v(vwl)) > 2.0 and vecmax(v(vwl)) < 3.0
+dc vvddh 3.0 3.6 0.3 temp 125 -40 -16.5
+if length(v(vwl)) = 33 and vecmin(v(vwl)) > 2.0 and vecmax(v(vwl)) < 3.0
 else
   echo "trim: no settled rail from 125 to -40 C at VDDH 3.0 to 3.6 V"
   quit 1

@@ -46,7 +46,9 @@ of CI and run by ``make crossings``, which calls ``signoff sim benches/crossings
      - 3.6 V
      - the trim shifter's write against the widest VDDH
 
-Every figure below is from one ``make crossings`` run. The wordline, startup and static benches
+Every figure below is from one ``make crossings`` run, except the two start-up rows, which come from
+``signoff sim benches/crossings.toml startup`` after the startup bench got its tighter step control
+(design notes, Benches). The wordline, startup and static benches
 simulate the slice of four rows from its extracted layout (capacitance only) and every other block
 from its schematic. The loop, trim and trim_write benches have no rows, so they are schematic
 throughout. trim_write sets VDDH to 3.0 V and 3.6 V at each crossing, as its row does at every
@@ -174,4 +176,5 @@ Notes
   then got a 1 TOhm shunt on every node (design notes, Benches), and the figures above are from the
   run after that change.
 * The startup bench at 25 and 50 ns print steps stopped with 'timestep too small' at three of these
-  crossings. It now prints every 10 ns (design notes, Benches).
+  crossings. It now keeps 50 ns with trtol=1 (design notes, Benches), and the two start-up rows
+  above are from that bench.

@@ -124,9 +124,17 @@ Benches
   into the VDDH ramp at tt, fast_cold and three crossings. ngspice named x_hf.vref, but a dump of
   every node showed the VDD-absent detector's first stage (xaddr net2) moving 0.3 V in 70 ns as the
   rail passed 0.93 V, and a step that crosses it whole does not converge. Neither a 1 TOhm shunt nor
-  itl4=50 helped. At 10 ns the bench completes at the five corners and the four crossings (signoff
-  sim benches/crossings.toml startup), and the record now ends at 25 us instead of 40, which still
-  leaves 5 us after the later supply settles.
+  itl4=50 helped, and a 10 ns print step cost 271 s a run in the clean-clone sign-off. The bench
+  now keeps the 50 ns print step and tightens the truncation error control (trtol=1), so ngspice
+  takes short steps where the detector moves, and the record ends at 25 us instead of 40. It
+  completes at the five corners and the four crossings (signoff sim benches/crossings.toml startup).
+* The walk at a 10 ns print step stopped at fast_cold with 'timestep too small' exactly on the edge
+  of A0 at 1.6 us, in the clean-clone sign-off, and again with trtol=1. At 5 ns it completes (207 s
+  a run against 261 s at 2 ns), so the walk prints every 5 ns.
+* The trim bench's sweep of the stored code took a quarter of its run at 21 temperatures. At 11
+  temperatures (16.5 C apart) errfull_mv is the same within 0.1 uV at tt, slow_cold and fast_cold,
+  because the worst error sits at -40 or 125 C, and three mismatch seeds at each of those corners
+  converge as well (signoff sim trim --samples 3, schematic).
 
 Schematics
 ----------

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only
 the specification and the plan. They worked concrete cases through it by hand and reported faults
 with a failing case each. A second reading of the plan and the specification found four more cases
-(S1 to S4). The table keeps each fault, the fix that was made, and the test or run that covers it.
-Where the part that a fix lives in is not built yet, the case stands in signoff/pending.
+(S1 to S4), and a review of the first cut, read as netlists, schematics and waveforms of a clean
+sign-off run, found F1 to F6. The tables keep each fault, the fix that was made, and the test or run
+that covers it. Where the part that a fix lives in is not built yet, the case stands in
+signoff/pending.
 
 First review
 ------------
@@ -119,3 +121,68 @@ Second review
        0.25 ns later than it falls (ridvane_addrbuf).
      - wordline bench, edges 7 to 8 and 8 to 7 with A3 late by 0.2 ns (own row address_skew). One
        circuit serves every bit, so only A3 is skewed.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Every leaf schematic joined its pins by labels and held no wire, so none could be read as a
+       circuit at a design review.
+     - costs review and maintenance
+     - ridvane_nand4, ridvane_ls, ridvane_wldrv and ridvane_addrbuf are drawn with wires, signal
+       left to right, supplies at the top and bottom. The four address bits are one bit cell
+       (ridvane_addrbit) placed four times. Each port carries sim_pinnumber, so the port order is
+       unchanged. ridvane_bias, ridvane_ota, ridvane_pass, ridvane_trimls and ridvane_cmp are not
+       redrawn yet.
+     - built netlists before and after: sorted device lines with the internal nets mapped one to one
+       are identical for the four cells, and netgen matches old against new; the wordline bench at tt
+       gave the same figures to every printed digit
+   * - F2
+     - Phase margin was read at the first unity crossing only, while the loop gain stays just under
+       unity for about a decade above it.
+     - costs margin
+     - The loop measurement takes the worst phase margin over every unity crossing, and the worst
+       gain margin over every crossing of -180 degrees. A loop whose phase never reaches -180
+       degrees gets no gain margin figure and a plain message, so its row fails as unmeasured.
+     - loop bench at every corner and load (rows phase_margin and own row gain_margin, at least
+       10 dB); tests with three unity crossings and with two and three phase crossings, worst first
+       and last, and with a two-pole loop
+   * - F3
+     - CI cost about 165 CPU minutes, too much for a 2-core machine with the layout, the faults, the
+       model and the flow still to come.
+     - breaks landing
+     - The walk, wordline and power benches start from a settled operating point with 1 TOhm on
+       every node, and the post script fails a record that does not open settled. The trim bench
+       sets codes by alter without reset and sweeps the stored code over temperature and VDDH from
+       one operating point. Print steps follow what each bench measures.
+     - CPU minutes printed by .ci/run (CPU_FIGURE)
+   * - F4
+     - The exact bench reference put every search at 10000 or a neighbour, so the trim's range was
+       never searched.
+     - hides a trim fault
+     - Searches with VREF at 1.14 V and 1.26 V, at 27 C and VDDH 3.3 V (bench trim_offset). They
+       land on 11000 and 01000 at every corner.
+     - own row trim_offset at every corner, at most 20 mV (TRIM_OFFSET_FIGURE)
+   * - F5
+     - The plots needed matplotlib, which nothing installed.
+     - breaks a user's first run of the plots
+     - make plots installs matplotlib and draws both plots from runs at tt.
+     - make plots, which drew doc/walk_tt.png and doc/wordline_tt.png
+   * - F6
+     - No bench wrote a trim latch at VDD 1.08 V against VDDH 3.6 V, where the write margin is about
+       half of what slow_cold shows.
+     - costs margin, unverified
+     - Bench trim_write writes the complement of a held code and back through stdcell buffers, on
+       the regulator with its tap tree. No bit failed, so ridvane_trimls is unchanged. A pull-down
+       cut from 2 um to 0.22 um still flipped, in a copy that is not kept.
+     - own row trim_write at every corner with VDDH 3.0 and 3.6 V, which at slow_cold is ss, -40 C,
+       VDD 1.08 V and VDDH 3.6 V (TRIM_WRITE_FIGURE); make crossings at slow_cold_apart
