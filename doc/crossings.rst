@@ -149,7 +149,7 @@ Every row was met at every crossing, and no block had to be mended.
    * - start-up settle time (us)
      - at most 20
      - 1.36
-     - 1.38
+     - 1.37
      - 1.26
      - 1.29
    * - largest hv gate voltage at power-up (V)
