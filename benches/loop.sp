@@ -42,6 +42,8 @@ cinject str inject 1e3
 vinject inject 0 dc 0 ac 1
 
 * The operating point fails at slow_cold with the rows present unless Newton starts near the regulated state.
+* With KLU, the solver of the other benches, it still fails at slow_cold and fast_cold, so this bench keeps Sparse.
+.options sparse
 .nodeset v(vwl)=2.5 v(str)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85
 
 .control
