@@ -50,3 +50,7 @@ xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
 * Newton never converges directly on this bench, so every operating point goes through gmin stepping. Skipping the
 * direct attempt and stepping gmin by 3 instead of 10 takes about a third fewer iterations and gives the same answer.
 .options noopiter gminfactor=3
+
+* KLU, the solver of the row benches, lost the operating point of one mismatch seed in 30, so the trim decks keep
+* Sparse.
+.options sparse
