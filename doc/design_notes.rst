@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building Ridvane, with its cause and the fix that was made. Every
-figure here is from the schematic. Where no bench of the project is named, it comes from a
-development deck of one block that is not kept in the repository.
+Each design failure met while building Ridvane, with its cause and the fix that was made. A figure
+is from the schematic unless its note names the extracted slice. Where no bench of the project is
+named, it comes from a development deck of one block that is not kept in the repository.
 
 Row path
 --------
@@ -119,7 +119,7 @@ Benches
 * The print step bounds ngspice's time step, so a 2 ns print step held the quiet stretches between
   edges to 2 ns. At 10 ns the wordline deck's transient took 96 s instead of 129 s at tt (hand run
   of the deck that signoff wrote, schematic), and the rise moved by 3 ps, because ngspice still
-  takes short steps on every edge. The walk, wordline and power benches print every 10 ns.
+  takes short steps on every edge. The wordline and power benches print every 10 ns.
 * The startup bench at a 25 or 50 ns print step stopped with 'timestep too small' 2.6 to 3.0 us
   into the VDDH ramp at tt, fast_cold and three crossings. ngspice named x_hf.vref, but a dump of
   every node showed the VDD-absent detector's first stage (xaddr net2) moving 0.3 V in 70 ns as the
@@ -136,12 +136,13 @@ Benches
   because the worst error sits at -40 or 125 C, and three mismatch seeds at each of those corners
   converge as well (signoff sim trim --samples 3, schematic).
 * The clean-clone sign-off took 103 CPU minutes after the cuts above. ngspice's KLU solver ran the
-  wordline deck in 92 s instead of 109 s and the trim deck in 48 s instead of 54 s at tt. At
+  wordline deck in 92 s instead of 109 s (extracted slice) and the trim deck in 48 s instead of
+  54 s at tt. At
   fast_cold and slow_cold every bench gave the figures of the clean-clone run to the printed digit
   (settle time within 0.2 ns), except the loop bench, whose operating point failed at three of
   eight loads. In the next clean-clone sign-off the trim bench's operating point failed for one of
   its 30 mismatch seeds (sample 12). KLU is the default of every bench, and the loop and trim decks
-  select Sparse, with which every one of their runs has converged.
+  select Sparse, with which every one of their runs converged in the clean-clone sign-offs.
 
 Schematics
 ----------

@@ -153,8 +153,8 @@ Review of the first cut
      - The loop measurement takes the worst phase margin over every unity crossing, and the worst
        gain margin over every crossing of -180 degrees. A loop whose phase never reaches -180
        degrees gets no gain margin figure and a plain message, so its row fails as unmeasured.
-     - loop bench at every corner and load (rows phase_margin and own row gain_margin, at least
-       10 dB); tests with three unity crossings and with two and three phase crossings, worst first
+     - loop bench at every corner and load (rows phase_margin, worst 91.3 deg, and own row
+       gain_margin, at least 10 dB, worst 11.5 dB at slow_cold with 1 mA, schematic); tests with three unity crossings and with two and three phase crossings, worst first
        and last, and with a two-pole loop
    * - F3
      - CI cost about 165 CPU minutes, too much for a 2-core machine with the layout, the faults, the
@@ -163,15 +163,18 @@ Review of the first cut
      - The walk, wordline and power benches start from a settled operating point with 1 TOhm on
        every node, and the post script fails a record that does not open settled. The trim bench
        sets codes by alter without reset and sweeps the stored code over temperature and VDDH from
-       one operating point. Print steps follow what each bench measures.
-     - CPU minutes printed by .ci/run (CPU_FIGURE)
+       one operating point. Print steps follow what each bench measures, and every bench but the
+       loop and trim decks uses KLU.
+     - CPU minutes printed by .ci/run: 96.3 on a clean clone, with the extracted slice, the slice's
+       configuration and both faults, against 100 (911 s of wall time on 8 cores)
    * - F4
      - The exact bench reference put every search at 10000 or a neighbour, so the trim's range was
        never searched.
      - hides a trim fault
      - Searches with VREF at 1.14 V and 1.26 V, at 27 C and VDDH 3.3 V (bench trim_offset). They
        land on 11000 and 01000 at every corner.
-     - own row trim_offset at every corner, at most 20 mV (TRIM_OFFSET_FIGURE)
+     - own row trim_offset at every corner, at most 20 mV (5.42 mV at fast_hot in the clean-clone
+       sign-off, schematic)
    * - F5
      - The plots needed matplotlib, which nothing installed.
      - breaks a user's first run of the plots
@@ -185,4 +188,5 @@ Review of the first cut
        the regulator with its tap tree. No bit failed, so ridvane_trimls is unchanged. A pull-down
        cut from 2 um to 0.22 um still flipped, in a copy that is not kept.
      - own row trim_write at every corner with VDDH 3.0 and 3.6 V, which at slow_cold is ss, -40 C,
-       VDD 1.08 V and VDDH 3.6 V (TRIM_WRITE_FIGURE); make crossings at slow_cold_apart
+       VDD 1.08 V and VDDH 3.6 V (no failure, slowest flip 47 ns there and 99 ns at slow_hot
+       with 3.0 V, schematic); make crossings at slow_cold_apart

@@ -49,55 +49,87 @@ A3 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS CMPEN VTEST CMPOUT VWL WL0 ... WL
 
 ## Results
 
-All figures below come from `signoff run signoff/ridvane.toml` as .ci/run calls it, on the
-schematic netlists with the estimated wire loads (no layout is drawn yet), at the five corners of
-the locked limits (tt; slow_hot and slow_cold: ss, VDD 1.08 V, VDDH 3.0 V, 125 and -40 C; fast_hot
-and fast_cold: ff, VDD 1.32 V, VDDH 3.6 V). Rows with mismatch run 30 fixed seeds at tt. The last
-line of that run is SIGNOFF OPEN, because the rows of parts not built yet stand in signoff/pending.
+All figures below come from `signoff run signoff/ridvane.toml` and `signoff run signoff/slice.toml`
+as .ci/run calls them on a clean clone, at the five corners of the locked limits (tt; slow_hot and
+slow_cold: ss, VDD 1.08 V, VDDH 3.0 V, 125 and -40 C; fast_hot and fast_cold: ff, VDD 1.32 V, VDDH
+3.6 V). Rows with mismatch run 30 fixed seeds at tt. Every bench of the whole macro simulates the
+slice of four rows from its extracted layout (capacitance only) and every other block from its
+schematic with estimated wire loads. The column "From" names the part that sets each figure:
+"extracted slice" where the row path sets it, "schematic" where the regulator, the trim shifters
+or the comparator set it and the slices are only their idle load. The macro's run ends SIGNOFF
+OPEN, because the rows of parts not built yet stand in signoff/pending. The slice's run ends
+SIGNOFF PASS.
 
-| Row | Limit | Worst, schematic | Where | Status |
-|---|---|---|---|---|
-| function_tt: walk errors | 0 | 0 | tt | met |
-| function: walk errors | 0 | 0 | every corner | met |
-| startup: settle time | at most 20 us | 1.56 us | slow_hot | met |
-| rise: address edge to far end at 90% | at most 6 ns | 3.27 ns | slow_hot | met |
-| rise_stretch | at most 4 ns | 3.27 ns | slow_hot | met (stretch) |
-| glitch: far end beside the rising row | at most 150 mV | 98.0 mV | fast_hot | met |
-| droop on one wordline charge | at most 60 mV | 46.7 mV | fast_hot | met |
-| recovery to within 20 mV | at most 150 ns | 41.3 ns | slow_hot | met |
-| phase_margin, loads 0 to 1 mA | at least 50 deg | 91.3 deg | fast_hot, no load | met |
-| rail_trim_27 | at most 20 mV | 1.43 mV | slow_hot | met |
-| rail_trim_27_mismatch, 30 seeds | at most 20 mV | 9.88 mV | tt, seed 2 | met |
-| rail_trim_full | at most 45 mV | 3.70 mV | fast_hot | met |
-| rail_trim_full_mismatch, 30 seeds | at most 45 mV | 10.6 mV | tt, seed 24 | met |
-| trim_reach_up | at least 200 mV | 252 mV | slow_hot | met |
-| trim_reach_down | at least 200 mV | 217 mV | slow_hot | met |
-| idle_rail_current | at most 2 uA | 0.111 uA | fast_hot | met |
-| power, rows 5 and 6 at 20 MHz | at most 0.7 mW | 0.528 mW | tt | met |
-| model_rise | at most 10% | | | pending, model not built |
-| trim_engine rows (bench, reset, route, slack) | | | | pending, engine not built |
-| hv_gate_walk (own row) | at most 3.3 V | 3.05 V | slow_cold | met |
-| hv_gate_startup (own row) | at most 3.3 V | 2.99 V | slow_cold | met |
-| hv_gate_static (own row) | at most 3.3 V | 2.92 V | fast_hot | met |
-| address_skew (own row): third rows with A3 late by 0.2 ns | 0 | 0 | every corner | met |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| function_tt: walk errors | 0 | 0 | tt | extracted slice | met |
+| function: walk errors | 0 | 0 | every corner | extracted slice | met |
+| startup: settle time | at most 20 us | 1.55 us | slow_hot | extracted slice | met |
+| rise: address edge to far end at 90% | at most 6 ns | 3.44 ns | slow_hot | extracted slice | met |
+| rise_stretch | at most 4 ns | 3.44 ns | slow_hot | extracted slice | met (stretch) |
+| glitch: far end beside the rising row | at most 150 mV | 98.8 mV | fast_hot | extracted slice | met |
+| droop on one wordline charge | at most 60 mV | 45.6 mV | fast_hot | extracted slice | met |
+| recovery to within 20 mV | at most 150 ns | 41.6 ns | slow_hot | extracted slice | met |
+| phase_margin, loads 0 to 1 mA, worst crossing | at least 50 deg | 91.3 deg | fast_hot, no load | schematic | met |
+| rail_trim_27 | at most 20 mV | 1.43 mV | slow_hot | schematic | met |
+| rail_trim_27_mismatch, 30 seeds | at most 20 mV | 8.91 mV | tt, sample 9 | schematic | met |
+| rail_trim_full | at most 45 mV | 3.70 mV | fast_hot | schematic | met |
+| rail_trim_full_mismatch, 30 seeds | at most 45 mV | 9.80 mV | tt, sample 9 | schematic | met |
+| trim_reach_up | at least 200 mV | 252 mV | slow_hot | schematic | met |
+| trim_reach_down | at least 200 mV | 217 mV | slow_hot | schematic | met |
+| idle_rail_current | at most 2 uA | 0.109 uA | fast_hot | extracted slice | met |
+| power, rows 5 and 6 at 20 MHz | at most 0.7 mW | 0.529 mW | tt | extracted slice | met |
+| slice_rise (slice alone): line edge at the slice pin to far end at 90% | at most 6 ns | 2.28 ns | slow_hot | extracted slice | met |
+| model_rise | at most 10% | | | | pending, model not built |
+| trim_engine rows (bench, reset, route, slack) | | | | | pending, engine not built |
+| hv_gate_walk (own row) | at most 3.3 V | 2.99 V | fast_cold | extracted slice | met |
+| hv_gate_startup (own row) | at most 3.3 V | 2.99 V | slow_cold | extracted slice | met |
+| hv_gate_static (own row) | at most 3.3 V | 2.92 V | fast_hot | schematic | met |
+| address_skew (own row): third rows with A3 late by 0.2 ns | 0 | 0 | every corner | extracted slice | met |
+| gain_margin (own row), loads 0 to 1 mA, worst crossing | at least 10 dB | 11.5 dB | slow_cold, 1 mA | schematic | met |
+| trim_offset (own row): rail after trim with VREF 1.14 and 1.26 V | at most 20 mV | 5.42 mV | fast_hot | schematic | met |
+| trim_write (own row): trim bits that do not flip within 1 us, VDDH 3.0 and 3.6 V | 0 | 0 | every corner | schematic | met |
 
-The power bench also records the rail sag and the selected row's level for accesses every 25 ns
-(62 mV and 99.98% at tt). These have no limit, and the sag is not the droop row, which is defined
-on one wordline charge.
+The trim_offset searches land on 11000 with VREF 1.14 V and on 01000 with VREF 1.26 V at every
+corner, at 27 C and VDDH 3.3 V. The trim_write row runs at VDDH 3.0 V and 3.6 V at each corner, so
+slow_cold with VDDH 3.6 V is ss, -40 C, VDD 1.08 V and VDDH 3.6 V. The power bench also records the
+rail sag and the selected row's level for accesses every 25 ns (61.8 mV and 99.98% at tt). These
+have no limit, and the sag is not the droop row, which is defined on one wordline charge.
 
-The plots come from the data files of the same run at tt (python3 -m ridvane.plot, which needs
-matplotlib).
+The same benches were run once more, outside CI, at four crossings of the specification's ranges
+(`make crossings`). Every row was met there, and doc/crossings.rst keeps the figures.
+
+That run of .ci/run, with the build, the tests and both sign-offs, took 96.3 CPU minutes (user and
+system time of every process, as .ci/run prints it) and 911 s of wall time on 8 cores.
+
+The plots come from `make plots`, which runs the walk and the wordline bench at tt with the
+extracted slice.
 
 ![Address walk at tt](doc/walk_tt.png)
 
 ![Edge 7 to 8 at tt](doc/wordline_tt.png)
 
+## Layout
+
+The slice of four rows is drawn by layout/ridvane_slice4.tcl in Magic with the kit's device
+generators. Each row is a strip at a pitch of 6.70 um, set by the 5 um fingers of the driver's
+output PMOS, with NAND4, level shifter and driver from left to right and its wordline leaving on
+metal2 at the right edge. A0T, A0C, A1T, A1C, HOLD, VDD, VWL and VSS run vertically on metal4, so
+four slices abut into the 16-row column, and A2 and A3 enter as pins on the slice's left edge. The
+level shifter's cross-coupled hv NMOS and PMOS pairs are each one device cell placed twice, side by
+side in the same orientation. The drawn slice is 47.40 um by 26.80 um (1270 um2). signoff reports
+1283.6 um2, because the thick-oxide layer that the generators draw reaches 0.28 um below the slice.
+It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (signoff/slice.toml).
+
+![Slice of four rows](doc/slice_layout.png)
+
 ## Use
 
-Tools that the project needs and does not install: ngspice, xschem, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of
-the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is listed in signoff/pending.
+Tools that the project needs and does not install: ngspice, xschem, Magic, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs the kit's
+KLayout DRC deck and netgen for the slice. `signoff run` judges every row of the specification and
+prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is listed in signoff/pending.
 
 Run the walk of the whole macro at the typical corner and print its figures:
 
@@ -107,17 +139,22 @@ Run the tests of the project's own measurements (the command that CI runs):
 
     make test
 
-`make bench BENCH=wordline CORNER=slow_hot` runs any bench at any corner. `bash .ci/run` builds
-everything, runs the tests and the whole sign-off, and prints signoff/pending.
+`make bench BENCH=wordline CORNER=slow_hot` runs any bench at any corner. `make layout` builds the
+slice's GDS from its script, and `make picture` draws doc/slice_layout.png from it with KLayout's
+Python module (`PYTHON_EXE` must name a Python that has it). `make plots` installs matplotlib and
+draws the two plots above. `make crossings` runs the benches at the crossings of doc/crossings.rst.
+`bash .ci/run` builds everything, runs the tests and the whole sign-off of both configurations, and
+prints signoff/pending with its own wall and CPU time.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | cells | xschem schematics and symbols of the leaf cells; symbols are generated by `make symbols` |
+| layout | Magic Tcl script of the slice of four rows |
 | netlist | hand-written SPICE above the leaf cells |
 | benches | ngspice decks; benches/lib holds the macro's bench frame and the wordline array load |
-| ridvane | Python measurements that ngspice's meas cannot make, the array generator and the hv gate probe |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest tests of the measurements; own inputs in tests/cases |
-| doc | design review and design notes |
+| ridvane | Python measurements that ngspice's meas cannot make, the array generator, the hv gate probe, the plots and the layout picture |
+| signoff | the sign-off configurations of the macro and of the slice, the locked limits and the pending list |
+| tests | pytest tests of the measurements; own inputs in tests/cases, planted faults in tests/faults |
+| doc | design review, design notes, crossings and plots |
