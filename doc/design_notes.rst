@@ -137,10 +137,9 @@ Benches
   converge as well (signoff sim trim --samples 3, schematic).
 * The clean-clone sign-off took 103 CPU minutes after the cuts above. ngspice's KLU solver ran the
   wordline deck in 92 s instead of 109 s (extracted slice) and the trim deck in 48 s instead of
-  54 s at tt. At
-  fast_cold and slow_cold every bench gave the figures of the clean-clone run to the printed digit
-  (settle time within 0.2 ns), except the loop bench, whose operating point failed at three of
-  eight loads. In the next clean-clone sign-off the trim bench's operating point failed for one of
+  54 s at tt. At fast_cold and slow_cold every bench gave the figures of the clean-clone run to the
+  printed digit (settle time within 0.2 ns), except the loop bench, whose operating point failed
+  at three of eight loads. In the next clean-clone sign-off the trim bench's operating point failed for one of
   its 30 mismatch seeds (sample 12). KLU is the default of every bench, and the loop and trim decks
   select Sparse, with which every one of their runs converged in the clean-clone sign-offs.
 

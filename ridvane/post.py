@@ -22,7 +22,7 @@ def settled_start(columns, until, band=0.005, low=0.1, regulated=(2.4, 2.6)):
     """Check that a record opens in the regulated, idle state, with every row deselected.
 
     The row benches start from an operating point, and a failed one falls back silently to a transient solution,
-    so the lead-in before the first edge must show a rail that neither moves nor sits outside regulation."""
+    so the stretch before EN rises must show a rail that neither moves nor sits outside regulation."""
     time = column(columns, "time")
     rail = column(columns, "v(vwl)")
     lead = time < until
