@@ -116,6 +116,10 @@ Benches
 * That operating point failed at ss, -40 C, VDD 1.08 V and VDDH 3.6 V ('Transient op failed,
   timestep too small', signoff sim benches/crossings.toml wordline). The bench frame now shunts
   every node with 1 TOhm, as the static bench does, and the run completes.
+* The shortened power bench first judged 40 accesses that ended exactly at the end of its record,
+  and the post script refused the run ('the record ends at 2.1e-06 s, before the last access at
+  2.1e-06 s'), because the two times differ in the last bit. The bench now judges accesses that end
+  inside the record (28 of them, with power averaged over ten cycles after five of warm-up).
 * The print step bounds ngspice's time step, so a 2 ns print step held the quiet stretches between
   edges to 2 ns. At 10 ns the wordline deck's transient took 96 s instead of 129 s at tt (hand run
   of the deck that signoff wrote, schematic), and the rise moved by 3 ps, because ngspice still
