@@ -344,3 +344,79 @@ def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main(["blocks", "--dir", str(tmp_path)]) == 1
     assert "SIGNOFF" in capsys.readouterr().err
+
+
+# SOLVER LINES
+
+STUB = """#!/bin/sh
+# Stand-in for ngspice: counts its runs, fails the operating point under the solver line 'first', fails every
+# run of a deck that asks for 'broken', and otherwise prints one figure.
+echo run >> runs.txt
+if grep -q '^.options first' "$2"; then
+    echo 'Error: The operating point could not be simulated successfully.'
+    exit 1
+fi
+if grep -q broken "$2"; then
+    echo 'Error: unknown subcircuit broken'
+    exit 1
+fi
+echo 'answer = 42'
+"""
+
+
+@pytest.fixture
+def stub_ngspice(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    stub = bin_dir / "ngspice"
+    stub.write_text(STUB)
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{__import__('os').environ['PATH']}")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    return run_dir
+
+
+def deck_text(extra=""):
+    return f"title\n.options {model_bench.SOLVER_MARK}\n{extra}\n.end\n"
+
+
+def test_second_solver_line_after_a_failed_operating_point(stub_ngspice):
+    report = model_bench.simulate(stub_ngspice, "deck", deck_text(), ["first", "second"])
+    assert "answer = 42" in report
+    assert (stub_ngspice / "runs.txt").read_text().count("run") == 2
+    assert ".options second" in (stub_ngspice / "deck.sp").read_text()
+    assert "operating point" in (stub_ngspice / "deck.attempt1.log").read_text()
+
+
+def test_first_solver_line_alone_when_it_converges(stub_ngspice):
+    model_bench.simulate(stub_ngspice, "deck", deck_text(), ["second", "first"])
+    assert (stub_ngspice / "runs.txt").read_text().count("run") == 1
+    assert not (stub_ngspice / "deck.attempt1.log").exists()
+
+
+def test_every_solver_line_failing_fails(stub_ngspice):
+    with pytest.raises(MeasureError, match="operating point"):
+        model_bench.simulate(stub_ngspice, "deck", deck_text(), ["first", "first"])
+    assert (stub_ngspice / "runs.txt").read_text().count("run") == 2
+
+
+def test_other_errors_fail_without_a_retry(stub_ngspice):
+    with pytest.raises(MeasureError, match="unknown subcircuit"):
+        model_bench.simulate(stub_ngspice, "deck", deck_text("* broken"), ["second", "third"])
+    assert (stub_ngspice / "runs.txt").read_text().count("run") == 1
+
+
+def test_deck_and_solver_lines_must_match(stub_ngspice):
+    with pytest.raises(MeasureError, match="solver lines"):
+        model_bench.simulate(stub_ngspice, "deck", "title\n.end\n", ["first"])
+    with pytest.raises(MeasureError, match="solver lines"):
+        model_bench.simulate(stub_ngspice, "deck", deck_text(), [])
+
+
+def test_every_block_deck_has_its_solver_lines():
+    for name, deck in [("slice", model_bench.slice_deck("h", "n", 1.2, 27.0)),
+                       ("addrbuf", model_bench.addrbuf_deck("h", "n", 1.2)),
+                       ("macro", model_bench.macro_deck("h", "n"))]:
+        assert f".options {model_bench.SOLVER_MARK}" in deck
+        assert len(model_bench.SOLVERS[name]) == 2
