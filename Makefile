@@ -127,7 +127,7 @@ plots: netlists cosim
 # each block's shortest bench at the crossings of the specification's ranges, outside CI; doc/crossings.rst keeps
 # the figures
 CROSSINGS := fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_apart
-CROSSING_BENCHES := wordline loop trim trim_write startup static
+CROSSING_BENCHES := wordline loop trim trim_write startup startup_row static
 crossings: netlists
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 

@@ -10,6 +10,7 @@ T {weak, so the rows are released slowly} 590 -300 0 0 0.2 0.2 {}
 T {gate capacitor, release near 1 us} 730 -20 0 0 0.2 0.2 {}
 T {three times MF, so OK falls 30 to 50 mV above VREF} -230 -190 0 0 0.2 0.2 {}
 T {a quarter of the bias diode, near 1.2 uA} 160 10 0 0 0.2 0.2 {}
+T {about 65 kOhm: keeps the gate of MF off FB, where it cost 1.3 dB of gain margin} 90 -50 0 0 0.2 0.2 {}
 N -280 -360 20 -360 {lab=VWL}
 N 20 -360 40 -360 {lab=VWL}
 N 40 -360 260 -360 {lab=VWL}
@@ -65,9 +66,8 @@ N 720 -90 720 -60 {lab=VSS}
 N 720 -60 720 60 {lab=VSS}
 N 700 -30 700 60 {lab=VSS}
 N -240 -140 -20 -140 {lab=VREF}
-N -240 -100 200 -100 {lab=FB}
-N 200 -140 200 -100 {lab=FB}
-N 200 -140 220 -140 {lab=FB}
+N -240 -80 200 -80 {lab=FB}
+N 200 -140 220 -140 {lab=#net5}
 N 20 -110 20 -60 {lab=#net2}
 N 260 -110 260 -60 {lab=#net2}
 N 20 -60 120 -60 {lab=#net2}
@@ -89,11 +89,12 @@ C {iopin.sym} -280 -360 0 1 {name=p1 lab=VWL sim_pinnumber=1}
 C {iopin.sym} -280 60 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {ipin.sym} -240 0 0 0 {name=p3 lab=NBIAS sim_pinnumber=3}
 C {ipin.sym} -240 -140 0 0 {name=p4 lab=VREF sim_pinnumber=4}
-C {ipin.sym} -240 -100 0 0 {name=p5 lab=FB sim_pinnumber=5}
+C {ipin.sym} -240 -80 0 0 {name=p5 lab=FB sim_pinnumber=5}
 C {opin.sym} 760 -200 0 0 {name=p6 lab=OK sim_pinnumber=6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=MD l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -260 0 0 {name=MM l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -140 0 0 {name=MR l=4u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 200 -110 0 0 {name=RF w=0.5u l=23u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -140 0 0 {name=MF l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -260 0 0 {name=MI1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

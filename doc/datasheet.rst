@@ -228,9 +228,6 @@ Unmet and open items
 --------------------
 
 * No row of the specification is unmet or out of reach.
-* The planted fault that narrows the driver's pull-up to 4 um moves the model's rise to 8.15 ns at
-  slow_hot and 6.28 ns at slow_cold, but the model bench's operating points fail on that copy at tt
-  and fast_cold, so the sign-off does not count it as caught. It stands in signoff/pending.
 * The trip of the row hold is not a row of the sign-off (see Known limits).
 * The row hold was not run at the crossings of doc/crossings.rst.
 

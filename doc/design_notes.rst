@@ -72,6 +72,45 @@ Regulator
   sweep cost about 5 CPU minutes a run, and in 4 uA steps the operating point failed at tt on the
   jump to the trip and fell back to gmin and source stepping at every point, so the sweep is not
   in the bench and the trip margin is not a row.
+* The row hold cost the loop gain margin: 10.2 dB at slow_cold with 1 mA in the clean-clone sign-off
+  (11.5 dB before), and 9.46 dB at the crossing fast_slow_passives with 1 mA, under the 10 dB row
+  (make crossings with startup_row added, schematic). The detector's input MF, 8 by 4 um for its
+  match, hangs its gate on FB, the tap of the divider's tree, and that capacitance adds a pole near
+  the -180 degree crossing at about 21 MHz. At that crossing a pair of a quarter of the area gave
+  10.20 dB and one of a sixteenth 10.45 dB, but a smaller pair gives back the match that the 3 to 1
+  pair was made large for. An rhigh resistor (w 0.5 um) in series with the gate of MF keeps that
+  capacitance off FB. Its length sets two figures against each other, because a long resistor
+  brings its own capacitance to FB and delays the hold at power-up (signoff sim loop at
+  fast_slow_passives with 1 mA, and signoff sim startup_row at slow_hot, hand edits of the built
+  netlist, schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - rhigh length
+       - gain margin (dB)
+       - row peak at power-up (V)
+     * - none
+       - 9.46
+       - 2.71
+     * - 12 um
+       - 10.68
+       - 2.709
+     * - 23 um
+       - 11.29
+       - 2.711
+     * - 46 um
+       - 11.38
+       - 2.714
+     * - 92 um
+       - 11.08
+       - 2.720
+     * - 184 um
+       - 10.74
+       - 2.731
+
+  ridvane_railok now has the 23 um resistor, about 65 kOhm. It carries no current, so the trip does
+  not move.
 * With the row hold in, the operating points of the model's address buffer run (row 0 selected) and
   of its whole-macro run (row 7 selected) failed at tt with 'timestep too small', while slow_cold
   converged (signoff sim model). The row benches whose operating point has EN low were not
@@ -257,6 +296,33 @@ Model
   slow_cold, but only to 5.53, 5.52 and 4.00 ns at tt, fast_hot and fast_cold (signoff sim
   model_blocks on the patched copy, extracted slice). The own row rise_by_model catches it at the two
   slow corners. In CI the row reads the model bench itself, so the fault reruns that bench.
+* With the row hold in, the clean-clone run of commit 633d6a0 could not count the driver fault as
+  caught: on its patched copy the model bench's operating points failed at tt (whole-macro run) and
+  fast_cold (address buffer run), so rise_by_model erred there instead of failing. The decks of that
+  run were then taken outside the bench and their operating points alone tried for the product and
+  the patched copy at the five corners (30 operating points a try, hand runs of ngspice, schematic
+  with the extracted slice). The decks' own line (gmin steps with Sparse) failed those two. Newton
+  first with Sparse, vntol 1e-7 and abstol 1e-13 passed them but failed the address buffer run at
+  slow_cold on both copies and the macro run at slow_cold on the patched copy. KLU with gmin steps
+  failed five, Sparse alone four, and nodesets on every analog node of the regulator, the row hold
+  and the address buffer's detector, or a start with EN low, failed the same two as the decks' own
+  line. Whether an operating point converges turned on details as small as the pull-up's width, or
+  on leaving out the gate capacitor of ridvane_railok or the pull of the address buffer. A failure
+  ends with NaN on every node, after ngspice names singular matrices at the noise node of a PSP
+  transistor and at an inner node of an r3_cmc resistor in the address buffer. The circuit cause was
+  not found. The bench was given a second solver line (Newton first, Sparse, vntol 1e-7, abstol
+  1e-13), tried only when the first one's operating point fails, with the failed attempt's log kept
+  beside the run and any other error failing at once. On the patched copy tt and fast_cold then gave
+  rise_by_model 5.53 and 4.00 ns and model_rise 1.64% and 1.32% (signoff sim model at each corner,
+  extracted slice).
+* The series resistor of the row hold's input (Regulator above) moved the failures again: with the
+  first 0.5 MOhm resistor the product's address buffer run failed at tt under both lines (signoff
+  sim model at tt). With the 23 um resistor, the same 30 operating points were tried under four
+  lines (hand runs of ngspice on the decks of the clean-clone run, with the new ridvane_railok): the
+  decks' former lines failed 4, Newton first with tight tolerances 2, gmin steps by a factor of 2
+  with Sparse and the shunt 1, and Sparse with the shunt and ngspice's own order of Newton, gmin
+  steps and source steps none. The bench now tries the four in that order, from the one that failed
+  least, and no point failed under every line.
 * The trim seed bench first took an operating point and then swept VTEST around its rail, 6.6 s of
   CPU a seed, which put 300 seeds over 30 CPU minutes. One sweep over a fixed window from 2.46 to
   2.525 V in 0.5 mV steps needs a single operating point, and ``make mismatch`` took 17.5 CPU

@@ -227,9 +227,9 @@ Review of the first cut
        fault driver_pullup_narrow (the driver's output pull-up 4 um instead of 40 um, in the schematic
        and in the layout script).
      - model bench at every corner (worst 3.36 ns at slow_hot, model); the fault fails the row at
-       slow_hot (8.15 ns) and slow_cold (6.28 ns), and gives 5.52 ns at fast_hot. On the patched copy
-       the model bench's operating points fail at tt and fast_cold, so the row errs there and signoff
-       does not count the fault as caught: it stands in signoff/pending.
+       slow_hot (8.15 ns) and slow_cold (6.28 ns), and meets it at tt (5.53 ns), fast_hot (5.52 ns)
+       and fast_cold (4.00 ns). The model bench's operating points, fragile with the row hold in, are tried
+       under up to four solver lines (design notes, Model), and signoff counts the fault as caught.
    * - F10
      - The planned runs added up to about 157 CPU minutes once the static bench, the slice's
        configuration, the searches, the transient trim and the faults' reruns were counted.

@@ -118,8 +118,7 @@ xslice vdd vwl 0 a0t a0c a1t a1c a2 a3 hold wl0 wl1 wl2 wl3 ridvane_slice4
 * Rows 0 and 3 have a quiet neighbour in the next slice, so the ladder has six rows, the outer two held low.
 xarray 0 wl0 wl1 wl2 wl3 0 0 ridvane_array
 
-* The row hold's detector needs the gmin steps of the trim frame and Sparse for the operating point at the
-* cold corners; the solver line is set by simulate().
+* With the row hold in, the operating point needs a solver line of its own, which simulate() sets (SOLVERS).
 .options {SOLVER_MARK}
 .nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85 v(railok)=2.5
 .save {slice_waves} v(vtest) v(cmpout) @n.xldo.xpass.xmp.nsg13_hv_pmos[ids]
@@ -182,8 +181,8 @@ xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 
 * Newton fails on the whole row path at slow_cold without a shunt on every node, as in the macro's frame. With row
-* 0 selected and the row hold in, the operating point needs the gmin steps of the trim frame and Sparse. The
-* solver line is set by simulate().
+* 0 selected and the row hold in, the operating point needs a solver line of its own, which simulate() sets
+* (SOLVERS).
 .options {SOLVER_MARK}
 .nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85 v(railok)=2.5 v(xrows.hold)=0
 .save {waves}
@@ -223,9 +222,8 @@ va1 a1_in 0 {down}
 va2 a2_in 0 {down}
 va3 a3_in 0 {up}
 
-* With row 7 selected and the row hold in, the operating point needs the gmin steps of the trim frame, Sparse,
-* tighter tolerances at fast_cold, and a start near the regulated state with the rows released. The solver line
-* is set by simulate().
+* With row 7 selected and the row hold in, the operating point needs a start near the regulated state with the
+* rows released, and a solver line of its own, which simulate() sets (SOLVERS).
 .options {SOLVER_MARK}
 .nodeset v(vwl)=2.5 v(xdut.railok)=2.5 v(xdut.xrows.hold)=0 v(xdut.xldo.fb)=1.2
 
@@ -244,13 +242,15 @@ FAILURE = re.compile(r"^(Error|.*simulation\(s\) aborted|.*[Tt]imestep too small
 OP_FAILURE = re.compile(r"operating point could not be simulated|Transient op failed")
 
 # Solver lines for the operating points, tried in order. With the row hold in, whether an operating point of these
-# decks converges turns on details as small as one device's width (see the design notes): the gmin steps with
-# Sparse fail at some corners of the driver fault's copy, the plain Newton start with tight tolerances at others.
-# A second line is tried only when the first one's operating point fails; any other error fails the run at once.
+# decks converges turns on details as small as one device's width (see the design notes). On the operating points
+# of the three decks at the five corners, for the product and for the driver fault's copy (30 in all), these lines
+# failed 0, 1, 2 and 4 of them, in this order, and none failed under every line. A later line is tried only when
+# the operating point fails under the one before; any other error fails the run at once.
+SOLVER_LINES = ["rshunt=1e12 sparse", "rshunt=1e12 noopiter gminfactor=2 sparse", "sparse vntol=1e-7 abstol=1e-13"]
 SOLVERS = {
-    "slice": ["noopiter gminfactor=3 sparse", "sparse vntol=1e-7 abstol=1e-13"],
-    "addrbuf": ["rshunt=1e12 noopiter gminfactor=3 sparse", "sparse vntol=1e-7 abstol=1e-13"],
-    "macro": ["noopiter gminfactor=3 sparse vntol=1e-7 abstol=1e-13", "sparse vntol=1e-7 abstol=1e-13"],
+    "slice": SOLVER_LINES + ["noopiter gminfactor=3 sparse"],
+    "addrbuf": SOLVER_LINES + ["rshunt=1e12 noopiter gminfactor=3 sparse"],
+    "macro": SOLVER_LINES + ["noopiter gminfactor=3 sparse vntol=1e-7 abstol=1e-13"],
 }
 SOLVER_MARK = "@SOLVER@"
 

@@ -419,4 +419,5 @@ def test_every_block_deck_has_its_solver_lines():
                        ("addrbuf", model_bench.addrbuf_deck("h", "n", 1.2)),
                        ("macro", model_bench.macro_deck("h", "n"))]:
         assert f".options {model_bench.SOLVER_MARK}" in deck
-        assert len(model_bench.SOLVERS[name]) == 2
+        solvers = model_bench.SOLVERS[name]
+        assert len(solvers) >= 2 and len(set(solvers)) == len(solvers)

@@ -83,9 +83,8 @@ schematic with estimated wire loads. The column "From" names the part that sets 
 "extracted slice" where the row path sets it, "schematic" where the regulator, the trim shifters
 or the comparator set it and the slices are only their idle load, "model" for the real-number
 model, "RTL" for the trim engine in Icarus and "routed layout" for the engine after the stock
-OpenROAD flow. The slice's run ends SIGNOFF PASS. The macro's run ends SIGNOFF OPEN, because one
-planted fault stands in signoff/pending (below); every row of the specification and every own row
-is met. doc/datasheet.rst gives the least, typical and greatest figure of every row.
+OpenROAD flow. Both runs end SIGNOFF PASS: every row of the specification and every own row is
+met, and every planted fault is caught. doc/datasheet.rst gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -140,13 +139,12 @@ CPU minutes a corner. The power bench also records the rail sag and the selected
 accesses every 25 ns. These have no limit, and the sag is not the droop row, which is defined on one
 wordline charge.
 
-The planted faults are each caught: the clamp gate of a trim shifter on VDDH fails hv_gate_static
-at the fast corners, the driver's 4 um pull-up fails rise_by_model at slow_hot and slow_cold (at tt
-and the fast corners it still meets 6 ns), the comparator's polarity swapped in the engine fails
-trim_engine_bench, and a via left out of the slice's NAND4 fails LVS. signoff counts three of them
-as caught. On the copy with the 4 um pull-up, the model bench's operating points with a row
-selected fail at tt (whole-macro run) and at fast_cold (address buffer run), so the row errs there
-instead of failing, and that fault stands in signoff/pending.
+The planted faults are each caught, and signoff counts all four: the clamp gate of a trim shifter on
+VDDH fails hv_gate_static at the fast corners, the driver's 4 um pull-up fails rise_by_model at
+slow_hot and slow_cold (at tt and the fast corners it still meets 6 ns), the comparator's polarity
+swapped in the engine fails trim_engine_bench, and a via left out of the slice's NAND4 fails LVS. With
+the row hold in, whether the model bench's operating points converge turns on small details, so the
+bench tries up to four solver lines for each (doc/design_notes.rst, Model).
 
 The same benches were run once more, outside CI, at four crossings of the specification's ranges
 (`make crossings`), before the row hold was added. Every row was met there, and doc/crossings.rst
@@ -188,9 +186,9 @@ its CPU time within a few percent (the flow runs on 2 threads).
 ## Plots
 
 The plots come from `make plots`, which runs the walk, the wordline and the transient trim benches
-at tt, the loop at slow_cold with 1 mA and the power-up with a row addressed at slow_hot. The walk,
-edge and transient trim plots were drawn before the row hold was added and were not redrawn. The
-loop and power-up plots were drawn with it.
+at tt, the loop at slow_cold with 1 mA and the power-up with a row addressed at slow_hot. All five
+were drawn with the row hold in; the walk, edge and transient trim plots by the first signoff sim
+line of that target, run on its own.
 
 ![Address walk at tt](doc/walk_tt.png)
 
