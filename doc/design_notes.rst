@@ -111,6 +111,11 @@ Regulator
 
   ridvane_railok now has the 23 um resistor, about 65 kOhm. It carries no current, so the trip does
   not move.
+* With that resistor in, the trim_write deck at the crossing fast_slow_passives with VDDH 3.6 V stopped
+  at 514 ns with 'timestep too small' at node VREF (make crossings, schematic). Of four changes to its
+  solver options tried on that run alone, only the 1 TOhm shunt on every node of the macro's frame
+  let it finish, and the deck now has it. signoff sim trim_write then met its row at the five
+  corners and the four crossings with both VDDH levels.
 * With the row hold in, the operating points of the model's address buffer run (row 0 selected) and
   of its whole-macro run (row 7 selected) failed at tt with 'timestep too small', while slow_cold
   converged (signoff sim model). The row benches whose operating point has EN low were not

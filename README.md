@@ -98,9 +98,9 @@ met, and every planted fault is caught. doc/datasheet.rst gives the least, typic
 | recovery to within 20 mV | at most 150 ns | 42.0 ns | slow_hot | extracted slice | met |
 | phase_margin, loads 0 to 1 mA, worst crossing | at least 50 deg | 91.0 deg | fast_hot, no load | schematic | met |
 | rail_trim_27 | at most 20 mV | 1.42 mV | slow_hot | schematic | met |
-| rail_trim_27_mismatch, 30 seeds | at most 20 mV | 10.5 mV | tt, sample 15 | schematic | met |
+| rail_trim_27_mismatch, 30 seeds | at most 20 mV | 9.17 mV | tt, sample 5 | schematic | met |
 | rail_trim_full | at most 45 mV | 3.66 mV | fast_hot | schematic | met |
-| rail_trim_full_mismatch, 30 seeds | at most 45 mV | 11.0 mV | tt, sample 15 | schematic | met |
+| rail_trim_full_mismatch, 30 seeds | at most 45 mV | 9.92 mV | tt, sample 11 | schematic | met |
 | trim_reach_up | at least 200 mV | 252 mV | slow_hot | schematic | met |
 | trim_reach_down | at least 200 mV | 217 mV | slow_hot | schematic | met |
 | idle_rail_current | at most 2 uA | 0.110 uA | fast_hot | extracted slice | met |
@@ -118,12 +118,12 @@ met, and every planted fault is caught. doc/datasheet.rst gives the least, typic
 | hv_gate_startup (own row) | at most 3.3 V | 2.99 V | slow_cold | extracted slice | met |
 | hv_gate_static (own row) | at most 3.3 V | 2.92 V | fast_hot | schematic | met |
 | address_skew (own row): third rows with A3 late by 0.2 ns | 0 | 0 | every corner | extracted slice | met |
-| gain_margin (own row), loads 0 to 1 mA, worst crossing | at least 10 dB | 10.2 dB | slow_cold, 1 mA | schematic | met |
+| gain_margin (own row), loads 0 to 1 mA, worst crossing | at least 10 dB | 12.1 dB | slow_cold, 1 mA | schematic | met |
 | trim_offset (own row): rail after trim with VREF 1.14 and 1.26 V | at most 20 mV | 5.40 mV | fast_hot | schematic | met |
 | trim_write (own row): trim bits that do not flip within 1 us, VDDH 3.0 and 3.6 V | 0 | 0 | every corner | schematic | met |
 | powerup_row (own row): highest wordline during power-up, EN high, row 5 addressed | at most 2.75 V | 2.71 V | slow_hot | extracted slice | met |
-| railok_regulated (own row): RAILOK over the trimmed rail, -40 to 125 C, VDDH 3.0 to 3.6 V | at least 0.9 | 0.9998 | fast_hot | schematic | met |
-| railok_regulated_mismatch (own row), 30 seeds | at least 0.9 | 0.9999 | tt, sample 15 | schematic | met |
+| railok_regulated (own row): RAILOK over the trimmed rail, -40 to 125 C, VDDH 3.0 to 3.6 V | at least 0.9 | 0.99984 | fast_hot | schematic | met |
+| railok_regulated_mismatch (own row), 30 seeds | at least 0.9 | 0.99995 | tt, sample 23 | schematic | met |
 | trim_transient (own row): rail after one transient trim by the engine's RTL, VREF 1.14 V, after the store | at most 20 mV | 5.51 mV | fast_hot, 27 C | schematic and RTL | met |
 | rise_by_model (own row): the model's rise, worst of 240 edges | at most 6 ns | 3.36 ns | slow_hot | model | met |
 
@@ -152,13 +152,15 @@ keeps the figures. The row hold was not run at the crossings.
 
 ## CI time
 
-That run of .ci/run, on commit 633d6a0, took 127.0 CPU minutes (user and system time of every
-process, as .ci/run prints it) and 1164 s of wall time on 8 cores. A second clean-clone run on
-commit 2b91dc0, whose changes after 633d6a0 are in the documents and the datasheet table's
-generator, gave the same figures and verdicts with 129.3 CPU minutes and 1174 s. On a 2-core machine the wall time is about half the
-CPU time, inside the 120 minutes that CI has there and outside the 30 minutes that the specification
-aims at. The parts below add up the wall time of each single-thread run in that CI run, which is
-its CPU time within a few percent (the flow runs on 2 threads).
+That run of .ci/run, on a clean clone of commit 4588ad6 with an empty HOME, exited 0 and took
+112.0 CPU minutes (user and system time of every process, as .ci/run prints it) and 1291 s of wall
+time on 8 cores, while a `make crossings` run on 2 threads and `make plots` shared the machine.
+Earlier clean-clone runs, each with the machine to itself, took 127.0 CPU minutes and 1164 s (commit
+633d6a0) and 129.3 CPU minutes and 1174 s (commit 2b91dc0). On a 2-core machine the wall time is
+about half the CPU time, inside the 120 minutes that CI has there and outside the 30 minutes that
+the specification aims at. The parts below add up the wall time of each single-thread run in the
+run on 633d6a0, which is its CPU time within a few percent (the flow runs on 2 threads). They were
+not taken from the run on 4588ad6, whose wall times the other runs stretched.
 
 | Part | Runs | CPU minutes |
 |---|---|---|
