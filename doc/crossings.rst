@@ -2,8 +2,8 @@ Crossings
 =========
 
 The five corners of the sign-off pair slow process with low supplies and fast process with high
-supplies, and move resistors and capacitors with the transistors. We ran the shortest bench of each
-block once more at the four crossings that the specification's ranges also allow. They are kept out
+supplies, and move resistors and capacitors with the transistors. The shortest bench of each block
+was run once more at the four crossings that the specification's ranges also allow. They are kept out
 of CI and run by ``make crossings``, which calls ``signoff sim benches/crossings.toml`` with
 ``--samples 0``. That configuration includes signoff/ridvane.toml and adds these corners:
 
@@ -46,18 +46,22 @@ of CI and run by ``make crossings``, which calls ``signoff sim benches/crossings
      - 3.6 V
      - the trim shifter's write against the widest VDDH
 
-Every figure below is from one ``make crossings`` run, except the two start-up rows, which come from
-``signoff sim benches/crossings.toml startup`` after the startup bench got its tighter step control
-(design notes, Benches). The wordline, startup and static benches
-simulate the slice of four rows from its extracted layout (capacitance only) and every other block
-from its schematic. The loop, trim and trim_write benches have no rows, so they are schematic
-throughout. trim_write sets VDDH to 3.0 V and 3.6 V at each crossing, as its row does at every
-corner.
+The figures below are from one run of the benches that ``make crossings`` names, with the row hold in, on the netlists of
+commit 4588ad6 (ridvane_railok with the series resistor on its FB input), except the trim_write
+rows, which come from ``signoff sim benches/crossings.toml trim_write`` after that deck got the
+macro frame's node shunt (design notes, Regulator). The wordline, startup, startup_row and static
+benches simulate the slice of four rows from its extracted layout (capacitance only) and every
+other block from its schematic. The loop, trim and trim_write benches have no rows, so they are
+schematic throughout. trim_write sets VDDH to 3.0 V and 3.6 V at each crossing, as its row does at
+every corner.
 
 Results
 -------
 
-Every row was met at every crossing, and no block had to be mended.
+Every row was met at every crossing. Two blocks were mended on the way: the row hold's input, whose
+gate capacitance on FB took the gain margin at fast_slow_passives with 1 mA to 9.46 dB before the
+series resistor went in, and the trim_write deck, which stopped at that crossing with VDDH 3.6 V
+before it had the node shunt (design notes, Regulator).
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +80,22 @@ Every row was met at every crossing, and no block had to be mended.
      - 3.00
    * - wordline glitch (mV)
      - at most 150
-     - 98.3
+     - 98.4
      - 92.2
      - 97.1
      - 89.1
    * - droop (mV)
      - at most 60
      - 45.8
-     - 44.7
-     - 36.9
-     - 36.0
+     - 44.6
+     - 36.8
+     - 35.9
    * - recovery (ns)
      - at most 150
-     - 36.8
-     - 38.3
-     - 27.4
-     - 28.8
+     - 37.2
+     - 38.7
+     - 27.7
+     - 29.1
    * - third rows, A3 late by 0.2 ns
      - 0
      - 0
@@ -100,16 +104,16 @@ Every row was met at every crossing, and no block had to be mended.
      - 0
    * - phase margin, worst of four loads (deg)
      - at least 50
-     - 91.1 (0 A)
-     - 90.6 (0 A)
-     - 102.8 (0 A)
-     - 102.2 (0 A)
+     - 90.7 (0 A)
+     - 90.1 (0 A)
+     - 102.4 (0 A)
+     - 101.9 (0 A)
    * - gain margin, worst of four loads (dB)
      - at least 10
-     - 14.7 (1 mA)
-     - 15.2 (1 mA)
-     - 10.7 (1 mA)
-     - 11.4 (1 mA)
+     - 14.5 (1 mA)
+     - 15.1 (1 mA)
+     - 11.3 (1 mA)
+     - 12.0 (1 mA)
    * - trim reach up (mV)
      - at least 200
      - 263.3
@@ -118,22 +122,28 @@ Every row was met at every crossing, and no block had to be mended.
      - 259.8
    * - trim reach down (mV)
      - at least 200
-     - 224.4
-     - 225.4
+     - 224.5
+     - 225.5
      - 226.5
-     - 226.6
+     - 226.7
    * - rail after trim at 27 C (mV)
      - at most 20
-     - 1.43
-     - 1.19
-     - 1.68
-     - 1.43
+     - 1.41
+     - 1.17
+     - 1.67
+     - 1.42
    * - rail after trim, -40 to 125 C, VDDH 3.0 to 3.6 V (mV)
      - at most 45
-     - 3.70
-     - 2.66
-     - 4.22
-     - 2.97
+     - 3.66
+     - 2.63
+     - 4.16
+     - 2.94
+   * - RAILOK over the rail where the trimmed rail regulates
+     - at least 0.9
+     - 0.99984
+     - 0.99999
+     - 0.99984
+     - 0.99999
    * - trim bits that fail to flip, VDDH 3.0 and 3.6 V
      - 0
      - 0
@@ -142,15 +152,15 @@ Every row was met at every crossing, and no block had to be mended.
      - 0
    * - slowest trim bit flip, VDDH 3.0 / 3.6 V (ns)
      - within 1000
-     - 84.9 / 69.2
-     - 98.9 / 78.8
-     - 51.9 / 40.0
-     - 60.5 / 47.1
+     - 85.2 / 69.6
+     - 98.9 / 77.6
+     - 52.0 / 40.0
+     - 61.5 / 46.6
    * - start-up settle time (us)
      - at most 20
-     - 1.36
-     - 1.37
-     - 1.26
+     - 1.38
+     - 1.39
+     - 1.27
      - 1.29
    * - largest hv gate voltage at power-up (V)
      - at most 3.3
@@ -164,14 +174,22 @@ Every row was met at every crossing, and no block had to be mended.
      - 2.50
      - 2.82
      - 2.75
+   * - highest wordline at power-up, EN high, row 5 addressed (V)
+     - at most 2.75
+     - 2.70
+     - 2.71
+     - 2.66
+     - 2.67
 
 Notes
 -----
 
 * The slowest rise, 3.37 ns, is at slow_fast_passives, a little above slow_hot, because the rail
   capacitor is smallest there while the transistors are slow. It stays under the 4 ns stretch row.
-* The smallest gain margin, 10.7 dB at fast_slow_passives with 1 mA, is the closest any figure
-  comes to its limit at the crossings.
+* The smallest gain margin is 11.3 dB at fast_slow_passives with 1 mA. Before the row hold it was
+  10.7 dB there, and with the row hold and no series resistor 9.46 dB.
+* The highest wordline at power-up, 2.71 V at slow_fast_passives, is the closest any figure comes to
+  its limit at the crossings (2.75 V).
 * The first run of the wordline bench at slow_cold_apart failed its operating point. The bench frame
   then got a 1 TOhm shunt on every node (design notes, Benches), and the figures above are from the
   run after that change.

@@ -229,7 +229,6 @@ Unmet and open items
 
 * No row of the specification is unmet or out of reach.
 * The trip of the row hold is not a row of the sign-off (see Known limits).
-* The row hold was not run at the crossings of doc/crossings.rst.
 
 Known limits
 ------------

@@ -162,8 +162,9 @@ Review of the first cut
      - The loop measurement takes the worst phase margin over every unity crossing, and the worst
        gain margin over every crossing of -180 degrees. A loop whose phase never reaches -180
        degrees gets no gain margin figure and a plain message, so its row fails as unmeasured.
-     - loop bench at every corner and load (rows phase_margin, worst 91.3 deg, and own row
-       gain_margin, at least 10 dB, worst 11.5 dB at slow_cold with 1 mA, schematic); tests with three unity crossings and with two and three phase crossings, worst first
+     - loop bench at every corner and load (rows phase_margin, worst 90.9 deg at fast_hot with no
+       load, and own row gain_margin, at least 10 dB, worst 12.1 dB at slow_cold with 1 mA, schematic,
+       clean-clone run of 0a04f55); tests with three unity crossings and with two and three phase crossings, worst first
        and last, and with a two-pole loop
    * - F3
      - CI cost about 165 CPU minutes, too much for a 2-core machine with the layout, the faults, the
@@ -238,8 +239,8 @@ Review of the first cut
        model bench, the transient trim starts from a settled point and its clock reaches only the RTL,
        the power-up with a row addressed runs in its own deck, and the README lists the CPU minutes of
        every part of CI.
-     - CPU minutes printed by .ci/run (127.0 on a clean clone of commit 633d6a0 and 129.3 on commit 2b91dc0, with
-       1164 and 1174 s of wall time on 8 cores, against 150)
+     - CPU minutes printed by .ci/run on a clean clone (131.0 on commit 0a04f55 with 1197 s of wall
+       time on 8 cores, against 150; earlier 127.0 on 633d6a0 and 129.3 on 2b91dc0)
 
 Review of the remaining plan
 ----------------------------

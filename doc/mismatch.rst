@@ -1,7 +1,7 @@
 Trim over mismatch seeds
 ========================
 
-We trimmed the rail for 300 mismatch seeds at tt, 27 C and VDDH 3.3 V. Each seed's regulator
+The rail was trimmed for 300 mismatch seeds at tt, 27 C and VDDH 3.3 V. Each seed's regulator
 and trim comparator were simulated on their own at code 10000, without the rows, whose idle
 current of about 0.1 uA against a string current of about 50 uA does not move the rail
 (benches/trim_seed.sp, schematic). That run gives the seed's rail at 10000 and the comparator's

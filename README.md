@@ -75,7 +75,7 @@ TRIM returns to STORED. The tester procedure is in doc/datasheet.rst.
 ## Results
 
 All figures below come from `signoff run signoff/ridvane.toml` and `signoff run signoff/slice.toml`
-as .ci/run calls them on a clean clone, at the five corners of the locked limits (tt; slow_hot and
+as .ci/run calls them on a clean clone (the run on commit 0a04f55 under CI time below), at the five corners of the locked limits (tt; slow_hot and
 slow_cold: ss, VDD 1.08 V, VDDH 3.0 V, 125 and -40 C; fast_hot and fast_cold: ff, VDD 1.32 V, VDDH
 3.6 V). Rows with mismatch run 30 fixed seeds at tt. Every bench of the whole macro simulates the
 slice of four rows from its extracted layout (capacitance only) and every other block from its
@@ -146,51 +146,53 @@ swapped in the engine fails trim_engine_bench, and a via left out of the slice's
 the row hold in, whether the model bench's operating points converge turns on small details, so the
 bench tries up to four solver lines for each (doc/design_notes.rst, Model).
 
-The same benches were run once more, outside CI, at four crossings of the specification's ranges
-(`make crossings`), before the row hold was added. Every row was met there, and doc/crossings.rst
-keeps the figures. The row hold was not run at the crossings.
+The benches of `make crossings`, startup_row among them, were run once more outside CI at four
+crossings of the specification's ranges, with the row hold in. Every row was met there, and
+doc/crossings.rst keeps the figures. That run found the gain margin at 9.46 dB at the crossing
+fast_slow_passives with 1 mA, taken by the row hold's input on FB; a series resistor on that input
+brought it to 11.3 dB (doc/design_notes.rst, Regulator).
 
 ## CI time
 
-That run of .ci/run, on a clean clone of commit 4588ad6 with an empty HOME, exited 0 and took
-112.0 CPU minutes (user and system time of every process, as .ci/run prints it) and 1291 s of wall
-time on 8 cores, while a `make crossings` run on 2 threads and `make plots` shared the machine.
-Earlier clean-clone runs, each with the machine to itself, took 127.0 CPU minutes and 1164 s (commit
-633d6a0) and 129.3 CPU minutes and 1174 s (commit 2b91dc0). On a 2-core machine the wall time is
-about half the CPU time, inside the 120 minutes that CI has there and outside the 30 minutes that
-the specification aims at. The parts below add up the wall time of each single-thread run in the
-run on 633d6a0, which is its CPU time within a few percent (the flow runs on 2 threads). They were
-not taken from the run on 4588ad6, whose wall times the other runs stretched.
+That run of .ci/run, on a clean clone of commit 0a04f55 with an empty HOME and the machine to
+itself, exited 0 and took 131.0 CPU minutes (user and system time of every process, as .ci/run
+prints it) and 1197 s of wall time on 8 cores. The run before it, on commit 4588ad6 (the same
+circuits, with the trim_write deck still without its node shunt), gave the same figures in every
+row with 112.0 CPU minutes and 1291 s, while other runs shared the machine. On a 2-core machine the
+wall time is about half the CPU time, inside the 120 minutes that CI has there and outside the 30
+minutes that the specification aims at. The parts below add up the wall time of each single-thread
+run in the run on 0a04f55, which is its CPU time within a few percent (the flow runs on 2
+threads).
 
 | Part | Runs | CPU minutes |
 |---|---|---|
 | build and tests | | about 1 |
-| trim (5 corners and 30 seeds, rows rail_trim, trim_reach, railok_regulated) | 35 | 34.6 |
-| startup_row | 5 | 15.8 |
-| walk | 5 | 13.4 |
-| startup | 5 | 12.8 |
-| loop (5 corners, 4 loads) | 20 | 7.4 |
-| wordline | 5 | 6.7 |
-| trim_offset | 5 | 5.5 |
-| model | 5 | 5.4 |
-| trim_transient | 5 | 5.0 |
-| power | 1 | 3.8 |
-| trim_write (VDDH 3.0 and 3.6 V) | 10 | 1.9 |
-| flow (2 threads, wall time) | 1 | 1.8 |
-| static | 5 | 1.4 |
-| idle | 1 | 0.7 |
-| trim_engine | 1 | under 0.1 |
-| fault driver_pullup_narrow (model at 5 corners, with its build) | 7 | 9.7 |
-| fault clamp_gate_on_vddh (static at 5 corners, with its build) | 7 | 2.5 |
+| trim (5 corners and 30 seeds, rows rail_trim, trim_reach, railok_regulated) | 35 | 37.0 |
+| startup_row | 5 | 16.8 |
+| walk | 5 | 12.9 |
+| startup | 5 | 12.4 |
+| loop (5 corners, 4 loads) | 20 | 7.0 |
+| model | 5 | 6.8 |
+| wordline | 5 | 6.5 |
+| trim_transient | 5 | 5.6 |
+| trim_offset | 5 | 4.8 |
+| power | 1 | 4.2 |
+| flow (2 threads, wall time) | 1 | 2.2 |
+| trim_write (VDDH 3.0 and 3.6 V) | 10 | 1.7 |
+| static | 5 | 1.5 |
+| idle | 1 | 0.8 |
+| trim_engine | 1 | 0.1 |
+| fault driver_pullup_narrow (model at 5 corners, with its build) | 7 | 8.9 |
+| fault clamp_gate_on_vddh (static at 5 corners, with its build) | 7 | 2.8 |
 | fault engine_cmpout_polarity | 2 | 0.1 |
-| slice configuration (DRC, extraction, slice bench, layout fault) | 9 | 2.3 |
+| slice configuration (DRC, extraction, slice bench, layout fault) | 9 | 2.5 |
 
 ## Plots
 
 The plots come from `make plots`, which runs the walk, the wordline and the transient trim benches
 at tt, the loop at slow_cold with 1 mA and the power-up with a row addressed at slow_hot. All five
-were drawn with the row hold in; the walk, edge and transient trim plots by the first signoff sim
-line of that target, run on its own.
+were drawn by that target on the netlists of commit 4588ad6, with the row hold and the series
+resistor on its input.
 
 ![Address walk at tt](doc/walk_tt.png)
 
