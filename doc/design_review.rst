@@ -240,7 +240,8 @@ Review of the first cut
        the power-up with a row addressed runs in its own deck, and the README lists the CPU minutes of
        every part of CI.
      - CPU minutes printed by .ci/run on a clean clone (131.0 on commit 0a04f55 with 1197 s of wall
-       time on 8 cores, against 150; earlier 127.0 on 633d6a0 and 129.3 on 2b91dc0)
+       time on 8 cores, against 150; 128.7 and 1177 s on 2d0fd5d; earlier 127.0 on 633d6a0 and 129.3
+       on 2b91dc0)
 
 Review of the remaining plan
 ----------------------------

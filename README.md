@@ -158,7 +158,9 @@ That run of .ci/run, on a clean clone of commit 0a04f55 with an empty HOME and t
 itself, exited 0 and took 131.0 CPU minutes (user and system time of every process, as .ci/run
 prints it) and 1197 s of wall time on 8 cores. The run before it, on commit 4588ad6 (the same
 circuits, with the trim_write deck still without its node shunt), gave the same figures in every
-row with 112.0 CPU minutes and 1291 s, while other runs shared the machine. On a 2-core machine the
+row with 112.0 CPU minutes and 1291 s, while other runs shared the machine. The run after it, on
+commit 2d0fd5d (documents, the generated datasheet table and one sentence of the mismatch record's
+generator), gave the same figures in every row with 128.7 CPU minutes and 1177 s. On a 2-core machine the
 wall time is about half the CPU time, inside the 120 minutes that CI has there and outside the 30
 minutes that the specification aims at. The parts below add up the wall time of each single-thread
 run in the run on 0a04f55, which is its CPU time within a few percent (the flow runs on 2
