@@ -92,13 +92,17 @@ symbols:
 	  rm -f $$cell.sym && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
 	done
 
-test: netlists
+# the tests read only tests/ and the model's sources, so nothing is built first
+test:
 	python3 -m pytest -q tests
 
 walk: netlists
 	signoff sim $(CONFIG) walk --corner $(CORNER)
 
-bench: netlists cosim
+# The names are checked first, because signoff empties the run folder before it reads them.
+bench:
+	@python3 -m ridvane.names $(CONFIG) '$(BENCH)' '$(CORNER)'
+	$(MAKE) netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: netlists cosim

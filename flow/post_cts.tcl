@@ -1,5 +1,0 @@
-set ::clock_tree_built 1
-source $::env(RIDVANE_SDC)
-repair_timing_helper
-detailed_placement
-check_placement -verbose

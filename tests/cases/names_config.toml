@@ -1,0 +1,7 @@
+include = "tests/cases/names_limits.toml"
+
+[[bench]]
+name = "walk"
+
+[[bench]]
+name = "loop"

@@ -1,0 +1,3 @@
+include = "tests/cases/names_limits.toml"
+[[bench]
+name = "walk"

@@ -1,0 +1,7 @@
+kind = "models"
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "slow_hot"
