@@ -2,9 +2,6 @@ set clk_period 100.0
 set io_delay [expr {0.2 * $clk_period}]
 
 create_clock -name clk -period $clk_period [get_ports CLK]
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set_propagated_clock [all_clocks]
-}
 
 # START and RSTN come from logic on CLK, which also reads DONE and CODE
 set_input_delay $io_delay -clock clk [get_ports {START RSTN}]

@@ -72,6 +72,27 @@ for corner in slow fast; do
   done
 done
 
+# ROUTED NETLIST IN THE ENGINE'S BENCHES
+# The engine bench and the reset test run again on the routed gates with the kit's cell models. Their two
+# counts add up to one figure.
+gates_log=$work/gates.log
+SIGNOFF_DIR=$work bash benches/trim_engine/run.sh "$results/6_final.v" > "$gates_log" 2>&1 || {
+  tail -n 20 "$gates_log" >&2
+  echo "flow: the engine's benches on the routed netlist stopped, see build/flow/gates.log" >&2
+  exit 1
+}
+gate_total=0
+for figure in failures reset_unknowns; do
+  value=$(sed -nE "s/^$figure = ([0-9]+)$/\1/p" "$gates_log")
+  if [ "$(printf '%s\n' "$value" | grep -c .)" != 1 ]; then
+    echo "flow: no single $figure count in build/flow/gates.log" >&2
+    exit 1
+  fi
+  echo "gates_$figure = $value"
+  gate_total=$((gate_total + value))
+done
+echo "gate_failures = $gate_total"
+
 times > "$work/cpu_after"
 awk 'FNR == 2 {
   sign = (NR == FNR) ? -1 : 1

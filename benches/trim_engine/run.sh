@@ -2,9 +2,26 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
+# With a routed netlist as argument, both benches run on its gates in place of the RTL.
+netlist=${1:-}
 out=${SIGNOFF_DIR:-build/trim_engine}
-mkdir -p "$out"
 bench=benches/trim_engine
+engine=(rtl/ridvane_trim.sv)
+
+if [ -n "$netlist" ]; then
+  [ -s "$netlist" ] || { echo "trim_engine: no routed netlist at $netlist" >&2; exit 1; }
+  out=$out/gates
+  mkdir -p "$out"
+
+  # CELL MODELS FOR ICARUS
+  # Icarus refuses the specify blocks of the kit's cells, so a copy drops them and ties each delayed_* net,
+  # which only the timing checks drive, to its pin.
+  cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+  sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' -e 's/delayed_//g' "$cells/sg13g2_stdcell.v" \
+    > "$out/sg13g2_stdcell_untimed.v"
+  engine=("$netlist" "$out/sg13g2_stdcell_untimed.v" "$cells/sg13g2_udp.v")
+fi
+mkdir -p "$out"
 
 # one Icarus run; its log must hold exactly one line of the figure
 simulate() {
@@ -26,5 +43,5 @@ simulate() {
 }
 
 # the bench file comes first, so its timescale reaches the engine
-simulate engine trim_engine_tb failures $bench/trim_engine_tb.sv model/ridvane_model.sv rtl/ridvane_trim.sv
-simulate reset trim_engine_reset_tb reset_unknowns $bench/trim_engine_reset_tb.sv rtl/ridvane_trim.sv
+simulate engine trim_engine_tb failures $bench/trim_engine_tb.sv model/ridvane_model.sv "${engine[@]}"
+simulate reset trim_engine_reset_tb reset_unknowns $bench/trim_engine_reset_tb.sv "${engine[@]}"

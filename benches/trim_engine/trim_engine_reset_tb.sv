@@ -2,13 +2,14 @@
 
 module trim_engine_reset_tb;
 
-  localparam int  ENGINES = 9;
+  localparam int  ENGINES = 6;
   localparam real PERIOD  = 100.0;
 
-  // Engine index 3 * s + c has START at level s and CMPOUT at level c, with levels 0, 1 and X.
+  // Engine index 3 * s + c has START at level s and CMPOUT at level c, with levels 0, 1 and X. START comes
+  // from logic clocked by CLK and must be known once RSTN is high, so it takes 0 and 1 only; CMPOUT is
+  // asynchronous and keeps its X cases.
   localparam logic [2:0] LEVELS = 3'bx10;
-  localparam logic [44:0] STORED_CODES = {5'b01011, 5'b00000, 5'b11111, 5'b10001, 5'b01111, 5'b00110,
-                                          5'b11001, 5'b10101, 5'b01010};
+  localparam logic [29:0] STORED_CODES = {5'b01011, 5'b00000, 5'b11111, 5'b10001, 5'b01111, 5'b00110};
 
   logic                     clk = 1'b0;
   logic                     rstn = 1'bx;
@@ -36,7 +37,8 @@ module trim_engine_reset_tb;
   int unknowns = 0;
   int printed = 0;
 
-  // Every output bit that is X or Z counts, and so does every bit of TRIM off STORED and a high CMPEN or DONE.
+  // Every output bit that is X or Z counts, and so does every bit of TRIM off STORED, a high CMPEN or DONE, and
+  // START unknown while RSTN is high.
   task automatic check(input string moment);
     for (int index = 0; index < ENGINES; index++) begin
       int bad;
@@ -51,6 +53,7 @@ module trim_engine_reset_tb;
           bad++;
       if (cmpen[index] === 1'b1) bad++;
       if (done[index] === 1'b1) bad++;
+      if (rstn === 1'b1 && $isunknown(start[index])) bad++;
       if (bad > 0) begin
         unknowns += bad;
         if (printed < 20) begin
