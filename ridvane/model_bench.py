@@ -449,6 +449,16 @@ def slopes(rails, vddh, temp):
     return line, drift
 
 
+def rise_figures(rises):
+    """The model's worst rise over every edge between two rows, and its rise of the edge 7 to 8."""
+    edges = {(first, second) for first in range(16) for second in range(16) if first != second}
+    if set(rises) != edges:
+        raise MeasureError(f"the model's rises cover {len(set(rises) & edges)} of the 240 edges")
+    worst = max(rises, key=lambda edge: rises[edge])
+    return {"rise_ns": rises[worst], "rise_worst_from": worst[0], "rise_worst_to": worst[1],
+            "rise_model_ns": rises[(7, 8)]}
+
+
 def rise_error_pct(model, transistors):
     if transistors <= 0 or model <= 0:
         raise MeasureError(f"a rise is not positive (model {model:g} ns, transistors {transistors:g} ns)")
@@ -585,13 +595,12 @@ def measure(compare, folder, corner):
             record.write(f"{code} {rails[code]:.7f}\n")
     figures["divider_error_mv"] = (rails[CODE_MIDDLE] - figures["rail_middle_v"]) * 1e3
     figures["lsb_mv"] = (rails[CODE_MIDDLE + 1] - rails[CODE_MIDDLE]) * 1e3
-    figures["rise_ns"] = max(rises.values())
-    figures["rise_model_ns"] = rises[(7, 8)]
+    figures |= rise_figures(rises)
     if compare:
         simulate(folder, "macro", macro_deck(header, netlist))
         transistors = macro_rise(read_wrdata(folder / "macro.dat"), vdd) * 1e9
         figures["rise_transistors_ns"] = transistors
-        figures["rise_err_pct"] = rise_error_pct(rises[(7, 8)], transistors)
+        figures["rise_err_pct"] = rise_error_pct(figures["rise_model_ns"], transistors)
     return figures
 
 

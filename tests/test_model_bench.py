@@ -279,6 +279,37 @@ def test_model_log_worst_in_both_orders():
         assert thirds == 0
 
 
+def edge_rises(changed):
+    rises = {(first, second): 2.0 for first in range(16) for second in range(16) if first != second}
+    return rises | changed
+
+
+@pytest.mark.parametrize("slowest", [(0, 1), (15, 14)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rise_figures_take_the_worst_edge(slowest, reverse):
+    rises = edge_rises({slowest: 3.2, (7, 8): 2.4, (8, 7): 2.9})
+    if reverse:
+        rises = dict(reversed(list(rises.items())))
+    figures = model_bench.rise_figures(rises)
+    assert figures["rise_ns"] == pytest.approx(3.2)
+    assert (figures["rise_worst_from"], figures["rise_worst_to"]) == slowest
+    assert figures["rise_model_ns"] == pytest.approx(2.4)
+
+
+def test_rise_figures_from_the_log():
+    rails, rises, thirds = model_bench.read_model_log(model_log({(15, 14): 3.2, (7, 8): 2.4}))
+    figures = model_bench.rise_figures(rises)
+    assert figures["rise_ns"] == pytest.approx(3.2)
+    assert figures["rise_model_ns"] == pytest.approx(2.4)
+
+
+def test_rise_figures_missing_edge_fails():
+    rises = edge_rises({})
+    del rises[(3, 12)]
+    with pytest.raises(MeasureError):
+        model_bench.rise_figures(rises)
+
+
 def test_model_log_missing_code_fails():
     with pytest.raises(MeasureError):
         model_bench.read_model_log(model_log(drop="rail 31 "))
