@@ -93,7 +93,12 @@ def wordline_figures(columns, edges, vdd, window, address_pins=("v(a0)", "v(a1)"
     pins = [column(columns, name) for name in address_pins]
     rise, glitch, droop, recover = {}, {}, {}, {}
     for before, after, when in edges:
+        # an edge that the bench repeats (with A3 late, say) keeps a figure of its own
         name = f"{before}to{after}"
+        repeat = 2
+        while name in rise:
+            name = f"{before}to{after}_{repeat}"
+            repeat += 1
         # the edge is the first address pin through half of VDD
         start = min(pins_crossing(time, pin, vdd / 2, when) for pin in pins)
         level = np.interp(start, time, rail)
@@ -202,7 +207,6 @@ def main(argv=None):
     parser.add_argument("--step", type=float, help="walk: step length; power: access length, s")
     parser.add_argument("--count", type=int, help="power: accesses judged")
     parser.add_argument("--edges", help="wordline: FROM:TO@TIME,...")
-    parser.add_argument("--more", default="", help="wordline: further edges judged for third rows only")
     parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
     parser.add_argument("--row", type=int, help="startup_row: row addressed in the supply orders ovr and lfr")
     parser.add_argument("--lead", type=float, help="walk, wordline, power: end of the settled lead-in, when EN rises, s")
@@ -252,7 +256,7 @@ def run(args, folder, vdd):
         edges = parse_edges(args.edges)
         settled_start(columns, args.lead)
         rise, glitch, droop, recover = wordline_figures(columns, edges, vdd, args.window)
-        thirds = third_rows(columns, edges + (parse_edges(args.more) if args.more else []), vdd, args.window)
+        thirds = third_rows(columns, edges, vdd, args.window)
         for line in thirds:
             print(f"third row: {line}", file=sys.stderr)
         for name in rise:

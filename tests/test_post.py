@@ -95,6 +95,26 @@ def test_wordline_worst_is_taken_in_both_orders():
     assert max(glitch.values()) == pytest.approx(0.08, abs=1e-3)
 
 
+def test_wordline_repeated_edge_keeps_both_figures():
+    record = edge_record(0, 0.08)
+    late = edge_record(0, 0.08)
+    late["v(xarray.w8_16)"] = RAIL * np.clip((late["time"] - 103e-9) / 2e-9, 0, 1)
+    joined = {name: np.concatenate([record[name], late[name][1:]]) for name in record}
+    joined["time"] = np.concatenate([record["time"], late["time"][1:] + 400e-9])
+    for edges in ([(7, 8, 100e-9), (7, 8, 500e-9)], [(7, 8, 500e-9), (7, 8, 100e-9)]):
+        rise, _, _, _ = post.wordline_figures(joined, edges, 1.2, 250e-9)
+        assert sorted(rise.values()) == pytest.approx([3.8e-9, 4.8e-9], abs=0.02e-9)
+
+
+def test_wordline_rise_counts_from_the_first_pin_of_a_skewed_edge():
+    record = edge_record(0, 0.08)
+    ramp = lambda start, length: np.clip((record["time"] - start) / length, 0, 1)
+    record["v(a3)"] = 1.2 * ramp(100.15e-9, 0.1e-9)
+    record["v(xarray.w8_16)"] = RAIL * ramp(102.2e-9, 2e-9)
+    rise, _, _, _ = post.wordline_figures(record, [(7, 8, 100e-9)], 1.2, 250e-9)
+    assert rise["7to8"] == pytest.approx(4.0e-9, abs=0.02e-9)
+
+
 def test_edge_text():
     assert post.parse_edges("7:8@1e-6,15:0@2e-6") == [(7, 8, 1e-6), (15, 0, 2e-6)]
     with pytest.raises(MeasureError):
