@@ -10,21 +10,6 @@ from .measure import MeasureError
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# the part whose netlist sets each figure; every whole-macro bench simulates the slices from their extracted layout
-SOURCE = {
-    "function_tt": "extracted slice", "function": "extracted slice", "startup": "extracted slice",
-    "rise": "extracted slice", "rise_stretch": "extracted slice", "glitch": "extracted slice",
-    "droop": "extracted slice", "recovery": "extracted slice", "idle_rail_current": "extracted slice",
-    "power": "extracted slice", "hv_gate_walk": "extracted slice", "hv_gate_startup": "extracted slice",
-    "address_skew": "extracted slice", "powerup_row": "extracted slice", "slice_rise": "extracted slice",
-    "model_rise": "model and extracted slice", "rise_by_model": "model",
-    "trim_engine_bench": "RTL and model", "trim_engine_reset": "RTL",
-    "trim_engine_route": "routed layout", "trim_engine_setup_slow": "routed layout",
-    "trim_engine_hold_slow": "routed layout", "trim_engine_setup_fast": "routed layout",
-    "trim_engine_hold_fast": "routed layout", "trim_transient": "schematic and RTL",
-}
-
-
 def read_rows(config, root):
     """Rows of a configuration and of the files it includes, in their order."""
     path = root / config
@@ -37,7 +22,7 @@ def read_rows(config, root):
 
 
 def read_values(path):
-    """Figures by row name as (where, value, unit), from sign-off's values.csv."""
+    """Figures by row name as (where, value, unit, netlist), from sign-off's values.csv."""
     values = {}
     try:
         with open(path, newline="") as handle:
@@ -47,22 +32,45 @@ def read_values(path):
             for line in reader:
                 if len(line) != len(HEADER):
                     raise MeasureError(f"{path}: line {reader.line_num} has {len(line)} fields")
-                row, where, value, unit, _ = line
+                row, where, value, unit, netlist = line
                 try:
                     number = float(value)
                 except ValueError as error:
                     raise MeasureError(f"{path}: line {reader.line_num} has no number") from error
-                values.setdefault(row, []).append((where, number, unit))
+                if not where or not netlist:
+                    raise MeasureError(f"{path}: line {reader.line_num} names no corner or no netlist")
+                values.setdefault(row, []).append((where, number, unit, netlist))
     except OSError as error:
         raise MeasureError(f"{path}: {error}") from error
     return values
 
 
-def summary(figures):
-    """Least, typical (the first run at tt without mismatch) and greatest value."""
-    numbers = [value for _, value, _ in figures]
-    typical = next((value for where, value, _ in figures if where.split()[0] == "tt" and "sample" not in where), None)
+def worst(row, numbers):
+    """The figure nearest its limit, or past it furthest."""
+    margins = []
+    for number in numbers:
+        margin = []
+        if "max" in row:
+            margin.append(row["max"] - number)
+        if "min" in row:
+            margin.append(number - row["min"])
+        if not margin:
+            raise MeasureError(f"row {row['name']} has no limit")
+        margins.append((min(margin), number))
+    return min(margins)[1]
+
+
+def summary(row, figures):
+    """Least, typical (the worst over the row's conditions at tt) and greatest value."""
+    numbers = [value for _, value, _, _ in figures]
+    at_typical = [value for where, value, _, _ in figures if where.split()[0] == "tt"]
+    typical = worst(row, at_typical) if at_typical else None
     return min(numbers), typical, max(numbers)
+
+
+def sources(figures):
+    """The netlists that the figures come from, in the order of the run."""
+    return " and ".join(dict.fromkeys(netlist for _, _, _, netlist in figures))
 
 
 def limit_text(row):
@@ -81,12 +89,12 @@ def table(rows, values):
         name = row["name"]
         if name not in values:
             raise MeasureError(f"row {name} has no figure")
-        least, typical, greatest = summary(values[name])
+        least, typical, greatest = summary(row, values[name])
         shown = "" if typical is None else f"{typical:.4g}"
         label = name + (" (stretch)" if row.get("stretch") else "") + (f", {row['samples']} seeds" if "samples" in row else "")
         lines += [f"   * - {label}", f"     - {limit_text(row)}", f"     - {least:.4g}", f"     - {shown}",
                   f"     - {greatest:.4g}", f"     - {row.get('unit', values[name][0][2])}",
-                  f"     - {SOURCE.get(name, 'schematic')}"]
+                  f"     - {sources(values[name])}"]
     return "\n".join(lines) + "\n"
 
 

@@ -20,23 +20,61 @@ def test_rows_follow_the_include(config):
     assert [row["name"] for row in datasheet.read_rows("top.toml", config)] == ["rise", "gain"]
 
 
+RISE = {"name": "rise", "max": 6}
+GAIN = {"name": "gain", "min": 10}
+
+
 def test_summary_known_answer_both_orders():
-    figures = [("slow_hot", 3.44, "ns"), ("tt", 2.33, "ns"), ("fast_cold", 1.9, "ns")]
-    assert datasheet.summary(figures) == (1.9, 2.33, 3.44)
-    assert datasheet.summary(figures[::-1]) == (1.9, 2.33, 3.44)
+    figures = [("slow_hot", 3.44, "ns", "extracted"), ("tt", 2.33, "ns", "extracted"),
+               ("fast_cold", 1.9, "ns", "extracted")]
+    assert datasheet.summary(RISE, figures) == (1.9, 2.33, 3.44)
+    assert datasheet.summary(RISE, figures[::-1]) == (1.9, 2.33, 3.44)
 
 
-def test_typical_skips_mismatch_samples():
-    figures = [("tt sample 3", 9.8, "mV"), ("tt", 1.4, "mV")]
-    assert datasheet.summary(figures)[1] == 1.4
+@pytest.mark.parametrize("reverse", [False, True])
+def test_typical_is_the_worst_load_at_tt(reverse):
+    figures = [("tt iload=0", 27.0, "dB", "schematic"), ("tt iload=1m", 12.9, "dB", "schematic"),
+               ("slow_cold iload=1m", 12.1, "dB", "schematic")]
+    figures = figures[::-1] if reverse else figures
+    assert datasheet.summary(GAIN, figures) == (12.1, 12.9, 27.0)
+    rises = [("tt", 2.3, "ns", "schematic"), ("tt A3 late", 2.5, "ns", "schematic")]
+    rises = rises[::-1] if reverse else rises
+    assert datasheet.summary(RISE, rises)[1] == 2.5
+
+
+def test_typical_counts_mismatch_samples_at_tt():
+    figures = [("tt sample 3", 9.8, "mV", "schematic"), ("tt sample 4", 1.4, "mV", "schematic")]
+    assert datasheet.summary({"name": "trim", "max": 20}, figures)[1] == 9.8
+
+
+def test_typical_without_tt_is_empty():
+    assert datasheet.summary(RISE, [("slow_hot", 3.4, "ns", "schematic")])[1] is None
+
+
+def test_row_without_limit_fails():
+    with pytest.raises(MeasureError):
+        datasheet.summary({"name": "odd"}, [("tt", 1.0, "ns", "schematic")])
+
+
+VALUES = ("row,where,value,unit,netlist\nrise,tt,2.33,ns,{netlist}\nrise,slow_hot,3.44,ns,{netlist}\n"
+          "gain,tt iload=0,27.0,dB,schematic\ngain,tt iload=1m,11.5,dB,schematic\n")
 
 
 def test_table_from_values(config, tmp_path):
-    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nrise,tt,2.33,ns,schematic\n"
-                   "rise,slow_hot,3.44,ns,schematic\ngain,tt,11.5,dB,schematic\n")
+    values = write(tmp_path / "values.csv", VALUES.format(netlist="extracted"))
     text = datasheet.table(datasheet.read_rows("top.toml", config), datasheet.read_values(values))
-    assert "     - at most 6\n     - 2.33\n     - 2.33\n     - 3.44\n     - ns\n     - extracted slice" in text
-    assert "     - at least 10" in text
+    assert "     - at most 6\n     - 2.33\n     - 2.33\n     - 3.44\n     - ns\n     - extracted\n" in text
+    assert "     - at least 10\n     - 11.5\n     - 11.5\n     - 27\n     - dB\n     - schematic\n" in text
+
+
+def test_from_column_follows_the_netlist_column(config, tmp_path):
+    values = write(tmp_path / "values.csv", VALUES.format(netlist="model"))
+    text = datasheet.table(datasheet.read_rows("top.toml", config), datasheet.read_values(values))
+    assert "     - ns\n     - model\n" in text
+    mixed = write(tmp_path / "mixed.csv", "row,where,value,unit,netlist\nrise,tt,2.3,ns,schematic\n"
+                  "rise,slow_hot,3.4,ns,extracted\ngain,tt,11,dB,schematic\n")
+    text = datasheet.table(datasheet.read_rows("top.toml", config), datasheet.read_values(mixed))
+    assert "     - ns\n     - schematic and extracted\n" in text
 
 
 def test_row_without_figure_fails(config, tmp_path):
@@ -52,3 +90,5 @@ def test_garbled_values_fail(tmp_path):
         datasheet.read_values(write(tmp_path / "b.csv", "rise,tt,2.33,ns,schematic\n"))
     with pytest.raises(MeasureError):
         datasheet.read_values(tmp_path / "missing.csv")
+    with pytest.raises(MeasureError):
+        datasheet.read_values(write(tmp_path / "c.csv", "row,where,value,unit,netlist\nrise,tt,2.33,ns,\n"))
