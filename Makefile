@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots crossings trim_engine flow linearity mismatch datasheet clean
+.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots timing crossings trim_engine flow linearity mismatch datasheet clean
 
 all: netlists layout cosim
 
@@ -127,6 +127,14 @@ plots: netlists cosim
 	python3 -m ridvane.plot loop $(PLOT_RUNS)/loop/spec/loop/slow_cold_iload_1m doc/loop_slow_cold_1m.png --label "signoff sim loop, slow_cold, 1 mA, schematic"
 	signoff sim $(CONFIG) startup_row --corner slow_hot --out $(PLOT_RUNS)/startup_row
 	python3 -m ridvane.plot powerup $(PLOT_RUNS)/startup_row/spec/startup_row/slow_hot doc/powerup_slow_hot.png --row 5 --label "signoff sim startup_row, slow_hot, extracted slice"
+
+# one trim of the engine's RTL, clock by clock, drawn as the datasheet's timing diagram
+timing:
+	@mkdir -p build/timing
+	iverilog -g2012 -s trim_timing_tb -o build/timing/trim_timing.vvp benches/trim_engine/trim_timing_tb.sv rtl/ridvane_trim.sv
+	vvp -n build/timing/trim_timing.vvp > build/timing/trim_timing.txt
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 -m ridvane.plot timing build/timing/trim_timing.txt doc/trim_timing.png --label "make timing, engine RTL in Icarus"
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI; doc/crossings.rst keeps
 # the figures

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 from .datasheet import read_values  # noqa: E402
 from .measure import MeasureError, column, loop_phase, read_wrdata  # noqa: E402
 from .post import far  # noqa: E402
+from .timing import decisions, read_timing  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold"]
 
@@ -115,7 +116,7 @@ def corners(values_path, output, label, row):
     figures = read_values(values_path).get(row)
     if not figures:
         raise MeasureError(f"{values_path} has no figure of row {row}")
-    by_corner = {where.split()[0]: value for where, value, _ in figures if "sample" not in where}
+    by_corner = {where.split()[0]: value for where, value, _, _ in figures if "sample" not in where}
     missing = [corner for corner in CORNERS if corner not in by_corner]
     if missing:
         raise MeasureError(f"row {row} has no figure at {', '.join(missing)}")
@@ -128,10 +129,41 @@ def corners(values_path, output, label, row):
     figure.savefig(output, dpi=90)
 
 
+def timing(record_path, output, label):
+    records = read_timing(Path(record_path).read_text())
+    clocks = np.array([record["clock"] for record in records])
+    rows = [("START", "start", False), ("CMPEN", "cmpen", False), ("TRIM[4:0]", "trim", True),
+            ("CMPOUT", "cmpout", False), ("DONE", "done", False), ("CODE[4:0]", "code", True)]
+    figure, axis = plt.subplots(figsize=(8, 3.4))
+    for index, (name, key, bus) in enumerate(rows):
+        base = (len(rows) - 1 - index) * 1.5
+        levels = np.array([record[key] for record in records])
+        if bus:
+            changes = [0] + [position for position in range(1, len(levels)) if levels[position] != levels[position - 1]]
+            for first, last in zip(changes, changes[1:] + [len(levels)]):
+                left, right = clocks[first], clocks[last - 1] + 1
+                axis.fill_between([left, right], base, base + 1, color="none", edgecolor="black", linewidth=0.7)
+                axis.text((left + right) / 2, base + 0.5, f"{levels[first]:05b}", ha="center", va="center", fontsize=6)
+        else:
+            axis.step(clocks, base + levels, where="post", color="black", linewidth=0.8)
+        axis.text(clocks[0] - 3, base + 0.5, name, ha="right", va="center", fontsize=7)
+    for clock, _, _ in decisions(records):
+        axis.axvline(clock, color="tab:blue", linewidth=0.6, linestyle="--")
+        axis.text(clock, len(rows) * 1.5 - 0.2, f"{clock}", ha="center", va="bottom", fontsize=6, color="tab:blue")
+    axis.set_yticks([])
+    axis.set_xlim(clocks[0] - 1, clocks[-1] + 1)
+    axis.set_xlabel("CLK rising edges after the one that raises CMPEN (10 MHz, 100 ns each)")
+    axis.set_title(f"One trim, decisions dashed, CMPOUT sampled two clocks before each ({label})", fontsize=8)
+    for side in ("left", "right", "top"):
+        axis.spines[side].set_visible(False)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["walk", "edge", "trim", "loop", "powerup", "corners"])
-    parser.add_argument("folder", help="run folder, or values.csv for corners")
+    parser.add_argument("kind", choices=["walk", "edge", "trim", "loop", "powerup", "corners", "timing"])
+    parser.add_argument("folder", help="run folder, values.csv for corners, the bench's record for timing")
     parser.add_argument("output")
     parser.add_argument("--label", required=True, help="the run, e.g. 'signoff sim walk, tt, schematic'")
     parser.add_argument("--start", type=float, default=1.29e-6)
@@ -147,6 +179,8 @@ def main(argv=None):
             loop(args.folder, args.output, args.label)
         elif args.kind == "powerup":
             powerup(args.folder, args.output, args.label, int(args.row))
+        elif args.kind == "timing":
+            timing(args.folder, args.output, args.label)
         elif args.kind == "corners":
             corners(args.folder, args.output, args.label, args.row)
         else:
