@@ -382,6 +382,18 @@ def line_delays(columns, vdd):
     return delays
 
 
+def break_before_make(delays):
+    """Least time from a predecoded line's fall to its complement's rise at VDD/2, over both edges of every bit."""
+    gaps = []
+    for bit in range(4):
+        try:
+            gaps.append(delays[f"a{bit}t_rise"] - delays[f"a{bit}c_fall"])
+            gaps.append(delays[f"a{bit}c_rise"] - delays[f"a{bit}t_fall"])
+        except KeyError as missing:
+            raise MeasureError(f"no delay {missing.args[0]} of the address buffer") from None
+    return min(gaps)
+
+
 def macro_rise(columns, vdd, before=7, after=8):
     """Whole macro: first address pin at VDD/2 to the new row's far end at 90% of the rail at that moment."""
     time = column(columns, "time")
@@ -574,6 +586,7 @@ def block_runs(folder, header, netlist, vdd, vddh, temp):
                    "LEVEL_HIGH": high["level"], "RISE_HIGH": high["rise"] * 1e9, "FALL_HIGH": high["fall"] * 1e9}
     figures = {
         "address_rise_ns": max(delays[f"{name}_rise"] for name in LINES) * 1e9,
+        "bbm_gap_ns": break_before_make(delays) * 1e9,
         "slice_rise_low_ns": low["rise"] * 1e9, "slice_rise_high_ns": high["rise"] * 1e9,
         "rail_low_v": low["level"], "rail_high_v": high["level"], "rail_middle_v": middle,
         "droop_mv": droop * 1e3, "tau_up_ns": tau * 1e9, "trip_mv": trip * 1e3,

@@ -139,6 +139,32 @@ def macro_record(rise, late_pin=None):
     return columns
 
 
+def line_set(changed=None):
+    delays = {}
+    for bit in range(4):
+        delays |= {f"a{bit}t_rise": 0.50e-9, f"a{bit}c_fall": 0.20e-9, f"a{bit}t_fall": 0.22e-9,
+                   f"a{bit}c_rise": 0.55e-9}
+    return delays | (changed or {})
+
+
+@pytest.mark.parametrize("changed, gap", [({}, 0.30e-9), ({"a2c_fall": 0.45e-9}, 0.05e-9),
+                                          ({"a0t_fall": 0.60e-9}, -0.05e-9), ({"a3t_rise": 0.30e-9}, 0.10e-9)])
+def test_break_before_make_takes_the_least_gap(changed, gap):
+    assert model_bench.break_before_make(line_set(changed)) == pytest.approx(gap)
+
+
+def test_break_before_make_sign():
+    # a true line that rises before its complement falls overlaps, so the gap is negative
+    assert model_bench.break_before_make(line_set({"a1t_rise": 0.10e-9})) == pytest.approx(-0.10e-9)
+
+
+def test_break_before_make_missing_line_fails():
+    delays = line_set()
+    del delays["a3c_rise"]
+    with pytest.raises(MeasureError):
+        model_bench.break_before_make(delays)
+
+
 def test_macro_rise_known_answer():
     assert model_bench.macro_rise(macro_record(2.4e-9), VDD) == pytest.approx(2.4e-9, abs=0.01e-9)
     assert model_bench.macro_rise(macro_record(3.5e-9), VDD) == pytest.approx(3.5e-9, abs=0.01e-9)
