@@ -1,5 +1,5 @@
 # GEOMETRY HELPERS
-# Coordinates are in um. Row coordinates have the VSS rail at y = 0.
+# Coordinates are in um. A row has its VSS rail centred on y = 0 and its upper rail centred on y = pitch.
 
 proc um {value} {return [format %.3fum $value]}
 
@@ -18,7 +18,16 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# Via cuts are drawn as Magic's 0.2 um contact boxes, inside metal pads.
+# Magic cuts a contact area into 0.19 um cuts at 0.22 um spacing, so an area of 0.41 n - 0.21 um holds n cuts.
+proc cut_span {count} {return [expr {0.41 * $count - 0.21}]}
+
+proc cut_area {cut x y columns rows} {
+    set half_w [expr {[cut_span $columns] / 2.0}]
+    set half_h [expr {[cut_span $rows] / 2.0}]
+    rect $cut [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# Single cuts inside metal pads
 proc via {cut lower upper x y {lower_w 0.26} {lower_h 0.30}} {
     rect $lower [expr {$x - $lower_w / 2}] [expr {$y - $lower_h / 2}] [expr {$x + $lower_w / 2}] [expr {$y + $lower_h / 2}]
     rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -29,10 +38,10 @@ proc via1 {x y {m1_w 0.26} {m1_h 0.30}} {via via1 m1 m2 $x $y $m1_w $m1_h}
 proc via2 {x y} {via via2 m2 m3 $x $y 0.30 0.30}
 proc via3 {x y} {via via3 m3 m4 $x $y 0.30 0.30}
 
-# A via1 on a horizontal metal1 line at the gate contact level.
-proc line_via1 {x y} {via1 $x $y 0.29 0.21}
+# A via1 on a horizontal metal1 line at the gate contact level, wide enough for the metal1 area
+proc line_via1 {x y {m1_w 0.45}} {via1 $x $y $m1_w 0.21}
 
-# Metal pads inside a stack are widened to the minimum metal area.
+# Metal pads inside a single-cut stack are widened to the minimum metal area.
 proc stack {x y from to} {
     if {$from <= 1 && $to >= 2} {via1 $x $y 0.30 0.30}
     if {$from <= 2 && $to >= 3} {via2 $x $y}
@@ -41,6 +50,19 @@ proc stack {x y from to} {
         hwire m$level $y [expr {$x - 0.26}] [expr {$x + 0.26}]
     }
 }
+
+# Multi-cut stack from metal1 to metal4, each metal 0.06 um around the cuts
+proc supply_stack {x y columns rows} {
+    set half_w [expr {[cut_span $columns] / 2.0 + 0.06}]
+    set half_h [expr {[cut_span $rows] / 2.0 + 0.06}]
+    foreach layer {m1 m2 m3 m4} {
+        rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+    }
+    foreach cut {via1 via2 via3} {cut_area $cut $x $y $columns $rows}
+}
+
+# Two via1 cuts along a source or drain strip, under a metal2 strap
+proc strip_vias {x y} {cut_area via1 $x $y 1 2}
 
 # Substrate and well taps: diffusion with a row of contacts 0.07 inside it
 proc tap {diffusion contact x1 y1 x2 y2} {
@@ -53,9 +75,13 @@ proc tap {diffusion contact x1 y1 x2 y2} {
 # shifts the diffusion by 0.095 um away from the side that carries the gate contacts.
 
 set pitch 6.7               ;# row pitch, set by the 5 um fingers of the output PMOS
-set diff_bottom 1.0         ;# every diffusion starts here in a row
-set gate_low 0.78           ;# gate contacts on the lower side
+set diff_bottom 1.10        ;# every diffusion starts here in a row
+set gate_low 0.88           ;# gate contacts on the lower side
 set m1_pc_half 0.08         ;# half height of metal1 on a gate contact
+set vss_half 0.58           ;# VSS rail, metal1, centred on the row's lower edge
+set upper_half 0.40         ;# VDD and VWL rails, metal1, centred on the row's upper edge
+set tap_half 0.18           ;# substrate tie strips under the VSS rails
+set well_tap_half 0.15      ;# well tie strips under the VDD and VWL rails
 
 # generator, gate length and finger pitch of each device family
 array set family {
@@ -85,6 +111,12 @@ proc place {cell x_left} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
     return $x
+}
+
+proc right_edge {cell x} {
+    global device
+    lassign $device($cell) w nf step
+    return [expr {$x + ($nf * $step + 0.30) / 2.0}]
 }
 
 # Source and drain columns, numbered from the left
@@ -132,19 +164,35 @@ proc low_line {x1 x2} {
     rect m1 [expr {min($x1, $x2)}] [expr {$gate_low - $m1_pc_half}] [expr {max($x1, $x2)}] [expr {$gate_low + $m1_pc_half}]
 }
 
+# A dummy finger's gate contact joined to the outer strip beside it, which the level above ties to the
+# same net, so the dummy has all its terminals on one net.
+proc tie_upper_dummy {cell x_strip x_gate} {
+    global m1_pc_half
+    set top [expr {[gate_top $cell] + $m1_pc_half}]
+    vwire m1 $x_strip [strip_top $cell] $top 0.26
+    rect m1 [expr {min($x_strip, $x_gate)}] [expr {$top - 2 * $m1_pc_half}] [expr {max($x_strip, $x_gate)}] $top
+}
+
+proc tie_lower_dummy {x_strip x_gate} {
+    global gate_low
+    extend_down $x_strip [expr {$gate_low - 0.08}]
+    low_line $x_strip $x_gate
+}
+
 # TRACK LEVELS
-# Metal2 tracks run along the row, 0.52 um apart.
-for {set k 1} {$k <= 10} {incr k} {set L($k) [expr {1.30 + 0.52 * ($k - 1)}]}
-set rail_top 0.30           ;# VSS rail, metal1, 0 to 0.30
-set upper_rail 6.31         ;# centre of the VDD and VWL rails, metal1, 0.30 wide
+# Metal2 tracks run along the row, 0.52 um apart. Level 0 is the lower gate contact line.
+set L(0) $gate_low
+for {set k 1} {$k <= 10} {incr k} {set L($k) [expr {1.40 + 0.52 * ($k - 1)}]}
+set y_wl 2.10               ;# wordline strap, metal2 0.9 um, over tracks 1 to 3 in the driver
+set wl_width 0.9
 
 # DEVICE CELLS
 device_cell slice4_nand_nmos lv_nmos 2.0 4 top
 device_cell slice4_nand_pmos lv_pmos 1.0 4 top
 device_cell slice4_shifter_pmos lv_pmos 2.0 2 bottom
 device_cell slice4_shifter_nmos lv_nmos 4.0 2 top
-device_cell slice4_pair_nmos hv_nmos 3.0 2 top 1
-device_cell slice4_pair_pmos hv_pmos 0.6 1 bottom
+device_cell slice4_pair_nmos hv_nmos 3.0 4 top
+device_cell slice4_pair_pmos hv_pmos 0.6 2 bottom
 device_cell slice4_driver_mp1 hv_pmos 2.0 1 bottom
 device_cell slice4_driver_mp2 hv_pmos 5.0 8 bottom 1
 device_cell slice4_driver_mn1 hv_nmos 4.0 1 top
@@ -158,51 +206,39 @@ set nand_nmos [place slice4_nand_nmos 5.70]
 set nand_pmos [place slice4_nand_pmos 9.24]
 set shifter_pmos [place slice4_shifter_pmos 12.48]
 set shifter_nmos [place slice4_shifter_nmos 15.30]
-set mna [place slice4_pair_nmos 17.92]
-set mnb [place slice4_pair_nmos 20.88]
-set mpb [place slice4_pair_pmos 24.24]
-set mpa [place slice4_pair_pmos 26.17]
-set mp1 [place slice4_driver_mp1 28.40]
-set mp2 [place slice4_driver_mp2 30.60]
-set mn1 [place slice4_driver_mn1 39.00]
-set mnh [place slice4_driver_mnh 41.30]
-set mn2 [place slice4_driver_mn2 43.23]
 
-set row_width 47.40
-set bus(vss_left) 4.60
+# Level shifter pairs. Each NMOS has a dummy finger at each end, and the PMOS pair is mirrored about
+# its centre with a dummy finger at each outer end, so every device of a pair sees the same
+# diffusion, poly and well around it. The dummies have gate, source and drain on one net.
+set mna [place slice4_pair_nmos 17.92]
+set mnb [place slice4_pair_nmos [expr {[right_edge slice4_pair_nmos $mna] + 0.80}]]
+set well_left [expr {[right_edge slice4_pair_nmos $mnb] + 0.70}]
+set mpb [place slice4_pair_pmos [expr {$well_left + 2.00}]]
+set mpa [place slice4_pair_pmos [expr {[right_edge slice4_pair_pmos $mpb] + 0.50}]]
+
+set mp1 [place slice4_driver_mp1 [expr {[right_edge slice4_pair_pmos $mpa] + 0.60}]]
+set mp2 [place slice4_driver_mp2 [expr {[right_edge slice4_driver_mp1 $mp1] + 1.00}]]
+set well_right [expr {[right_edge slice4_driver_mp2 $mp2] + 0.76}]
+set mn1 [place slice4_driver_mn1 [expr {$well_right + 0.70}]]
+set mnh [place slice4_driver_mnh [expr {[right_edge slice4_driver_mn1 $mn1] + 0.60}]]
+set mn2 [place slice4_driver_mn2 [expr {[right_edge slice4_driver_mnh $mnh] + 0.60}]]
+
+set bus(vss_right) [expr {[right_edge slice4_driver_mn2 $mn2] + 1.10}]
+set row_width [expr {$bus(vss_right) + 1.10}]
+set bus(vss_left) 4.70
 set bus(vdd) [column slice4_nand_pmos $nand_pmos 2]
-set bus(vwl) 27.80
+set bus(vwl_left) [expr {$well_left + 1.20}]
+set bus(vwl) $mp2
 set bus(hold) [gate slice4_driver_mnh $mnh 0]
-set bus(vss_right) 46.30
 set input_start 3.90
 
 set x_y_riser 14.85         ;# Y rises to the shifter NMOS gate
-set x_outb_riser 27.80      ;# OUTB reaches the lower gates of MPA and MP1
-set x_x_riser 30.00         ;# X reaches the lower gate strap of MP2
-set x_outb_drop 40.70       ;# OUTB drops to the drain of MNH
-
-# WELLS AND TAPS
-rect nwell 8.74 0 14.30 $pitch
-rect nwell 23.54 0 38.30 $pitch
-tap psd psc 5.60 0 8.10 $rail_top
-tap psd psc 15.20 0 16.80 $rail_top
-tap hvpsd hvpsc 39.00 0 45.20 $rail_top
-tap nsd nsc 9.30 [expr {$upper_rail - 0.15}] 13.80 [expr {$upper_rail + 0.15}]
-
-# The VWL well tap sits beside MPA rather than under the rail, because a thick-oxide tie needs
-# 0.62 um of well around it and the well ends 0.24 um above the rail at the slice's top edge.
-tap hvnsd hvnsc 27.55 3.70 28.05 5.20
-rect m1 [expr {[column slice4_pair_pmos $mpa 1] - 0.13}] 3.70 28.05 5.20
-
-# RAILS
-rect m1 0 0 $row_width $rail_top
-hwire m1 $upper_rail 9.00 14.10
-hwire m1 $upper_rail 23.90 38.00
+set x_n2_riser [expr {[right_edge slice4_pair_nmos $mna] + 0.40}]
 
 # NAND4
 # The NMOS stack runs from Y on the left to VSS on the right, gates A to D in that order.
 set x_nand_nmos_y [column slice4_nand_nmos $nand_nmos 0]
-extend_down [column slice4_nand_nmos $nand_nmos 4] $rail_top
+extend_down [column slice4_nand_nmos $nand_nmos 4] 0.50
 foreach k {0 1 2 3} level {5 6 7 8} {
     set y $L($level)
     set x_end [gate slice4_nand_pmos $nand_pmos $k]
@@ -215,7 +251,7 @@ via1 $x_nand_nmos_y $L(1)
 extend_down [column slice4_nand_pmos $nand_pmos 1] [expr {$gate_low - $m1_pc_half}]
 extend_down [column slice4_nand_pmos $nand_pmos 3] [expr {$gate_low - $m1_pc_half}]
 low_line [expr {[column slice4_nand_pmos $nand_pmos 1] - 0.13}] [expr {[column slice4_nand_pmos $nand_pmos 3] + 0.13}]
-line_via1 $bus(vdd) $gate_low
+line_via1 $bus(vdd) $gate_low 0.29
 stack $bus(vdd) $gate_low 2 4
 
 # Y
@@ -232,145 +268,231 @@ gate_via slice4_shifter_nmos $x_shifter_y $L(10)
 
 # LEVEL SHIFTER, LOW SIDE
 # Shifter PMOS columns: N1, VDD, N2. Shifter NMOS columns: N1, VSS, N2.
-extend_up slice4_shifter_pmos [column slice4_shifter_pmos $shifter_pmos 1] [expr {$upper_rail - 0.15}]
-extend_down [column slice4_shifter_nmos $shifter_nmos 1] $rail_top
+extend_up slice4_shifter_pmos [column slice4_shifter_pmos $shifter_pmos 1] [expr {$pitch - 0.30}]
+extend_down [column slice4_shifter_nmos $shifter_nmos 1] 0.50
 set x_shifter_n1 [column slice4_shifter_nmos $shifter_nmos 0]
 extend_down $x_shifter_n1 [expr {$gate_low - $m1_pc_half}]
 low_line [gate slice4_shifter_pmos $shifter_pmos 1] [expr {$x_shifter_n1 + 0.13}]
 
-# N1
-set x_mnb_n1 [column slice4_pair_nmos $mnb 1]
-hwire m2 $L(2) [expr {[column slice4_shifter_pmos $shifter_pmos 0] - 0.15}] [expr {$x_mnb_n1 + 0.15}]
+# PAIR NMOS
+# MNA and MNB columns: source, source, drain, source, source. Gates: dummy, active, active, dummy.
+foreach cell_x [list $mna $mnb] {
+    tie_upper_dummy slice4_pair_nmos [column slice4_pair_nmos $cell_x 0] [gate slice4_pair_nmos $cell_x 0]
+    tie_upper_dummy slice4_pair_nmos [column slice4_pair_nmos $cell_x 4] [gate slice4_pair_nmos $cell_x 3]
+    set top [expr {[gate_top slice4_pair_nmos] + $m1_pc_half}]
+    rect m1 [gate slice4_pair_nmos $cell_x 1] [expr {$top - 2 * $m1_pc_half}] [gate slice4_pair_nmos $cell_x 2] $top
+}
+
+# N1: shifter outputs, sources of MNB, gates of MNA
+set x_mnb_end [column slice4_pair_nmos $mnb 4]
+hwire m2 $L(2) [expr {[column slice4_shifter_pmos $shifter_pmos 0] - 0.15}] [expr {$x_mnb_end + 0.15}]
 via1 [column slice4_shifter_pmos $shifter_pmos 0] $L(2)
 via1 $x_shifter_n1 $L(2)
-via1 $x_mnb_n1 $L(2)
+foreach k {0 1 3 4} {via1 [column slice4_pair_nmos $mnb $k] $L(2)}
 via2 $x_shifter_n1 $L(2)
 vwire m3 $x_shifter_n1 $L(2) $L(9)
 via2 $x_shifter_n1 $L(9)
-set x_mna_gate [gate slice4_pair_nmos $mna 0]
+set x_mna_gate [column slice4_pair_nmos $mna 2]
 hwire m2 $L(9) [expr {$x_shifter_n1 - 0.15}] [expr {$x_mna_gate + 0.15}]
 gate_via slice4_shifter_nmos [gate slice4_shifter_nmos $shifter_nmos 1] $L(9)
 gate_via slice4_pair_nmos $x_mna_gate $L(9)
 
-# N2
-set x_mna_n2 [column slice4_pair_nmos $mna 1]
-hwire m2 $L(3) [expr {[column slice4_shifter_pmos $shifter_pmos 2] - 0.15}] [expr {$x_mna_n2 + 0.15}]
-via1 [column slice4_shifter_pmos $shifter_pmos 2] $L(3)
-via1 [column slice4_shifter_nmos $shifter_nmos 2] $L(3)
-via1 $x_mna_n2 $L(3)
-via2 $x_mna_n2 $L(3)
-vwire m3 $x_mna_n2 $L(3) $L(7)
-via2 $x_mna_n2 $L(7)
-hwire m2 $L(7) [expr {$x_mna_n2 - 0.15}] [expr {$x_mnb_n1 + 0.15}]
-via1 $x_mnb_n1 $L(7)
+# N2: shifter outputs, sources of MNA, gates of MNB
+hwire m2 $L(4) [expr {[column slice4_shifter_pmos $shifter_pmos 2] - 0.15}] [expr {$x_n2_riser + 0.15}]
+via1 [column slice4_shifter_pmos $shifter_pmos 2] $L(4)
+via1 [column slice4_shifter_nmos $shifter_nmos 2] $L(4)
+foreach k {0 1 3 4} {via1 [column slice4_pair_nmos $mna $k] $L(4)}
+via2 $x_n2_riser $L(4)
+vwire m3 $x_n2_riser $L(4) $L(9)
+via2 $x_n2_riser $L(9)
+set x_mnb_gate [column slice4_pair_nmos $mnb 2]
+hwire m2 $L(9) [expr {$x_n2_riser - 0.15}] [expr {$x_mnb_gate + 0.15}]
+gate_via slice4_pair_nmos $x_mnb_gate $L(9)
 
-# LEVEL SHIFTER, HIGH SIDE
-# MNA columns: OUT, N2, OUT. MNB columns: OUTB, N1, OUTB. MPA and MPB: drain, then VWL.
-foreach x [list $mpb $mpa] {extend_up slice4_pair_pmos [column slice4_pair_pmos $x 1] [expr {$upper_rail - 0.15}]}
+# PAIR PMOS
+# MPB columns: VWL, VWL, OUTB, with the dummy first. MPA columns: OUT, VWL, VWL, with the dummy last.
+# The cross-coupling wires are mirror images, OUTB on metal2 and OUT on metal3.
+set x_outb [column slice4_pair_pmos $mpb 2]
+set x_out [column slice4_pair_pmos $mpa 0]
+set x_mpb_gate [gate slice4_pair_pmos $mpb 1]
+set x_mpa_gate [gate slice4_pair_pmos $mpa 0]
+foreach x [list [column slice4_pair_pmos $mpb 0] [column slice4_pair_pmos $mpb 1] \
+        [column slice4_pair_pmos $mpa 1] [column slice4_pair_pmos $mpa 2]] {
+    extend_up slice4_pair_pmos $x [expr {$pitch - 0.30}]
+}
+tie_lower_dummy [column slice4_pair_pmos $mpb 0] [gate slice4_pair_pmos $mpb 0]
+tie_lower_dummy [column slice4_pair_pmos $mpa 2] [gate slice4_pair_pmos $mpa 1]
 
 # OUT
-set x_mpa_out [column slice4_pair_pmos $mpa 0]
-hwire m2 $L(1) [expr {[column slice4_pair_nmos $mna 0] - 0.15}] [expr {$x_mpa_out + 0.15}]
-via1 [column slice4_pair_nmos $mna 0] $L(1)
-via1 [column slice4_pair_nmos $mna 2] $L(1)
-via1 $x_mpa_out $L(1)
 set x_mna_out [column slice4_pair_nmos $mna 2]
-extend_down $x_mna_out [expr {$gate_low - $m1_pc_half}]
-low_line [expr {$x_mna_out - 0.13}] [gate slice4_pair_pmos $mpb 0]
+via1 $x_mna_out $L(3)
+hwire m2 $L(3) [expr {$x_mna_out - 0.15}] [expr {$x_out + 0.15}]
+vwire m2 $x_out $L(1) $L(3)
+via1 $x_out $L(1)
+via2 $x_out $L(1)
+hwire m3 $L(1) [expr {$x_mpb_gate - 0.15}] [expr {$x_out + 0.15}]
+vwire m3 $x_mpb_gate $L(0) $L(1)
+via2 $x_mpb_gate $L(0)
+hwire m2 $L(0) [expr {$x_mpb_gate - 0.33}] [expr {$x_mpb_gate + 0.15}]
+line_via1 $x_mpb_gate $L(0)
 
 # OUTB
-set x_mpb_outb [column slice4_pair_pmos $mpb 0]
-hwire m2 $L(4) [expr {[column slice4_pair_nmos $mnb 0] - 0.15}] [expr {$x_outb_riser + 0.15}]
-via1 [column slice4_pair_nmos $mnb 0] $L(4)
-via1 [column slice4_pair_nmos $mnb 2] $L(4)
-extend_up slice4_pair_pmos $x_mpb_outb [expr {$L(9) + 0.15}]
-via1 $x_mpb_outb $L(4)
-via1 $x_mpb_outb $L(9)
-low_line [gate slice4_pair_pmos $mpa 0] [gate slice4_driver_mp1 $mp1 0]
-line_via1 $x_outb_riser $gate_low
-vwire m2 $x_outb_riser $gate_low $L(4)
-set x_mn1_gate [gate slice4_driver_mn1 $mn1 0]
-hwire m2 $L(9) [expr {$x_mpb_outb - 0.15}] [expr {$x_outb_drop + 0.15}]
-gate_via slice4_driver_mn1 $x_mn1_gate $L(9)
-via2 $x_outb_drop $L(9)
-vwire m3 $x_outb_drop $L(1) $L(9)
-via2 $x_outb_drop $L(1)
+# OUTB runs under the pair and MP1 on level 0, over MP2 on level 9 to MN1's upper gate contact, and
+# back down to MNH's drain, because X takes the gate line of MP2 on metal1.
+set x_mnb_outb [column slice4_pair_nmos $mnb 2]
+set x_outb_drop [expr {$x_outb + 0.15}]
+set x_mp1_x [column slice4_driver_mp1 $mp1 1]
 set x_mnh_drain [column slice4_driver_mnh $mnh 0]
-hwire m2 $L(1) [expr {$x_outb_drop - 0.15}] [expr {$x_mnh_drain + 0.15}]
-via1 $x_mnh_drain $L(1)
+set x_outb_up $x_mp1_x
+set x_outb_down [expr {[right_edge slice4_driver_mn1 $mn1] + 0.30}]
+via1 $x_mnb_outb $L(1)
+via1 $x_outb $L(1)
+hwire m2 $L(1) [expr {$x_mnb_outb - 0.15}] [expr {$x_outb_drop + 0.15}]
+vwire m2 $x_outb_drop $L(0) $L(1)
+hwire m2 $L(0) [expr {$x_outb_drop - 0.15}] [expr {$x_outb_up + 0.15}]
+line_via1 $x_mpa_gate $L(0)
+line_via1 [gate slice4_driver_mp1 $mp1 0] $L(0)
+foreach x [list $x_outb_up $x_outb_down] {
+    via2 $x $L(0)
+    vwire m3 $x $L(0) $L(9)
+    via2 $x $L(9)
+}
+set x_mn1_gate [gate slice4_driver_mn1 $mn1 0]
+hwire m2 $L(9) [expr {$x_outb_up - 0.15}] [expr {$x_outb_down + 0.15}]
+gate_via slice4_driver_mn1 $x_mn1_gate $L(9)
+hwire m2 $L(0) [expr {$x_outb_down - 0.15}] [expr {$x_mnh_drain + 0.15}]
+extend_down $x_mnh_drain [expr {$L(0) - 0.105}]
+line_via1 $x_mnh_drain $L(0)
 
 # DRIVER
-# MP1: X, VWL. MP2: WL on even columns, VWL on odd. MN1: X, VSS. MNH: OUTB, VSS. MN2: WL, VSS, WL.
-extend_up slice4_driver_mp1 [column slice4_driver_mp1 $mp1 1] [expr {$upper_rail - 0.15}]
-foreach k {1 3 5 7} {extend_up slice4_driver_mp2 [column slice4_driver_mp2 $mp2 $k] [expr {$upper_rail - 0.15}]}
-extend_down [column slice4_driver_mn1 $mn1 1] $rail_top
-extend_down [column slice4_driver_mnh $mnh 1] $rail_top
-extend_down [column slice4_driver_mn2 $mn2 1] $rail_top
+# MP1: VWL, X. MP2: WL on even columns, VWL on odd. MN1: X, VSS. MNH: OUTB, VSS. MN2: WL, VSS, WL.
+extend_up slice4_driver_mp1 [column slice4_driver_mp1 $mp1 0] [expr {$pitch - 0.30}]
+foreach k {1 3 5 7} {extend_up slice4_driver_mp2 [column slice4_driver_mp2 $mp2 $k] [expr {$pitch - 0.30}]}
+extend_down [column slice4_driver_mn1 $mn1 1] 0.50
+extend_down [column slice4_driver_mnh $mnh 1] 0.50
+extend_down [column slice4_driver_mn2 $mn2 1] 0.50
 
 # X
-set x_mp1_x [column slice4_driver_mp1 $mp1 0]
 set x_mn1_x [column slice4_driver_mn1 $mn1 0]
-hwire m2 $L(2) [expr {$x_mp1_x - 0.15}] [expr {$x_mn1_x + 0.15}]
-via1 $x_mp1_x $L(2)
-via1 $x_mn1_x $L(2)
-low_line [expr {$x_x_riser - 0.145}] [expr {[gate slice4_driver_mp2 $mp2 0] + 0.1}]
-line_via1 $x_x_riser $gate_low
-vwire m2 $x_x_riser $gate_low $L(2)
+set x_x_drop [expr {$x_mp1_x + 0.60}]
+extend_up slice4_driver_mp1 $x_mp1_x [expr {$L(4) + 0.19}]
+via1 $x_mp1_x $L(4)
+via1 $x_mn1_x $L(4)
+hwire m2 $L(4) [expr {$x_mp1_x - 0.15}] [expr {$x_mn1_x + 0.15}]
+vwire m2 $x_x_drop $L(0) $L(4)
+line_via1 $x_x_drop $L(0)
+low_line [expr {$x_x_drop - 0.145}] [expr {[gate slice4_driver_mp2 $mp2 0] + 0.1}]
 set x_mn2_gate [column slice4_driver_mn2 $mn2 1]
 hwire m2 $L(7) [expr {$x_mn1_x - 0.15}] [expr {$x_mn2_gate + 0.15}]
 via1 $x_mn1_x $L(7)
 via1 $x_mn2_gate $L(7)
 
 # WL
-hwire m2 $L(3) [expr {[column slice4_driver_mp2 $mp2 0] - 0.15}] $row_width
-foreach k {0 2 4 6 8} {via1 [column slice4_driver_mp2 $mp2 $k] $L(3)}
-via1 [column slice4_driver_mn2 $mn2 0] $L(3)
-via1 [column slice4_driver_mn2 $mn2 2] $L(3)
+# The wordline leaves on 0.9 um of metal2, with two cuts on every drain strip of MP2 and MN2.
+hwire m2 $y_wl [expr {[column slice4_driver_mp2 $mp2 0] - 0.15}] $row_width $wl_width
+foreach k {0 2 4 6 8} {strip_vias [column slice4_driver_mp2 $mp2 $k] $y_wl}
+foreach k {0 2} {strip_vias [column slice4_driver_mn2 $mn2 $k] $y_wl}
 
 # HOLD
 gate_via slice4_driver_mnh $bus(hold) $L(5)
 stack $bus(hold) $L(5) 2 4
 
-# SUPPLY TAPS
-foreach name {vss_left vss_right} {stack $bus($name) [expr {$rail_top / 2}] 1 4}
-stack $bus(vdd) $upper_rail 1 4
-stack $bus(vwl) $upper_rail 1 4
-
 # SLICE
+# Rows alternate in orientation, so that each VDD and VWL rail and each VSS rail serves two rows and
+# both edges of the slice are VSS. Rails, tie strips and supply stacks on a row edge belong to the
+# slice, and those on the slice's edges are centred on them, so slices stack with the same shapes
+# on each shared edge.
 load ridvane_slice4 -silent
 set rows 4
 set height [expr {$rows * $pitch}]
-for {set row 0} {$row < $rows} {incr row} {
-    box values [um 0] [um [expr {$row * $pitch}]] [um 0] [um [expr {$row * $pitch}]]
-    getcell slice4_row child 0 0
+
+proc row_base {row} {
+    global pitch
+    return [expr {($row + ($row & 1)) * $pitch}]
 }
 
-# Vertical lines on metal4. A2 and A3 stay inside the slice and leave by pins on its left edge.
+# row coordinate to slice coordinate
+proc row_y {row y} {
+    set base [row_base $row]
+    return [expr {$row & 1 ? $base - $y : $base + $y}]
+}
+
+for {set row 0} {$row < $rows} {incr row} {
+    set base [row_base $row]
+    box values [um 0] [um $base] [um 0] [um $base]
+    if {$row & 1} {getcell slice4_row v child 0 0} else {getcell slice4_row child 0 0}
+}
+
+# WELLS
+set lv_well {8.74 14.30}
+rect nwell [lindex $lv_well 0] 0 [lindex $lv_well 1] $height
+rect nwell $well_left 0 $well_right $height
+
+# RAILS AND TIE STRIPS
+# Substrate ties under every VSS rail, well ties under every VDD and VWL rail
+for {set edge 0} {$edge <= $rows} {incr edge 2} {
+    set y [expr {$edge * $pitch}]
+    rect m1 0 [expr {$y - $vss_half}] $row_width [expr {$y + $vss_half}]
+    set y1 [expr {$y - $tap_half}]
+    set y2 [expr {$y + $tap_half}]
+    tap psd psc 4.20 $y1 8.10 $y2
+    tap psd psc 14.90 $y1 16.90 $y2
+    tap hvpsd hvpsc [expr {$mna - 1.81}] $y1 [expr {$well_left - 0.65}] $y2
+    tap hvpsd hvpsc [expr {$well_right + 0.65}] $y1 [expr {$row_width - 0.10}] $y2
+}
+for {set edge 1} {$edge < $rows} {incr edge 2} {
+    set y [expr {$edge * $pitch}]
+    rect m1 9.00 [expr {$y - $upper_half}] 14.10 [expr {$y + $upper_half}]
+    rect m1 [expr {$well_left + 0.40}] [expr {$y - $upper_half}] [expr {$well_right - 0.40}] [expr {$y + $upper_half}]
+    set y1 [expr {$y - $well_tap_half}]
+    set y2 [expr {$y + $well_tap_half}]
+    tap nsd nsc 9.30 $y1 13.80 $y2
+    tap hvnsd hvnsc [expr {$well_left + 0.65}] $y1 [expr {$well_right - 0.65}] $y2
+}
+
+# SUPPLY LINES
+# Vertical lines on metal4 reach half a rail past the slice's edges. A2 and A3 stay inside the
+# slice and leave by pins on its left edge.
 array set line {A2 0.60 A3 1.20 A0T 1.80 A0C 2.40 A1T 3.00 A1C 3.60}
 foreach name {A0T A0C A1T A1C} {vwire m4 $line($name) 0 $height}
 foreach name {A2 A3} {vwire m4 $line($name) 0.50 [expr {$height - 0.50}]}
-vwire m4 $bus(vss_left) 0 $height 1.0
-vwire m4 $bus(vss_right) 0 $height 1.0
-vwire m4 $bus(vdd) 0 $height 1.0
-vwire m4 $bus(vwl) 0 $height 1.0
+array set bus_width {vss_left 1.2 vdd 1.2 vwl_left 1.2 vwl 1.6 vss_right 1.6}
+foreach name {vss_left vdd vwl_left vwl vss_right} {
+    vwire m4 $bus($name) [expr {-$vss_half}] [expr {$height + $vss_half}] $bus_width($name)
+}
 vwire m4 $bus(hold) 0 $height 0.3
 
-# Row inputs: A from A0C or A0T, B from A1C or A1T, C from A2, D from A3
+# Stacks of three by three cuts at each VSS line and four by three at the driver's, two rows of cuts
+# at each VDD and VWL line
+for {set edge 0} {$edge <= $rows} {incr edge 2} {
+    set y [expr {$edge * $pitch}]
+    supply_stack $bus(vss_left) $y 3 3
+    supply_stack $bus(vss_right) $y 4 3
+}
+for {set edge 1} {$edge < $rows} {incr edge 2} {
+    set y [expr {$edge * $pitch}]
+    supply_stack $bus(vdd) $y 3 2
+    supply_stack $bus(vwl_left) $y 3 2
+    supply_stack $bus(vwl) $y 4 2
+}
+
+# ROW INPUTS
+# A from A0C or A0T, B from A1C or A1T, C from A2, D from A3
 for {set row 0} {$row < $rows} {incr row} {
-    set base [expr {$row * $pitch}]
     set a [expr {$row & 1 ? "A0T" : "A0C"}]
     set b [expr {$row & 2 ? "A1T" : "A1C"}]
     foreach name [list $a $b A2 A3] level {5 6 7 8} {
-        set y [expr {$base + $L($level)}]
+        set y [row_y $row $L($level)]
         hwire m2 $y [expr {$line($name) - 0.15}] $input_start
         stack $line($name) $y 2 4
     }
 }
 
-foreach name {A2 A3} row {1 2} {
-    set y [expr {$row * $pitch + $L(2)}]
-    hwire m3 $y 0 [expr {$line($name) + 0.15}]
-    via3 $line($name) $y
+set pin_y(A2) [row_y 1 $L(2)]
+set pin_y(A3) [row_y 2 $L(2)]
+foreach name {A2 A3} {
+    hwire m3 $pin_y($name) 0 [expr {$line($name) + 0.15}]
+    via3 $line($name) $pin_y($name)
 }
 
 # PORT LABELS
@@ -384,21 +506,20 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 set top [expr {$height - 0.5}]
 set ports {}
-lappend ports [list VDD m4 [expr {$bus(vdd) - 0.5}] [expr {$bus(vdd) + 0.5}]]
-lappend ports [list VWL m4 [expr {$bus(vwl) - 0.5}] [expr {$bus(vwl) + 0.5}]]
-lappend ports [list VSS m4 [expr {$bus(vss_left) - 0.5}] [expr {$bus(vss_left) + 0.5}]]
+lappend ports [list VDD m4 [expr {$bus(vdd) - 0.6}] [expr {$bus(vdd) + 0.6}]]
+lappend ports [list VWL m4 [expr {$bus(vwl) - 0.8}] [expr {$bus(vwl) + 0.8}]]
+lappend ports [list VSS m4 [expr {$bus(vss_left) - 0.6}] [expr {$bus(vss_left) + 0.6}]]
 foreach name {A0T A0C A1T A1C} {lappend ports [list $name m4 [expr {$line($name) - 0.15}] [expr {$line($name) + 0.15}]]}
+lappend ports [list HOLD m4 [expr {$bus(hold) - 0.15}] [expr {$bus(hold) + 0.15}]]
 foreach port $ports {
     lassign $port name layer x1 x2
     port_label $name $layer $x1 [expr {$top - 0.3}] $x2 $top
 }
-foreach name {A2 A3} row {1 2} {
-    set y [expr {$row * $pitch + $L(2)}]
-    port_label $name m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+foreach name {A2 A3} {
+    port_label $name m3 0 [expr {$pin_y($name) - 0.15}] 0.3 [expr {$pin_y($name) + 0.15}]
 }
-port_label HOLD m4 [expr {$bus(hold) - 0.15}] [expr {$top - 0.3}] [expr {$bus(hold) + 0.15}] $top
 for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$row * $pitch + $L(3)}]
+    set y [row_y $row $y_wl]
     port_label WL$row m2 [expr {$row_width - 0.3}] [expr {$y - 0.15}] $row_width [expr {$y + 0.15}]
 }
 
