@@ -57,11 +57,12 @@ $(COSIM): benches/lib/ridvane_trim_store.sv rtl/ridvane_trim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s ridvane_trim_store -o $@ $^
 
-# SLICE LAYOUT
+# SLICE AND COLUMN LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE_GDS := build/layout/ridvane_slice4.gds
+COLUMN_GDS := build/layout/ridvane_column.gds
 
-layout: $(SLICE_GDS) build/netlist/ridvane_slice4_lvs.spice build/bench/ridvane_array6.sp
+layout: $(SLICE_GDS) $(COLUMN_GDS) build/netlist/ridvane_slice4_lvs.spice build/netlist/ridvane_column_lvs.spice build/bench/ridvane_array6.sp
 
 # Magic does not stop on a script error in batch mode, so the GDS is removed first and checked after.
 $(SLICE_GDS): layout/ridvane_slice4.tcl
@@ -71,8 +72,18 @@ $(SLICE_GDS): layout/ridvane_slice4.tcl
 	@test -s $@ || { echo "layout: no GDS, see $(dir $@)magic.log" >&2; exit 1; }
 	@grep -h '^ridvane_slice4:' $(dir $@)magic.log
 
+# the column reads the slice's GDS back and places it four times
+$(COLUMN_GDS): layout/ridvane_column.tcl $(SLICE_GDS)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > column.log 2>&1
+	@test -s $@ || { echo "layout: no GDS, see $(dir $@)column.log" >&2; exit 1; }
+	@grep -h '^ridvane_column:' $(dir $@)column.log
+
 # the schematic that LVS reads: the slice and its leaf cells
 build/netlist/ridvane_slice4_lvs.spice: build/netlist/ridvane_nand4.spice build/netlist/ridvane_ls.spice build/netlist/ridvane_wldrv.spice netlist/ridvane_slice4.spice
+	cat $^ > $@
+
+build/netlist/ridvane_column_lvs.spice: build/netlist/ridvane_slice4_lvs.spice netlist/ridvane_column.spice
 	cat $^ > $@
 
 # wordline ladder of the slice bench: its four rows and the neighbour on each side
