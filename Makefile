@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots crossings trim_engine flow linearity mismatch datasheet clean
+.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots crossings trim_engine flow linearity mismatch slice_rc datasheet clean
 
 all: netlists layout cosim
 
@@ -91,8 +91,9 @@ build/bench/ridvane_array6.sp: ridvane/array.py
 	@mkdir -p $(dir $@)
 	python3 -m ridvane.array --rows 6 > $@
 
-picture: $(SLICE_GDS)
-	$(PYTHON_EXE) -m ridvane.layout_png $< --out doc/slice_layout.png --width 900
+picture: $(SLICE_GDS) $(COLUMN_GDS)
+	$(PYTHON_EXE) -m ridvane.layout_png $(SLICE_GDS) --out doc/slice_layout.png --width 900
+	$(PYTHON_EXE) -m ridvane.layout_png $(COLUMN_GDS) --out doc/column_layout.png --width 360
 
 # symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way.
 # An existing symbol is removed first, because xschem without a display keeps it and says nothing. No netlist is
@@ -158,6 +159,12 @@ linearity: netlists
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	-signoff sim $(RECORDS) linearity model_blocks --corner $(RECORD_CORNERS) -j 2 --out build/linearity
 	python3 -m ridvane.records linearity build/linearity --doc doc/linearity.rst --plot doc/linearity.png
+
+# The slice bench at every corner and the wordline bench at its two judged corners, with the slice's wire
+# resistance extracted as well; doc/slice_rc.rst keeps the figures beside those with capacitance only.
+slice_rc: netlists
+	signoff sim signoff/slice.toml slice --corner $(RECORD_CORNERS) -D slice_parasitics=rc -j 2 --out build/slice_rc/slice
+	signoff sim $(CONFIG) wordline --corner slow_hot,fast_hot -D slice_parasitics=rc -j 2 --out build/slice_rc/wordline
 
 mismatch: netlists
 	python3 -m pip install -q --disable-pip-version-check matplotlib

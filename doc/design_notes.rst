@@ -172,6 +172,33 @@ Layout
 * The taps were drawn as a single contact box, so Magic placed cuts at the edge of their diffusion
   (Cnt.c, Cnt.g2). Each tap is now diffusion with its contacts 0.07 um inside.
 
+Slice redrawn and column
+------------------------
+
+The slice was redrawn with its rows mirrored in pairs, multi-cut supply stacks, a 0.9 um wordline
+strap, tie strips under every rail and dummies at the ends of the shifter pairs. The 16-row column
+of four slices is a cell of the slice's configuration. These notes come from signoff run
+signoff/slice.toml --only drc,lvs on the drawn slice and column.
+
+* The first redrawn slice failed pSD.b, pSD.e and Cnt.g1 along the VWL tie strip between two rows'
+  output PMOS. Magic grows pSD 0.4 um beyond every hv PMOS gate, so the implant of the 5 um fingers
+  covered the strip. The diffusions now start 0.05 um lower, on a VSS rail of 1.16 um, and the VWL
+  and VDD strips are 0.30 um high, which leaves their contacts 0.12 um from the implant at the same
+  6.7 um pitch.
+* The 0.9 um wordline strap counts as a wide line, and metal2 beside it must keep 0.24 um (M2.e).
+  The X track was 0.21 um away. The strap now sits 0.26 um from it.
+* A single via on a lower gate contact left metal1 of 0.086 um2 against 0.09 um2 (M1.d), and the
+  landing pad of OUT on MPB's gate was 0.09 um2 of metal2 against 0.144 um2 (M2.d). Both pads are
+  wider now. The wider pad, used on the NAND's VDD line as well, made a notch beside the PMOS
+  strips there (M1.b), so that one keeps the narrow pad.
+* A copy of the slice mirrored above another passes DRC (a one-off run of three slices, the middle
+  one mirrored, not kept in CI). The first drawing failed there with 35 errors. The column places its
+  slices unmirrored, because mirroring a slice would reverse the order of its four wordlines.
+* The column takes the row pitch from the slice's wordline labels. Magic writes the cell boundary
+  (FIXED_BBOX) into the GDS 200 times too large on this kit, so the slice carries no boundary.
+* Magic's findlabel leaves the box empty in batch mode unless a box is set before it, so the first
+  column script read no port positions.
+
 Benches
 -------
 
