@@ -207,9 +207,10 @@ set nand_pmos [place slice4_nand_pmos 9.24]
 set shifter_pmos [place slice4_shifter_pmos 12.48]
 set shifter_nmos [place slice4_shifter_nmos 15.30]
 
-# Level shifter pairs. Each NMOS has a dummy finger at each end, and the PMOS pair is mirrored about
-# its centre with a dummy finger at each outer end, so every device of a pair sees the same
-# diffusion, poly and well around it. The dummies have gate, source and drain on one net.
+# Level shifter pairs. MNA and MNB are one cell in one orientation, each with a dummy finger at both
+# ends. MPB and MPA mirror each other about the pair's centre, each with a dummy at its outer end,
+# and their gates lie 3.4 and 5.0 um inside the well's edge. Every dummy has gate, source and drain
+# on one net.
 set mna [place slice4_pair_nmos 17.92]
 set mnb [place slice4_pair_nmos [expr {[right_edge slice4_pair_nmos $mna] + 0.80}]]
 set well_left [expr {[right_edge slice4_pair_nmos $mnb] + 0.70}]
