@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots timing crossings trim_engine flow linearity mismatch datasheet clean
+.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots timing crossings trim_engine flow linearity mismatch slice_rc datasheet clean
 
 all: netlists layout cosim
 
@@ -57,11 +57,12 @@ $(COSIM): benches/lib/ridvane_trim_store.sv rtl/ridvane_trim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s ridvane_trim_store -o $@ $^
 
-# SLICE LAYOUT
+# SLICE AND COLUMN LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE_GDS := build/layout/ridvane_slice4.gds
+COLUMN_GDS := build/layout/ridvane_column.gds
 
-layout: $(SLICE_GDS) build/netlist/ridvane_slice4_lvs.spice build/bench/ridvane_array6.sp
+layout: $(SLICE_GDS) $(COLUMN_GDS) build/netlist/ridvane_slice4_lvs.spice build/netlist/ridvane_column_lvs.spice build/bench/ridvane_array6.sp
 
 # Magic does not stop on a script error in batch mode, so the GDS is removed first and checked after.
 $(SLICE_GDS): layout/ridvane_slice4.tcl
@@ -71,8 +72,18 @@ $(SLICE_GDS): layout/ridvane_slice4.tcl
 	@test -s $@ || { echo "layout: no GDS, see $(dir $@)magic.log" >&2; exit 1; }
 	@grep -h '^ridvane_slice4:' $(dir $@)magic.log
 
+# the column reads the slice's GDS back and places it four times
+$(COLUMN_GDS): layout/ridvane_column.tcl $(SLICE_GDS)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > column.log 2>&1
+	@test -s $@ || { echo "layout: no GDS, see $(dir $@)column.log" >&2; exit 1; }
+	@grep -h '^ridvane_column:' $(dir $@)column.log
+
 # the schematic that LVS reads: the slice and its leaf cells
 build/netlist/ridvane_slice4_lvs.spice: build/netlist/ridvane_nand4.spice build/netlist/ridvane_ls.spice build/netlist/ridvane_wldrv.spice netlist/ridvane_slice4.spice
+	cat $^ > $@
+
+build/netlist/ridvane_column_lvs.spice: build/netlist/ridvane_slice4_lvs.spice netlist/ridvane_column.spice
 	cat $^ > $@
 
 # wordline ladder of the slice bench: its four rows and the neighbour on each side
@@ -80,8 +91,9 @@ build/bench/ridvane_array6.sp: ridvane/array.py
 	@mkdir -p $(dir $@)
 	python3 -m ridvane.array --rows 6 > $@
 
-picture: $(SLICE_GDS)
-	$(PYTHON_EXE) -m ridvane.layout_png $< --out doc/slice_layout.png --width 900
+picture: $(SLICE_GDS) $(COLUMN_GDS)
+	$(PYTHON_EXE) -m ridvane.layout_png $(SLICE_GDS) --out doc/slice_layout.png --width 900
+	$(PYTHON_EXE) -m ridvane.layout_png $(COLUMN_GDS) --out doc/column_layout.png --width 360
 
 # symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way.
 # An existing symbol is removed first, because xschem without a display keeps it and says nothing. No netlist is
@@ -159,6 +171,12 @@ linearity: netlists
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	-signoff sim $(RECORDS) linearity model_blocks --corner $(RECORD_CORNERS) -j 2 --out build/linearity
 	python3 -m ridvane.records linearity build/linearity --doc doc/linearity.rst --plot doc/linearity.png
+
+# The slice bench at every corner and the wordline bench at its two judged corners, with the slice's wire
+# resistance extracted as well; doc/slice_rc.rst keeps the figures beside those with capacitance only.
+slice_rc: netlists
+	signoff sim signoff/slice.toml slice --corner $(RECORD_CORNERS) -D slice_parasitics=rc -j 2 --out build/slice_rc/slice
+	signoff sim $(CONFIG) wordline --corner slow_hot,fast_hot -D slice_parasitics=rc -j 2 --out build/slice_rc/wordline
 
 mismatch: netlists
 	python3 -m pip install -q --disable-pip-version-check matplotlib
