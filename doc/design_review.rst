@@ -6,7 +6,7 @@ the specification and the plan. They worked concrete cases through it by hand an
 with a failing case each. A second reading of the plan and the specification found four more cases
 (S1 to S4), and a review of the first cut, read as netlists, schematics and waveforms of a clean
 sign-off run, found F1 to F10. The plan of the remaining parts and of the power-up repair was then
-given, with the specification, to one more reviewer who had no part in it, who found G1 to G11. The
+given, with the specification, to one more reviewer who had no part in it, who found P1 to P11. The
 tables keep each fault, the fix that was made or the reason for none, and the test or run that covers
 it.
 
@@ -259,7 +259,7 @@ nothing.
      - Severity
      - Fix
      - Test or run
-   * - G1
+   * - P1
      - The loop holds FB at VREF minus the OTA's offset. If that and the detector's own offset exceed
        the detector's built-in trip (18 to 21 mV at -40 C with a 2 to 1 pair), RAILOK stays low and
        every row is held for good.
@@ -270,14 +270,14 @@ nothing.
        its sweep did not converge cheaply (design notes).
      - own rows railok_regulated and railok_regulated_mismatch (RAILOK at least 0.9 of the rail, every
        corner and 30 seeds, worst 0.9998); the trip is not run with mismatch
-   * - G2
+   * - P2
      - With VDDH ramping faster than about 6 us, the rail passes 3.3 V during the overshoot.
      - breaks the device rating
      - None in the circuit. The port table and the datasheet require ramps of 10 us or more, as
        before.
      - startup and startup_row benches at the fastest allowed ramp (own rows hv_gate_startup and
        powerup_row); faster ramps are not run
-   * - G3
+   * - P3
      - START and RSTN are not synchronised, so an edge near CLK can be seen by some flip-flops only,
        and START held high through reset could start a trim.
      - breaks function
@@ -286,55 +286,55 @@ nothing.
        one clock (port table of the trim engine).
      - trim engine reset test with START at 0, 1 and X through reset (row trim_engine_reset); the
        bench's START held high past DONE
-   * - G4
+   * - P4
      - At DONE, TRIM returns to the old STORED, so the rail sits at the old code until the store is
        written.
      - costs review
      - None: this is the S1 rule. The tester procedure stores the code, reloads STORED, waits 32
        clocks and only then checks the rail.
      - transient trim with the store (own row trim_transient); tester procedure in the datasheet
-   * - G5
+   * - P5
      - The hold trips relative to the regulated rail, so with a stored code near 11111 (2.75 V) a row
        can reach about 2.85 V during power-up.
      - costs margin
      - None. powerup_row is judged at code 10000, and the datasheet states that the rows follow the
        rail up to the hold's trip above the regulated level at any stored code.
      - not run at code 11111
-   * - G6
+   * - P6
      - The plan's budget was summed wrongly, and the 30-minute aim of the specification does not
        hold on a 2-core machine.
      - costs review
      - The README lists the measured CPU minutes of every part of CI. On 2 cores the wall time is
        about half the CPU time, which misses the 30-minute aim and meets the 120-minute limit.
      - CPU and wall time printed by .ci/run
-   * - G7
+   * - P7
      - The transient trim row's corners at 27 C were undefined, and one transient cannot show the
        45 mV over temperature.
      - costs review
      - The row runs each corner's process and supplies at 27 C. The trimmed rail over -40 to 125 C
        and VDDH 3.0 to 3.6 V is the trim bench's errfull.
      - own row trim_transient; rows rail_trim_full and rail_trim_full_mismatch
-   * - G8
+   * - P8
      - The rows were released and held again every 100 to 200 ns while VDDH still ramped, so the
        addressed row pulsed several times.
      - costs review
      - A 10 by 10 um gate capacitor on the hold's output delays the release by about 1 us. The row now
        rises, is held and is released once in each order.
      - startup_row bench (waveforms in doc/powerup_slow_hot.png)
-   * - G9
+   * - P9
      - With the supplies ramped one after the other, the VDDH-first order never hands the hold from
        the VDD-absent detector to the rail detector.
      - costs review
      - The power-up bench with a row addressed brings VDD up 1 us after VDDH, so VDD passes the
        detector's 0.8 V while the rail overshoots.
      - own row powerup_row
-   * - G10
+   * - P10
      - The model's parameters and the whole-macro edge could come from different netlists.
      - costs review
      - None needed: both simulate the slice from its extracted layout through the same sign-off
        netlist. The comparison is at one rail level (the corner's rail at 10000).
      - model bench (row model_rise)
-   * - G11
+   * - P11
      - The engine bench's comparator offsets of 4.5 mV may be below 4 sigma of the real offset.
      - costs margin
      - The comparator's offset sigma is 1.44 mV (100 seeds, design notes) and 1.49 mV in the 300-seed
