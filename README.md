@@ -222,36 +222,64 @@ It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (sign
 
 ## Use
 
-Tools that the project needs and does not install: ngspice, xschem, Magic, Icarus Verilog
-(iverilog, vvp, and its libvvp for ngspice's d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts
-under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which runs the kit's
-KLayout DRC deck and netgen for the slice. `signoff run` judges every row of the specification and
-prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is listed in signoff/pending.
+Tools that the project needs and does not install, with the versions that the results below were
+made with:
+
+| Tool | Version |
+|---|---|
+| ngspice (with its XSPICE d_cosim) | 45 |
+| xschem | 3.4.7 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| Icarus Verilog (iverilog, vvp and libvvp) | 13.0 |
+| Yosys (with read_slang) | 0.69 |
+| OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` | 26Q2 |
+| IHP SG13G2 PDK under `$PDK_ROOT` | 0.3.0 |
+| Python | 3.11 |
+| signoff, the sign-off command of this machine | 1.6c |
+
+`signoff` runs the kit's KLayout DRC deck and netgen for the drawn cells. `signoff run` judges every
+row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is listed in signoff/pending.
+
+The Python packages of the measurements and tests are installed with
+
+    python3 -m pip install -r requirements.txt
+
+and matplotlib, which only the plots need, is installed by the targets that draw them.
+
+Run the tests of the project's own measurements (the command that CI runs). They read only tests/
+and the model's sources, so nothing is built first:
+
+    make test
 
 Run the walk of the whole macro at the typical corner and print its figures:
 
     make walk
 
-Run the tests of the project's own measurements (the command that CI runs):
+It builds the netlists and the slice's layout (about 10 s) and then runs one ngspice job that prints
+nothing for about 3 minutes on one core of this machine.
 
-    make test
-
-`make bench BENCH=wordline CORNER=slow_hot` runs any bench at any corner. `make layout` builds the
-slice's GDS from its script, and `make picture` draws doc/slice_layout.png from it with KLayout's
-Python module (`PYTHON_EXE` must name a Python that has it). `make plots` installs matplotlib and
-draws the plots of the walk, the edge 7 to 8, the transient trim, the loop gain and the power-up.
-`make crossings` runs the benches at the crossings of doc/crossings.rst. `make trim_engine` runs the
-engine's Icarus bench and reset test, and `make flow` runs the engine through the stock OpenROAD flow
-(ihp-sg13g2, sg13g2_stdcell, 10 MHz, 2 threads) into build/flow and prints its routing violations
-and its setup and hold slack at the slow and fast corners with a 5% derate. `make linearity` runs
-all 32 trim codes on the transistors at the five corners beside the model's rail and writes
-doc/linearity.rst, and `make mismatch` trims 300 mismatch seeds at tt with the model, from a short
-transistor run of the regulator and comparator for each seed, and writes doc/mismatch.rst. After a
-whole sign-off, `make datasheet` writes the figures table of doc/datasheet.rst and its plot of the
-rise against corner.
-`bash .ci/run` builds everything, runs the tests and the whole sign-off of both configurations, and
-prints signoff/pending with its own wall and CPU time.
+`make bench BENCH=wordline CORNER=slow_hot` runs any bench of signoff/ridvane.toml at any of its
+corners (several corners separated by commas). The names are checked before signoff is called,
+because signoff empties the run folder first. `make layout` builds the GDS of the slice and of the
+column from their scripts, and `make picture` draws doc/slice_layout.png and doc/column_layout.png
+from them with KLayout's Python module (`PYTHON_EXE` must name a Python that has it). `make slice_rc`
+runs the slice and wordline benches once on an extraction with wire resistance (doc/slice_rc.rst).
+`make plots` draws the plots of the walk, the edge 7 to 8, the transient trim, the loop gain and the
+power-up, and `make timing` the trim timing diagram. `make crossings` runs the benches at the
+crossings of doc/crossings.rst. `make trim_engine` runs the engine's Icarus bench and reset test,
+and `make flow` runs the engine through the OpenROAD flow (ihp-sg13g2, sg13g2_stdcell, 10 MHz, 2
+threads) into build/flow, prints its routing violations and its setup and hold slack at the slow and
+fast corners with a 5% derate, and runs the bench and the reset test again on the routed netlist.
+`make linearity` runs all 32 trim codes on the transistors at the five corners beside the model's
+rail and writes doc/linearity.rst, and `make mismatch` trims 300 mismatch seeds at tt with the
+model, from a short transistor run of the regulator and comparator for each seed, and writes
+doc/mismatch.rst. After a whole sign-off, `make datasheet` writes the figures table of
+doc/datasheet.rst and its plot of the rise against corner. `bash .ci/run` builds everything, runs the
+tests and the whole sign-off of both configurations, and prints signoff/pending with its own wall
+and CPU time.
 
 ## Layout of the repository
 
