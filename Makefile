@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots timing crossings trim_engine flow linearity mismatch slice_rc datasheet clean
+.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots timing crossings trim_engine flow linearity mismatch slice_rc datasheet characterise clean
 
 all: netlists layout cosim
 
@@ -183,6 +183,13 @@ mismatch: netlists
 	-signoff sim $(RECORDS) trim_seed --corner tt --samples 300 -j 2 --out build/mismatch
 	signoff sim $(RECORDS) model_blocks --corner tt -j 1 --out build/mismatch_model
 	python3 -m ridvane.records mismatch build/mismatch build/mismatch_model --samples 300 --doc doc/mismatch.rst --plot doc/mismatch.png
+
+# Timing, supply current and pin capacitance of the whole macro at the five corners, outside CI. The access cycle is
+# searched by bisection, at most three walks a corner. A run that fails is written into doc/characterisation.rst, and
+# the target then fails.
+characterise: netlists
+	-python3 -m ridvane.characterisation run --out build/characterise --corners $(RECORD_CORNERS) -j 2
+	python3 -m ridvane.characterisation record build/characterise --doc doc/characterisation.rst
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Ridvane comparator timing: CMPEN rising, then VTEST stepped 5 mV either side of the trip point
+Ridvane comparator timing and trim current: CMPEN rising, then VTEST stepped 5 mV either side of the trip point
 .include lib/macro.sp
 .param tenable=1u tdisable=5u treenable=5.5u
 
@@ -24,7 +24,7 @@ vcmpen cmpen_in 0 dc {vdd} pwl(0 0 {tenable} 0 {tenable+100p} {vdd} {tdisable} {
 + {treenable} 0 {treenable+100p} {vdd})
 
 .csparam vlogic={vdd}
-.save v(vwl) v(vtest) v(cmpen) v(cmpout)
+.save v(vwl) v(vtest) v(cmpen) v(cmpout) v(vddh) v(ibias) i(vvdd) i(vvddh)
 
 .control
 set num_threads=1
@@ -52,6 +52,6 @@ echo "trip_vtest_v = $&trip"
 * 4 us and back under it at 3 us. CMPEN falls at 5 us and rises again at 5.5 us with VTEST over the trip.
 alter @vtest[pwl] = [ 0 $&below 2u $&below 2.001u $&above 3u $&above 3.001u $&below 4u $&below 4.001u $&above ]
 tran 10n 6.5u
-wrdata comparator_timing.dat v(vwl) v(vtest) v(cmpen) v(cmpout)
+wrdata comparator_timing.dat v(vwl) v(vtest) v(cmpen) v(cmpout) v(vddh) v(ibias) i(vvdd) i(vvddh)
 .endc
 .end

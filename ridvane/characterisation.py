@@ -60,6 +60,7 @@ def cycle_search(out, corner, root):
     def passes(step):
         runs[step] = one_run(out, CYCLE, corner, root, step)
         figures = read_figures(run_folder(out, CYCLE, corner, step)[1])
+        runs[step]["figures"] = figures
         if runs[step]["status"] != 0 or "errors" not in figures:
             raise MeasureError(f"the walk at {step} failed to run at {corner}")
         return figures["errors"] == 0
@@ -76,6 +77,8 @@ def cycle_search(out, corner, root):
 def run_all(out, corners, jobs, root):
     """Every bench at every corner, two at a time; a run that fails is kept in the list with its status."""
     begin = time.time()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "runs.json").unlink(missing_ok=True)
     tasks = [(CYCLE, corner) for corner in corners] + [(bench, corner) for bench in BENCHES for corner in corners]
 
     def task(item):
@@ -91,7 +94,6 @@ def run_all(out, corners, jobs, root):
     cpu += sum(run["cpu_s"] for result in runs.values() for run in result.get("runs", {}).values())
     summary = {"corners": corners, "jobs": jobs, "wall_s": round(time.time() - begin), "cpu_s": round(cpu, 1),
                "runs": runs}
-    out.mkdir(parents=True, exist_ok=True)
     (out / "runs.json").write_text(json.dumps(summary, indent=1))
     failed = [key for key, result in runs.items() if result.get("status", 0) != 0 or "failure" in result]
     return summary, failed
@@ -173,9 +175,10 @@ FIGURES = [
      "current"),
     ("access_vddh", "supply_current", "access_vddh_ua", "rows 5 and 6 alternating at 20 MHz: VDDH", "uA", 1,
      "current"),
-    ("trim_vdd", "supply_current", "trim_vdd_ua", "EN low, CMPEN high, VTEST 2.50 V: VDD", "uA", 4, "current"),
-    ("trim_vddh", "supply_current", "trim_vddh_ua", "EN low, CMPEN high, VTEST 2.50 V: VDDH", "uA", 2,
-     "current"),
+    ("trim_vdd", "comparator_timing", "trim_vdd_ua", "EN low, CMPEN high, VTEST 5 mV either side of the trip "
+     "point: VDD", "uA", 3, "current"),
+    ("trim_vddh", "comparator_timing", "trim_vddh_ua", "EN low, CMPEN high, VTEST 5 mV either side of the trip "
+     "point: VDDH", "uA", 2, "current"),
     ("ibias", "supply_current", "ibias_ua", "IBIAS, sunk by the macro in every state (the bench's 5 uA and its "
      "100 Mohm shunt)", "uA", 3, "current"),
     ("access_power", "supply_current", "access_mw", "power of rows 5 and 6 alternating at 20 MHz, IBIAS taken "
@@ -308,9 +311,10 @@ def record_text(summary, values, failures):
             "Currents are averages over a settled window of each state, from VDD and from the macro's VDDH pin,",
             "and each window's two halves agree within 2% or 10 nA. The bench's IBIAS source hangs from VDDH, so",
             "its current is taken off the VDDH figure and given apart. The windows are 0.5 to 1.0 us (EN low),",
-            "1.5 to 2.0 us (row 5 selected), 2.25 to 2.75 us (ten cycles of rows 5 and 6 alternating, each",
-            "access 25 ns) and 3.5 to 4.0 us (EN low, CMPEN high since 3.0 us). The trim state holds code 10000,",
-            "and CMPOUT sits wherever the untrimmed rail puts it against VTEST (bench supply_current).",
+            "1.5 to 2.0 us (row 5 selected since 1.0 us) and 2.15 to 2.35 us (the fourth to seventh cycle of",
+            "rows 6 and 5 alternating from 2.0 us, each access 25 ns) in bench supply_current. The trim's",
+            "current comes from the comparator bench, with EN low and code 10000, as the greater of 2.5 to",
+            "3.0 us (VTEST 5 mV over the trip point, CMPOUT low) and 3.5 to 4.0 us (5 mV under it, CMPOUT high).",
             "",
         ],
         "pins": [
@@ -350,18 +354,25 @@ def record_text(summary, values, failures):
 
 def cycle_text(summary):
     lines = ["Access cycle search", "-------------------", "",
-             "Each walk of the search, in the order run, and whether it passed:", ""]
+             "Each walk of the search, in the order run, with the number of failed checks and the rail's lowest",
+             "and highest excursion from its level before the walk, each with the step in which it came (step 0",
+             "is EN rising with row 4, step 8 is EN low):", ""]
     rows = []
     for corner in summary["corners"]:
         search = summary["runs"].get(f"{CYCLE}/{corner}", {})
-        shortest = search.get("shortest")
         for step in search.get("tried", []):
-            passed = shortest is not None and spice_number(step) >= spice_number(shortest)
-            rows.append([corner, step.replace("n", " ns"), "passed" if passed else "failed",
-                         f"{search['runs'][step]['cpu_s']:.0f}"])
+            run = search["runs"][step]
+            figures = run.get("figures", {})
+            if "errors" not in figures:
+                rows.append([corner, step.replace("n", " ns"), "failed to run", "", "", f"{run['cpu_s']:.0f}"])
+                continue
+            rows.append([corner, step.replace("n", " ns"), f"{figures['errors']:.0f}",
+                         f"{figures['rail_low_mv']:.1f} ({figures['rail_low_step']:.0f})",
+                         f"{figures['rail_high_mv']:.1f} ({figures['rail_high_step']:.0f})", f"{run['cpu_s']:.0f}"])
         if "failure" in search:
-            rows.append([corner, "", search["failure"], ""])
-    return lines + table(["Corner", "Step", "Walk", "CPU s"], rows)
+            rows.append([corner, "", search["failure"], "", "", ""])
+    return lines + table(["Corner", "Step", "Failed checks", "Rail lowest, mV", "Rail highest, mV", "CPU s"],
+                         rows)
 
 
 def cost_text(summary):

@@ -93,7 +93,8 @@ def sequence_errors(columns, start, step, addresses, rail_band=0.06, high=0.9, l
 
     After each step every row must be at its level (the selected one above 90% of the rail, every other one under
     10%), no row but the selected and the previous one may pass 10% during the step, and the rail must stay within
-    60 mV of its level at the start. Returns the error lines and the rail's largest excursion."""
+    60 mV of its level at the start. Returns the error lines and the rail's lowest and highest excursion from that
+    level, each with the step in which it came."""
     time = column(columns, "time")
     rail = column(columns, "v(vwl)")
     rows = [column(columns, far(row)) for row in range(ROWS)]
@@ -102,7 +103,7 @@ def sequence_errors(columns, start, step, addresses, rail_band=0.06, high=0.9, l
         raise MeasureError(f"the record ends at {time[-1]:g} s, before the walk does")
     idle = np.interp(start, time, rail)
     errors = []
-    largest = 0.0
+    lowest, highest = (0.0, 0), (0.0, 0)
     for index, selected in enumerate(sequence):
         begin, end = start + index * step, start + (index + 1) * step
         sample = end - 0.02 * step
@@ -117,11 +118,13 @@ def sequence_errors(columns, start, step, addresses, rail_band=0.06, high=0.9, l
                 errors.append(f"step {index}: row {row} at {value:.3f} V, over {low:.0%} of the rail")
             if row not in (selected, previous) and np.max(rows[row][window]) > low * level:
                 errors.append(f"step {index}: third row {row} pulsed to {np.max(rows[row][window]):.3f} V")
-        excursion = np.max(np.abs(rail[window] - idle))
-        largest = max(largest, excursion)
+        low_here, high_here = np.min(rail[window]) - idle, np.max(rail[window]) - idle
+        lowest = min(lowest, (low_here, index))
+        highest = max(highest, (high_here, index))
+        excursion = max(-low_here, high_here)
         if excursion > rail_band:
             errors.append(f"step {index}: rail {excursion * 1e3:.1f} mV from its idle {idle:.4f} V")
-    return errors, largest
+    return errors, {"lowest": lowest, "highest": highest}
 
 
 def shortest_passing(candidates, passes):
@@ -330,9 +333,10 @@ def main(argv=None):
     parser.add_argument("--idle", help="supply: window with EN low")
     parser.add_argument("--selected", help="supply: window with row 5 selected and no access")
     parser.add_argument("--access", help="supply: window of whole cycles of rows 5 and 6 alternating")
-    parser.add_argument("--trim", help="supply: window with EN low and CMPEN high")
-    parser.add_argument("--bias", type=float, default=5e-6, help="supply: the bench's IBIAS, A")
-    parser.add_argument("--bias-shunt", type=float, default=100e6, help="supply: the bench's shunt on IBIAS, ohm")
+    parser.add_argument("--trim", help="comparator: windows of settled CMPOUT with CMPEN high, for the current")
+    parser.add_argument("--bias", type=float, default=5e-6, help="supply, comparator: the bench's IBIAS, A")
+    parser.add_argument("--bias-shunt", type=float, default=100e6,
+                        help="supply, comparator: the bench's shunt on IBIAS, ohm")
     parser.add_argument("--known", type=float, help="pins: the known capacitor, F")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -377,27 +381,33 @@ def run(args, folder, vdd, vddh):
             step = spice_number(text)
         columns = read_wrdata(folder / "access_cycle.dat")
         settled_start(columns, args.lead)
-        errors, largest = sequence_errors(columns, args.start, step, parse_rows(args.rows))
+        errors, rail = sequence_errors(columns, args.start, step, parse_rows(args.rows))
         for line in errors:
             print(f"walk error: {line}", file=sys.stderr)
-        return {"errors": len(errors), "rail_mv": largest * 1e3, "step_ns": step * 1e9}
+        return {"errors": len(errors), "rail_low_mv": rail["lowest"][0] * 1e3, "rail_low_step": rail["lowest"][1],
+                "rail_high_mv": rail["highest"][0] * 1e3, "rail_high_step": rail["highest"][1],
+                "step_ns": step * 1e9}
     if args.bench == "comparator":
-        need(args, "enable", "steps")
+        need(args, "enable", "steps", "trim")
         trip, offset = comparator_trip(read_wrdata(folder / "comparator_trip.dat"), vdd)
         enables = [float(part) for part in args.enable.split(",")]
         steps = [float(part) for part in args.steps.split(",")]
-        timing = comparator_timing(read_wrdata(folder / "comparator_timing.dat"), trip, vdd, steps, enables)
+        columns = read_wrdata(folder / "comparator_timing.dat")
+        timing = comparator_timing(columns, trip, vdd, steps, enables)
+        windows = {f"trim{index}": parse_window(part) for index, part in enumerate(args.trim.split(","))}
+        currents = supply_currents(columns, windows, args.bias, args.bias_shunt)
         return {"trip_offset_mv": offset * 1e3, "delay_rise_ns": timing["delay_rise"] * 1e9,
                 "delay_fall_ns": timing["delay_fall"] * 1e9, "enable_high_ns": timing["enable_high"] * 1e9,
                 "enable_low_ns": timing["enable_low"] * 1e9,
-                "enable_valid_ns": max(timing["enable_high"], timing["enable_low"]) * 1e9}
+                "enable_valid_ns": max(timing["enable_high"], timing["enable_low"]) * 1e9,
+                "trim_vdd_ua": max(values["vdd"] for values in currents.values()) * 1e6,
+                "trim_vddh_ua": max(values["vddh"] for values in currents.values()) * 1e6}
     if args.bench == "supply":
-        need(args, "idle", "selected", "access", "trim")
-        windows = {state: parse_window(getattr(args, state)) for state in ("idle", "selected", "access", "trim")}
+        need(args, "idle", "selected", "access")
+        windows = {state: parse_window(getattr(args, state)) for state in ("idle", "selected", "access")}
         columns = read_wrdata(folder / "supply_current.dat")
         row_levels(columns, windows["idle"], (5, 6), None)
         row_levels(columns, windows["selected"], (5, 6), 5)
-        row_levels(columns, windows["trim"], (5, 6), None)
         currents = supply_currents(columns, windows, args.bias, args.bias_shunt)
         figures = {}
         for state, values in currents.items():

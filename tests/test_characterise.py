@@ -130,10 +130,19 @@ def test_sequence_errors_match_the_walk_bench_on_the_whole_walk():
 
 def test_sequence_errors_short_walk():
     rows = list(range(4, 12))
-    errors, largest = characterise.sequence_errors(walk_columns(rows, 1e-6, 30e-9, sag=0.055), 1e-6, 30e-9, rows)
-    assert errors == [] and largest == pytest.approx(0.055)
-    errors, largest = characterise.sequence_errors(walk_columns(rows, 1e-6, 30e-9, sag=0.065), 1e-6, 30e-9, rows)
-    assert len(errors) == 1 and "rail" in errors[0]
+    errors, rail = characterise.sequence_errors(walk_columns(rows, 1e-6, 30e-9, sag=0.055), 1e-6, 30e-9, rows)
+    assert errors == [] and rail["lowest"] == (pytest.approx(-0.055), 3) and rail["highest"][0] == 0
+    errors, rail = characterise.sequence_errors(walk_columns(rows, 1e-6, 30e-9, sag=0.065, sag_step=5), 1e-6,
+                                                30e-9, rows)
+    assert len(errors) == 1 and "step 5: rail" in errors[0] and rail["lowest"][1] == 5
+
+
+def test_sequence_errors_rail_above_idle():
+    rows = list(range(4, 12))
+    errors, rail = characterise.sequence_errors(walk_columns(rows, 1e-6, 30e-9, sag=-0.065, sag_step=7), 1e-6,
+                                                30e-9, rows)
+    assert len(errors) == 1 and "step 7: rail" in errors[0]
+    assert rail["highest"] == (pytest.approx(0.065), 7) and rail["lowest"][0] == 0
 
 
 def test_sequence_errors_row_left_high_after_en_falls():
@@ -200,7 +209,8 @@ def test_cycle_command_reads_the_step_from_signoff(tmp_path, capsys, monkeypatch
                               "--rows", "4:11"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["errors"] == "0" and float(printed["step_ns"]) == pytest.approx(30)
-    assert float(printed["rail_mv"]) == pytest.approx(40, abs=0.01)
+    assert float(printed["rail_low_mv"]) == pytest.approx(-40, abs=0.01)
+    assert float(printed["rail_low_step"]) == 3 and float(printed["rail_high_mv"]) == 0
     monkeypatch.delenv("SIGNOFF_TSTEP")
     assert characterise.main(["cycle", "--dir", str(tmp_path), "--lead", "1e-6", "--start", "1e-6",
                               "--rows", "4:11"]) == 1
@@ -353,3 +363,64 @@ def test_pin_that_does_not_move_fails():
 def test_pin_edges_too_close_fail():
     with pytest.raises(MeasureError):
         characterise.pin_capacitance(pin_columns(gap=10e-9), ["a0"], 20e-9)
+
+
+def supply_command_columns():
+    """Idle to 1 us, row 5 selected from 1 us, rows 6 and 5 alternating from 2 us."""
+    time = np.arange(0, 3e-6, 0.5e-9)
+    state = np.select([time < 1e-6, time < 2e-6], [0, 1], 2)
+    vdd = np.choose(state, [0.01e-6, 0.02e-6, 20e-6])
+    vddh = np.choose(state, [60e-6, 61e-6, 150e-6])
+    row5 = np.where((state == 1) | ((state == 2) & ((time % 50e-9) >= 25e-9)), RAIL, 0.0)
+    row6 = np.where((state == 2) & ((time % 50e-9) < 25e-9), RAIL, 0.0)
+    shunt = (3.3 - 1.3) / 100e6
+    return {"time": time, "v(vwl)": np.full_like(time, RAIL), "v(vddh)": np.full_like(time, 3.3),
+            "v(ibias)": np.full_like(time, 1.3), post.far(5): row5, post.far(6): row6, "i(vvdd)": -vdd,
+            "i(vvddh)": -(vddh + 5e-6 + shunt)}
+
+
+SUPPLY_WINDOWS = ["--idle", "0.5e-6:0.99e-6", "--selected", "1.5e-6:1.99e-6", "--access", "2.5e-6:2.9e-6"]
+
+
+def test_supply_command_known_currents(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDH", "3.3")
+    write_record(tmp_path / "supply_current.dat", supply_command_columns())
+    assert characterise.main(["supply", "--dir", str(tmp_path)] + SUPPLY_WINDOWS) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["idle_vdd_ua"] == pytest.approx(0.01, rel=1e-3)
+    assert printed["idle_vddh_ua"] == pytest.approx(60.0, rel=1e-3)
+    assert printed["selected_vdd_ua"] == pytest.approx(0.02, rel=1e-3)
+    assert printed["selected_vddh_ua"] == pytest.approx(61.0, rel=1e-3)
+    assert printed["access_vddh_ua"] == pytest.approx(150.0, rel=1e-3)
+    assert printed["ibias_ua"] == pytest.approx(5.02, rel=1e-4)
+    assert printed["access_mw"] == pytest.approx(1.2 * 0.020 + 3.3 * (0.150 + 0.00502), rel=1e-3)
+
+
+def test_supply_command_fails_when_the_row_is_not_selected(tmp_path):
+    columns = supply_command_columns()
+    columns[post.far(5)] = np.zeros_like(columns["time"])
+    write_record(tmp_path / "supply_current.dat", columns)
+    assert characterise.main(["supply", "--dir", str(tmp_path)] + SUPPLY_WINDOWS) == 1
+
+
+def test_comparator_command_takes_the_greater_trim_current_in_either_order(tmp_path, capsys):
+    sweep = np.linspace(2.48, 2.50, 201)
+    write_record(tmp_path / "comparator_trip.dat", {"v(vtest)": sweep, "v(cmpout)": np.where(sweep < TRIP, VDD, 0.0),
+                                                    "v(vwl)": np.full_like(sweep, 2.498)})
+    for first, second in ((5e-6, 3e-6), (3e-6, 5e-6)):
+        columns = comparator_columns()
+        time = columns["time"]
+        vdd = np.where(time < 2.5e-6, first, second)
+        columns |= {"v(vddh)": np.full_like(time, 3.3), "v(ibias)": np.full_like(time, 1.3),
+                    "i(vvdd)": -vdd, "i(vvddh)": -(np.where(time < 2.5e-6, 74e-6, 72e-6) + 5.02e-6)}
+        write_record(tmp_path / "comparator_timing.dat", columns)
+        assert characterise.main(["comparator", "--dir", str(tmp_path), "--enable", "1e-6,4.5e-6",
+                                  "--steps", "2e-6,3e-6", "--trim", "1.5e-6:1.9e-6,3.2e-6:3.8e-6"]) == 0
+        printed = {name: float(value) for name, value in
+                   (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+        assert printed["trim_vdd_ua"] == pytest.approx(5.0, rel=1e-3)
+        assert printed["trim_vddh_ua"] == pytest.approx(74.0, rel=1e-3)
+        assert printed["trip_offset_mv"] == pytest.approx(8.0, abs=0.15)
+        assert printed["delay_rise_ns"] == pytest.approx(100, abs=1.5)
