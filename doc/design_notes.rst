@@ -376,3 +376,32 @@ Schematics
   where the OUTB line crossed it on the way to its pin. The comparison of the built netlist with
   the one from before the redraw showed it (make netlists, schematic), and the OUT column is now
   one wire past that line.
+
+Characterisation
+----------------
+
+* The first supply current bench ran fifteen cycles of rows 5 and 6 alternating, as the power bench
+  does, and then a trim, and took 5.7 CPU minutes at tt (signoff sim benches/characterise.toml
+  supply_current, extracted slice). Each access cost about 11 s. It now runs seven cycles and
+  averages the fourth to the seventh, and took 2.3 minutes at tt. Over the fifteen cycles of the
+  first run the VDDH current fell from 157 to 154 uA a cycle while the rail rose from 2.475 V, its
+  lowest, to 2.516 V, 14 mV above its level before the accesses, and it was still rising by about
+  0.1 mV a cycle at the end.
+* The trim's current was first taken with VTEST 100 mV under and then over the rail. With CMPOUT
+  high, the comparator's VDD current crept from 0.02 to 0.8 uA over 400 ns, and the window failed
+  its check that the state had settled. A trim decides with the rail within a few mV of the trip
+  point, so the current is now taken in the comparator bench with VTEST 5 mV either side of it,
+  where CMPOUT settles within about 150 ns.
+* With the trim ahead of the selected row in the same deck, the VDD current was still falling from
+  0.27 to 0.04 uA a microsecond after CMPEN fell, because the comparator's mirrors carry no DC
+  current with CMPEN low and only leakage defines their nodes (design review, G4). The supply bench
+  no longer enables the comparator.
+* The wordline bench's edge finder (ridvane.post, pins_crossing) takes each address pin's next
+  crossing, however late, and stops when a pin never moves again. The wordline bench moves every pin
+  after each edge, but the edge bench's last edge moves A0 alone. The characterisation takes the
+  first crossing of any pin inside the edge's window instead.
+* In ngspice a let vector belongs to the plot of the analysis before it, so half of VDD was lost
+  after the comparator bench's second sweep and its trip measure failed. It is computed again after
+  each sweep.
+* The first cycle search compared the step lengths as text, so it found "50n" longer than "100n",
+  refused the list and ran no walk. The search now works on numbers.

@@ -57,7 +57,8 @@ def cycle_search(out, corner, root):
     """Shortest walk step that passes at one corner, by bisection over CYCLE_STEPS."""
     runs = {}
 
-    def passes(step):
+    def passes(length):
+        step = f"{length:g}n"
         runs[step] = one_run(out, CYCLE, corner, root, step)
         figures = read_figures(run_folder(out, CYCLE, corner, step)[1])
         runs[step]["figures"] = figures
@@ -67,8 +68,10 @@ def cycle_search(out, corner, root):
 
     result = {"runs": runs}
     try:
-        shortest, failing, tried = shortest_passing(CYCLE_STEPS, passes)
-        result |= {"shortest": shortest, "failing": failing, "tried": tried}
+        lengths = [spice_number(step) * 1e9 for step in CYCLE_STEPS]
+        shortest, failing, tried = shortest_passing(lengths, passes)
+        name = lambda length: None if length is None else f"{length:g}n"
+        result |= {"shortest": name(shortest), "failing": name(failing), "tried": [name(length) for length in tried]}
     except MeasureError as error:
         result["failure"] = str(error)
     return result

@@ -115,3 +115,27 @@ def test_cycle_with_no_passing_step(tmp_path):
 
 def test_record_without_runs_fails(tmp_path):
     assert characterisation.main(["record", str(tmp_path), "--doc", str(tmp_path / "record.rst")]) == 1
+
+
+def test_cycle_search_by_bisection(tmp_path, monkeypatch):
+    def fake_run(out, bench, corner, root, step=None):
+        folder = run_folder(out, bench, corner, step)[1]
+        folder.mkdir(parents=True)
+        failed = int(int(step[:-1]) < 50)
+        (folder / "post.log").write_text(f"errors = {failed}\nrail_low_mv = -40\n")
+        return {"command": "signoff sim", "status": 0, "cpu_s": 1.0}
+
+    monkeypatch.setattr(characterisation, "one_run", fake_run)
+    result = characterisation.cycle_search(tmp_path, "tt", tmp_path)
+    assert (result["shortest"], result["failing"]) == ("50n", "30n")
+    assert result["tried"] == ["30n", "100n", "50n"]
+    assert result["runs"]["50n"]["figures"]["errors"] == 0
+
+
+def test_cycle_search_fails_on_a_run_without_figures(tmp_path, monkeypatch):
+    def fake_run(out, bench, corner, root, step=None):
+        return {"command": "signoff sim", "status": 1, "cpu_s": 1.0}
+
+    monkeypatch.setattr(characterisation, "one_run", fake_run)
+    result = characterisation.cycle_search(tmp_path, "tt", tmp_path)
+    assert "failure" in result and "shortest" not in result
