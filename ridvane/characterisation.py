@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -96,10 +97,22 @@ def run_all(out, corners, jobs, root):
     cpu = sum(result.get("cpu_s", 0) for result in runs.values())
     cpu += sum(run["cpu_s"] for result in runs.values() for run in result.get("runs", {}).values())
     summary = {"corners": corners, "jobs": jobs, "wall_s": round(time.time() - begin), "cpu_s": round(cpu, 1),
-               "runs": runs}
+               "source": source(root), "runs": runs}
     (out / "runs.json").write_text(json.dumps(summary, indent=1))
     failed = [key for key, result in runs.items() if result.get("status", 0) != 0 or "failure" in result]
     return summary, failed
+
+
+def source(root):
+    """Commit of the worktree, and whether it held changes that were not committed."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return {"commit": commit, "changed": bool(changed)}
 
 
 # READING A RUN
@@ -259,6 +272,26 @@ def table(header, rows, widths=None):
     return lines + [""]
 
 
+def source_sentence(found):
+    if not found:
+        return "The commit that the runs were made on was not recorded."
+    text = f"The runs were made on commit {found['commit']}"
+    return text + (", with changes that were not committed." if found["changed"] else ".")
+
+
+def lowest_sentence(summary):
+    """Where the rail was lowest and highest in the walks of the search, which tells whether eight rows were enough."""
+    walks = [run["figures"] for result in summary["runs"].values() if "tried" in result
+             for run in result["runs"].values() if "rail_low_step" in run.get("figures", {})]
+    if not walks:
+        return "No walk of the search gave the rail's lowest point."
+    latest = max(walk["rail_low_step"] for walk in walks)
+    text = f"In every walk of the search the rail was lowest in step {latest:.0f} or earlier of the nine"
+    if all(walk["rail_high_step"] == 8 for walk in walks):
+        return text + " and highest in the last, with EN low, so the eight rows hold the rail's deepest sag."
+    return text + "."
+
+
 def record_text(summary, values, failures):
     corners = summary["corners"]
     lines = [
@@ -278,6 +311,7 @@ def record_text(summary, values, failures):
         "fast_cold (ff, 1.32 V, 3.6 V, 125 and -40 C). Each run uses one ngspice thread and the sign-off's fixed",
         "seed, and starts from an operating point with the supplies up and the code at 10000 (untrimmed).",
         "``make characterise`` runs them and ``python3 -m ridvane.characterisation record`` wrote this page.",
+        source_sentence(summary.get("source")),
         "",
         "The benches drive the address, EN, TRIM and CMPEN through sg13g2_buf_4 with 100 ps edges, feed VREF",
         "through 10 kohm, sink 5 uA on IBIAS and load every wordline with the array's 16-segment ladder, as",
@@ -294,16 +328,18 @@ def record_text(summary, values, failures):
             "Each delay starts where the pin crosses VDD/2 (the first address pin to cross, for an address edge),",
             "and ends where the row's far end crosses its share of the rail as it was at the start. The edges",
             "are 7 to 8, 8 to 0, 0 to 15, 15 to 0, 0 to 7 and 7 to 6, with EN raised with row 7 addressed and",
-            "lowered with row 6 selected (bench edge_timing).",
+            "lowered with row 6 selected (bench edge_timing). The rise here is that of these six edges, beside",
+            "the fall. The sign-off's rise row judges the wordline bench's edges, the ones with A3 late too.",
             "",
-            "The access cycle is the shortest step at which a walk over rows 4 to 11 and then EN low passes the",
-            "checks of the walk bench: after each step the selected row above 90% of the rail and every other",
-            "row under 10%, no third row above 10% during a step, and the rail within 60 mV of its level before",
-            "the walk (bench access_cycle). The eight rows hold the edge 7 to 8, on which every address bit",
-            "moves, and enough accesses in a row for the rail's sag to reach its steady level at the steps",
-            "tried. Steps of " + ", ".join(step.rstrip("n") for step in CYCLE_STEPS) + " ns were searched by",
-            "bisection, at most three walks a corner, on the assumption that a walk which passes at one step",
-            "also passes at every longer one. The walk bench itself passes at 200 ns.",
+            *textwrap.wrap(
+                "The access cycle is the shortest step at which a walk over rows 4 to 11 and then EN low passes "
+                "the checks of the walk bench: after each step the selected row above 90% of the rail and every "
+                "other row under 10%, no third row above 10% during a step, and the rail within 60 mV of its "
+                "level before the walk (bench access_cycle). The eight rows hold the edge 7 to 8, on which every "
+                "address bit moves. Steps of " + ", ".join(step.rstrip("n") for step in CYCLE_STEPS) + " ns were "
+                "searched by bisection, at most three walks a corner, on the assumption that a walk which passes "
+                "at one step also passes at every longer one. The walk bench itself passes at 200 ns. "
+                + lowest_sentence(summary), 100),
             "",
             "The comparator bench finds VTEST's trip point in a DC sweep with CMPEN high, then steps VTEST 5 mV",
             "either side of it. A delay runs from VTEST crossing the trip point to CMPOUT at VDD/2. CMPOUT is",

@@ -139,3 +139,14 @@ def test_cycle_search_fails_on_a_run_without_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(characterisation, "one_run", fake_run)
     result = characterisation.cycle_search(tmp_path, "tt", tmp_path)
     assert "failure" in result and "shortest" not in result
+
+
+def test_record_names_the_commit_and_the_deepest_sag(tmp_path):
+    summary = fake_runs(tmp_path, ["tt"])
+    values, failures = characterisation.corner_values(summary, tmp_path)
+    text = characterisation.record_text(summary, values, failures)
+    assert "was not recorded" in text
+    assert "lowest in step 1 or earlier of the" in text and "highest in the last" in text
+    summary["source"] = {"commit": "abc1234", "changed": True}
+    text = characterisation.record_text(summary, values, failures)
+    assert "commit abc1234, with changes that were not committed" in text
