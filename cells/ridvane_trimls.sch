@@ -8,6 +8,7 @@ T {long and weak} 530 -380 0 0 0.2 0.2 {}
 T {standing current for clamp} 300 -380 0 0 0.2 0.2 {}
 T {clamp, one threshold} 460 -120 0 0 0.2 0.2 {}
 T {wins at VDD 1.08 V} 460 0 0 0 0.2 0.2 {}
+T {sink on the off clamp node, 4 nA against 0.24 nA of switch leakage at fast_hot} 690 -170 0 0 0.2 0.2 {}
 N 680 -320 880 -250 {}
 N 640 -250 840 -320 {}
 N 20 -360 20 -290 {}
@@ -42,7 +43,7 @@ N 640 -200 640 -170 {}
 N 580 -140 600 -140 {}
 N 580 -200 580 -140 {}
 N 580 -200 640 -200 {}
-N 640 -110 640 -50 {}
+N 640 -90 640 -50 {}
 N 640 10 640 30 {}
 N 640 30 640 60 {}
 N 640 -140 660 -140 {}
@@ -67,7 +68,7 @@ N 880 -200 880 -170 {}
 N 820 -140 840 -140 {}
 N 820 -200 820 -140 {}
 N 820 -200 880 -200 {}
-N 880 -110 880 -50 {}
+N 880 -90 880 -50 {}
 N 880 10 880 30 {}
 N 880 30 880 60 {}
 N 880 -140 900 -140 {}
@@ -98,7 +99,14 @@ N -240 -360 20 -360 {}
 N 20 -360 40 -360 {}
 N -240 60 20 60 {}
 N 20 60 640 60 {}
-N 640 60 880 60 {}
+N 760 60 880 60 {}
+N 640 -90 730 -90 {}
+N 790 -90 880 -90 {}
+N 760 -90 760 60 {}
+N 760 -150 760 -130 {}
+N 640 -110 640 -90 {}
+N 880 -110 880 -90 {}
+N 640 60 760 60 {}
 C {iopin.sym} -240 -360 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -240 -440 0 1 {name=p2 lab=VDDH sim_pinnumber=2}
 C {iopin.sym} -240 60 0 1 {name=p3 lab=VSS sim_pinnumber=3}
@@ -115,3 +123,5 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 660 -320 0 1 {name=MPA l=4u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -320 0 0 {name=MPB l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -320 0 0 {name=MKA l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -320 0 1 {name=MKB l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {ipin.sym} 760 -150 1 0 {name=p7 lab=NBIAS sim_pinnumber=7}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -110 1 0 {name=MSK l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

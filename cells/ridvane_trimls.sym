@@ -21,6 +21,9 @@ T {OUT} 125 16 0 1 0.2 0.2 {}
 B 5 -152.5 -42.5 -147.5 -37.5 {name=IN dir=in sim_pinnumber=4}
 L 4 -150 -40 -130 -40 {}
 T {IN} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=NBIAS dir=in sim_pinnumber=7}
+L 4 -150 -20 -130 -20 {}
+T {NBIAS} -125 -24 0 0 0.2 0.2 {}
 B 5 147.5 37.5 152.5 42.5 {name=VSS dir=inout sim_pinnumber=3}
 L 7 130 40 150 40 {}
 T {VSS} 125 36 0 1 0.2 0.2 {}

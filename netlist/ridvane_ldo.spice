@@ -7,11 +7,11 @@ xpass VDDH VSS GATE VWL STR FB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B ridvane_pass
 xrailok VWL VSS NBIAS VREF FB RAILOK ridvane_railok
 
 * TRIM SHIFTERS
-xtrim0 VDD VDDH VSS TRIM0 T0 T0B ridvane_trimls
-xtrim1 VDD VDDH VSS TRIM1 T1 T1B ridvane_trimls
-xtrim2 VDD VDDH VSS TRIM2 T2 T2B ridvane_trimls
-xtrim3 VDD VDDH VSS TRIM3 T3 T3B ridvane_trimls
-xtrim4 VDD VDDH VSS TRIM4 T4 T4B ridvane_trimls
+xtrim0 VDD VDDH VSS TRIM0 T0 T0B NBIAS ridvane_trimls
+xtrim1 VDD VDDH VSS TRIM1 T1 T1B NBIAS ridvane_trimls
+xtrim2 VDD VDDH VSS TRIM2 T2 T2B NBIAS ridvane_trimls
+xtrim3 VDD VDDH VSS TRIM3 T3 T3B NBIAS ridvane_trimls
+xtrim4 VDD VDDH VSS TRIM4 T4 T4B NBIAS ridvane_trimls
 
 * RAIL DECOUPLING
 * Ten plates of 5.0 pF, 50 pF at typical.
