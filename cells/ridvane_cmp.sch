@@ -23,6 +23,11 @@ from VSS to VDDH drives an hv gate.} 400 360 0 0 0.2 0.2 {}
 T {OUTPUT AND DISABLE} 1300 320 0 0 0.3 0.3 {}
 T {OUT pulses high for about 250 ns after EN rises, because the pull-down path is one mirror shorter
 than the pull-up path. Ignore OUT until 1 us after enable.} 1300 360 0 0 0.2 0.2 {}
+T {EN inverted for the clamps} -500 120 0 0 0.2 0.2 {}
+T {clamps mirror gate while disabled} 340 150 0 0 0.2 0.2 {}
+T {clamps mirror gate while disabled} 620 150 0 0 0.2 0.2 {}
+T {parks VDD mirror off while disabled} 960 -440 0 0 0.2 0.2 {}
+T {4 nA trickle, holds pair and loads while disabled} -460 -200 0 0 0.2 0.2 {}
 N 0 -740 0 -690 {}
 N -20 -660 0 -660 {}
 N -20 -740 -20 -660 {}
@@ -195,6 +200,49 @@ N 1480 240 1660 240 {}
 N 1660 240 1680 240 {}
 N 1680 240 1860 240 {}
 N 1860 240 1880 240 {}
+N -620 -120 -620 60 {}
+N -620 60 -620 160 {}
+N -620 60 -600 60 {}
+N -620 160 -600 160 {}
+N -560 60 -540 60 {}
+N -540 60 -540 30 {}
+N -540 30 -560 30 {}
+N -560 30 -560 -820 {}
+N -560 90 -560 130 {}
+N -560 190 -560 240 {}
+N -560 160 -540 160 {}
+N -540 160 -540 190 {}
+N -540 190 -560 190 {}
+N -560 110 -520 110 {}
+N -520 110 -520 200 {}
+N -520 200 460 200 {}
+N 460 200 460 110 {}
+N 460 200 740 200 {}
+N 740 200 740 110 {}
+N 500 80 500 40 {}
+N 500 140 500 240 {}
+N 500 110 520 110 {}
+N 520 110 520 140 {}
+N 520 140 500 140 {}
+N 780 80 780 40 {}
+N 780 140 780 240 {}
+N 780 110 800 110 {}
+N 800 110 800 140 {}
+N 800 140 780 140 {}
+N 1060 -530 1060 -820 {}
+N 1060 -470 1100 -470 {}
+N 1060 -500 1080 -500 {}
+N 1080 -500 1080 -530 {}
+N 1080 -530 1060 -530 {}
+N 860 -660 860 -500 {}
+N 860 -500 1020 -500 {}
+N -220 -180 -220 -240 {}
+N -180 -210 120 -210 {}
+N -180 -150 -180 -60 {}
+N -180 -60 120 -60 {}
+N -180 -180 -160 -180 {}
+N -160 -180 -160 -150 {}
+N -160 -150 -180 -150 {}
 C {iopin.sym} -700 -820 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -700 -740 0 1 {name=p2 lab=VDDH sim_pinnumber=2}
 C {iopin.sym} -700 240 0 1 {name=p3 lab=VSS sim_pinnumber=3}
@@ -224,3 +272,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -160 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MI3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 0 0 0 {name=MI3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -580 60 0 0 {name=MENBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 160 0 0 {name=MENBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 110 0 0 {name=MCLR l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 110 0 0 {name=MCLL l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -500 0 0 {name=MCLU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -180 0 0 {name=MTRK l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
