@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {hold stack nodes at the rails while EN is low, off while EN is high} 480 200 0 0 0.2 0.2 {}
+T {hold stack nodes at the rails while EN is low, off while EN is high} 480 960 0 0 0.2 0.2 {}
 T {TRUE LINE} -240 -60 0 0 0.3 0.3 {}
 T {COMPLEMENT LINE} -240 700 0 0 0.3 0.3 {}
-T {three in series} 400 130 0 0 0.2 0.2 {}
+T {three in series} 500 100 0 0 0.2 0.2 {}
 T {sets the late rise} 360 290 0 0 0.2 0.2 {}
 T {with the resistor} 850 500 0 0 0.2 0.2 {}
 T {fast fall} 700 520 0 0 0.2 0.2 {}
@@ -23,8 +25,8 @@ N -20 200 -20 260 {lab=A}
 N -20 260 -20 320 {lab=A}
 N 20 260 160 260 {lab=#net1}
 N 320 0 320 30 {lab=VDD}
-N 320 90 320 110 {lab=#net2}
-N 320 170 320 190 {lab=#net3}
+N 320 100 320 110 {lab=#net2}
+N 320 180 320 190 {lab=#net3}
 N 320 60 340 60 {lab=VDD}
 N 320 140 340 140 {lab=VDD}
 N 320 220 340 220 {lab=VDD}
@@ -105,13 +107,13 @@ N -240 0 20 0 {lab=VDD}
 N 20 0 40 0 {lab=VDD}
 N 40 0 320 0 {lab=VDD}
 N 320 0 340 0 {lab=VDD}
-N 340 0 1000 0 {lab=VDD}
+N 360 0 1000 0 {lab=VDD}
 N 1000 0 1020 0 {lab=VDD}
 N 1020 0 1160 0 {lab=VDD}
 N 1160 0 1180 0 {lab=VDD}
 N 320 760 320 790 {lab=VDD}
-N 320 850 320 870 {lab=#net7}
-N 320 930 320 950 {lab=#net8}
+N 320 860 320 870 {lab=#net7}
+N 320 940 320 950 {lab=#net8}
 N 320 820 340 820 {lab=VDD}
 N 320 900 340 900 {lab=VDD}
 N 320 980 340 980 {lab=VDD}
@@ -187,7 +189,7 @@ N 1020 1360 1160 1360 {lab=VSS}
 N 1160 1360 1180 1360 {lab=VSS}
 N -240 760 320 760 {lab=VDD}
 N 320 760 340 760 {lab=VDD}
-N 340 760 1000 760 {lab=VDD}
+N 360 760 1000 760 {lab=VDD}
 N 1000 760 1020 760 {lab=VDD}
 N 1020 760 1160 760 {lab=VDD}
 N 1160 760 1180 760 {lab=VDD}
@@ -209,6 +211,34 @@ N 580 1320 580 1460 {lab=AT}
 N 1300 700 1300 1140 {lab=AC}
 N 580 700 1300 700 {lab=AC}
 N 580 560 580 700 {lab=AC}
+N 360 0 360 30 {}
+N 340 60 360 60 {}
+N 360 90 360 100 {}
+N 320 100 360 100 {}
+N 400 60 420 60 {}
+N 320 180 440 180 {}
+N 380 210 400 210 {}
+N 440 240 440 260 {}
+N 440 210 460 210 {}
+N 460 210 460 240 {}
+N 440 240 460 240 {}
+N 360 760 360 790 {}
+N 340 820 360 820 {}
+N 360 850 360 860 {}
+N 320 860 360 860 {}
+N 400 820 420 820 {}
+N 320 940 440 940 {}
+N 380 970 400 970 {}
+N 440 1000 440 1020 {}
+N 440 970 460 970 {}
+N 460 970 460 1000 {}
+N 440 1000 460 1000 {}
+N 340 0 360 0 {lab=VDD}
+N 320 90 320 100 {lab=#net2}
+N 320 170 320 180 {lab=#net3}
+N 340 760 360 760 {lab=VDD}
+N 320 850 320 860 {lab=#net7}
+N 320 930 320 940 {lab=#net8}
 C {iopin.sym} -280 0 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -280 1360 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {ipin.sym} -200 260 0 0 {name=p3 lab=A sim_pinnumber=3}
@@ -241,3 +271,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 980 1080 0 0 {name=MPYC l=0.13u w=2u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1200 0 0 {name=MNYC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1080 0 0 {name=MPLC l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1200 0 0 {name=MNLC l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {ipin.sym} -200 330 0 0 {name=p7 lab=EN sim_pinnumber=7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 60 0 1 {name=MPUT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 210 0 0 {name=MNDT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 820 0 1 {name=MPUC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 970 0 0 {name=MNDC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 60 0 1 {name=l1 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 380 210 0 0 {name=l2 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 260 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 820 0 1 {name=l4 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 380 970 0 0 {name=l5 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 1020 0 0 {name=l6 sig_type=std_logic lab=VSS}

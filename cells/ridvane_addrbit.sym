@@ -15,6 +15,9 @@ T {ENB} -125 -34 0 0 0.2 0.2 {}
 B 5 -152.5 -12.5 -147.5 -7.5 {name=A dir=in sim_pinnumber=3}
 L 4 -150 -10 -130 -10 {}
 T {A} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=EN dir=in sim_pinnumber=7}
+L 4 -150 10 -130 10 {}
+T {EN} -125 6 0 0 0.2 0.2 {}
 B 5 147.5 -12.5 152.5 -7.5 {name=AT dir=out sim_pinnumber=5}
 L 4 130 -10 150 -10 {}
 T {AT} 125 -14 0 1 0.2 0.2 {}

@@ -154,3 +154,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 720 0 0 {name=MPH1 l=0.45u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 840 0 0 {name=MNH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 720 0 0 {name=MPH2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 840 0 0 {name=MNH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 230 10 250 10 {}
+C {lab_pin.sym} 230 10 0 0 {name=l1 sig_type=std_logic lab=EN}
+N 230 170 250 170 {}
+C {lab_pin.sym} 230 170 0 0 {name=l2 sig_type=std_logic lab=EN}
+N 230 330 250 330 {}
+C {lab_pin.sym} 230 330 0 0 {name=l3 sig_type=std_logic lab=EN}
+N 230 490 250 490 {}
+C {lab_pin.sym} 230 490 0 0 {name=l4 sig_type=std_logic lab=EN}
