@@ -405,3 +405,39 @@ Characterisation
   each sweep.
 * The first cycle search compared the step lengths as text, so it found "50n" longer than "100n",
   refused the list and ran no walk. The search now works on numbers.
+
+Operating points
+----------------
+
+The decks found their operating points only with a 1 TOhm shunt on every node, Sparse, tighter
+tolerances or gmin stepping. A shunt of 100 GOhm against none moved these nodes by 30 mV to 2.3 V
+at slow_cold (static bench's operating point, hand runs of the deck that signoff wrote, schematic with
+the extracted slice), so only leakage defined them:
+
+* the off clamp node of each trim shifter (net2 or net3, between the off switch and the clamp
+  diode), 2.24 V without a shunt against 1.95 V with 1 GOhm;
+* the stacked PMOS nodes of the address bit with EN low (net2 and net3, net7 and net8), up to 1.06 V;
+* every node of the comparator's mirrors and its tail with CMPEN low.
+
+Each now has a DC path:
+
+* The trim shifter has a 0.3 um by 150 um hv NMOS between its two clamp nodes with its gate on
+  NBIAS. It sinks 3.0 to 5.0 nA from whichever clamp node is off (slow_cold to fast_hot), against
+  0.24 nA of switch leakage at fast_hot, and draws nothing while IBIAS is off. The shifter takes
+  NBIAS as a seventh port.
+* The comparator clamps both VSS mirror gates to VSS and the VDD mirror gate to VDD while CMPEN is
+  low, and a 0.3 um by 150 um trickle from NBIAS in its tail holds the input pair and the VDDH loads
+  at about 4 nA. The VDD current 0.2 us after CMPEN falls was 311 to 583 nA over the five corners and
+  is now 0.05 to 37 nA, the rest being leakage (dev deck of the comparator alone, built netlists).
+  The clamps put VDDH less a threshold across the gate and drain of the VDDH mirror devices, which
+  is the worst static hv gate voltage at fast_hot (3.14 V, static bench).
+* The address bit pulls its upper stacked node to VDD and its lower one to VSS while EN is low.
+  The pulls are off while EN is high, so the row path sees only their junctions. With EN low at
+  fast_hot the address buffer's VDD current rose from 0.90 to 1.04 uA, because one stack device per
+  side now has all of VDD across it.
+
+Two kinds of node are still set by leakage alone and were left, because both are ordinary stacks of
+static CMOS and neither bench converges differently with them shunted (iterations within 5% with
+1 GOhm on each): the inner nodes of each NAND4 when its inputs are low (75 mV at slow_cold, in the
+drawn slice), and the stacked nodes of the address bit's idle side with EN high (0.47 V at
+slow_cold), where a pull would act on the row path.
