@@ -4,9 +4,7 @@ Ridvane pin capacitance: each input pin stepped by an ideal source, with a known
 .include lib/ridvane_array.sp
 
 * The inputs are driven straight from ideal sources rather than through the frame's buffers, so the charge that each
-* pin draws is the current of its own source. The 1 TOhm shunt on every node is the frame's, which the operating
-* point of the whole row path needs.
-.options rshunt=1e12
+* pin draws is the current of its own source.
 .param tstart=1u tgap=50n tedge=200p
 
 * SUPPLIES, REFERENCE AND BIAS

@@ -31,9 +31,6 @@ xdut vdd vddh 0 a0 a1 a2 a3 en trim0_pin trim1_pin trim2_pin trim3_pin trim4_pin
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 .ends static_bench
 
-* Newton fails on the whole row path at slow_cold without a shunt on every node (1 pA at the rail)
-.options rshunt=1e12
-
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}

@@ -3,10 +3,6 @@
 .include ../../netlist/ridvane.spice
 .include ridvane_array.sp
 
-* The row benches start from an operating point, and Newton fails on the whole row path at slow_cold without a
-* shunt on every node (1 pA at the rail).
-.options rshunt=1e12
-
 * REFERENCE AND BIAS
 vref vref_source 0 1.2
 rref vref_source vref 10k
