@@ -5,11 +5,8 @@ Ridvane trim: successive approximation on settled points, then the trimmed rail 
 * 2.0 to 3.0 V means the regulator is out of regulation. Either ends the run with exit 1.
 * Each code change costs a full operating point, because a DC sweep cannot follow the trim shifters and the loop
 * through a code step. Temperature and VDDH steps can be followed, so those are swept from one operating point.
-* The sweeps start at 27 C or 125 C, because an operating point at -40 C and slow process does not converge from
-* scratch.
 .control
 set num_threads=1
-set corner_celsius = $temp
 let logic_level = @vvdd[dc]
 set logic = "$&logic_level"
 
@@ -20,16 +17,8 @@ foreach level 1 0
     alter vt$bit dc=$&input
   end
   destroy all
-  if $corner_celsius = 27
-    op
-    let rail = v(vwl)
-  else
-    let sweep_step = ($corner_celsius - 27)/10
-    dc temp 27 $corner_celsius $&sweep_step
-    if length(v(vwl)) = 11
-      let rail = v(vwl)[10]
-    end
-  end
+  op
+  let rail = v(vwl)
   if rail > 2.0 and rail < 3.0
   else
     echo "trim: no settled rail with every trim bit at $level"

@@ -47,10 +47,7 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 r
 xcmp vdd vddh 0 nbias vwl vtest cmpen cmpout ridvane_cmp
 xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
 
-* Newton never converges directly on this bench, so every operating point goes through gmin stepping. Skipping the
-* direct attempt and stepping gmin by 3 instead of 10 takes about a third fewer iterations and gives the same answer.
-.options noopiter gminfactor=3
-
-* KLU, the solver of the row benches, lost the operating point of one mismatch seed in 30, so the trim decks keep
-* Sparse.
-.options sparse
+* Every operating point goes through gmin stepping, because the direct attempt stops on a singular matrix at the
+* noise node of a PSP transistor. Steps of 3 took 25,305 iterations over one run of the trim bench at each of the
+* five corners, against 27,879 with ngspice's default of 10.
+.options gminfactor=3
