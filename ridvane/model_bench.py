@@ -118,9 +118,6 @@ xslice vdd vwl 0 a0t a0c a1t a1c a2 a3 hold wl0 wl1 wl2 wl3 ridvane_slice4
 * Rows 0 and 3 have a quiet neighbour in the next slice, so the ladder has six rows, the outer two held low.
 xarray 0 wl0 wl1 wl2 wl3 0 0 ridvane_array
 
-* With the row hold in, the operating point needs a solver line of its own, which simulate() sets (SOLVERS).
-.options {SOLVER_MARK}
-.nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85 v(railok)=2.5
 .save {slice_waves} v(vtest) v(cmpout) @n.xldo.xpass.xmp.nsg13_hv_pmos[ids]
 """ + CONTROL_HEAD + f"""
 * LOW RAIL
@@ -180,11 +177,6 @@ xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ri
 xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane_rows
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 
-* Newton fails on the whole row path at slow_cold without a shunt on every node, as in the macro's frame. With row
-* 0 selected and the row hold in, the operating point needs a solver line of its own, which simulate() sets
-* (SOLVERS).
-.options {SOLVER_MARK}
-.nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85 v(railok)=2.5 v(xrows.hold)=0
 .save {waves}
 """ + CONTROL_HEAD + f"""
 tran 10p 14n 0 0.5n
@@ -222,10 +214,6 @@ va1 a1_in 0 {down}
 va2 a2_in 0 {down}
 va3 a3_in 0 {up}
 
-* With row 7 selected and the row hold in, the operating point needs a start near the regulated state with the
-* rows released, and a solver line of its own, which simulate() sets (SOLVERS).
-.options {SOLVER_MARK}
-.nodeset v(vwl)=2.5 v(xdut.railok)=2.5 v(xdut.xrows.hold)=0 v(xdut.xldo.fb)=1.2
 
 .save {waves}
 """ + CONTROL_HEAD + f"""
@@ -239,55 +227,34 @@ wrdata macro.dat {waves}
 # RUNS
 
 FAILURE = re.compile(r"^(Error|.*simulation\(s\) aborted|.*[Tt]imestep too small|.*doAnalyses)", re.M)
-OP_FAILURE = re.compile(r"operating point could not be simulated|Transient op failed")
 
-# Solver lines for the operating points, tried in order. With the row hold in, whether an operating point of these
-# decks converges turns on details as small as one device's width (see the design notes). On the operating points
-# of the three decks at the five corners, for the product and for the driver fault's copy (30 in all), these lines
-# failed 0, 1, 2 and 4 of them, in this order, and none failed under every line. A later line is tried only when
-# the operating point fails under the one before; any other error fails the run at once.
-SOLVER_LINES = ["rshunt=1e12 sparse", "rshunt=1e12 noopiter gminfactor=2 sparse", "sparse vntol=1e-7 abstol=1e-13"]
-SOLVERS = {
-    "slice": SOLVER_LINES + ["noopiter gminfactor=3 sparse"],
-    "addrbuf": SOLVER_LINES + ["rshunt=1e12 noopiter gminfactor=3 sparse"],
-    "macro": SOLVER_LINES + ["noopiter gminfactor=3 sparse vntol=1e-7 abstol=1e-13"],
-}
-SOLVER_MARK = "@SOLVER@"
+# ngspice falls back to a transient from zero when Newton and gmin stepping both fail, and that fallback can end
+# without an error, so a run that needed it is refused like a failed one.
+OP_FALLBACK = re.compile(r"^.*(Transient op started|operating point could not be simulated|Transient op failed)",
+                         re.M)
 
 
-def simulate(folder, name, text, solvers=None):
-    """Run one deck in ngspice and return its log, or fail on any error.
-
-    A deck that holds SOLVER_MARK in its .options line runs with each solver line in turn until its operating
-    points converge; the failed attempts' logs stay beside it as NAME.attemptN.log."""
-    solvers = solvers if solvers is not None else SOLVERS.get(name, [])
-    if (SOLVER_MARK in text) != bool(solvers):
-        raise MeasureError(f"{name}: the deck and its solver lines do not match")
+def simulate(folder, name, text):
+    """Run one deck in ngspice and return its log, or fail on any error or on an operating point that needed the
+    transient fallback."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     log = folder / f"{name}.log"
-    for attempt, solver in enumerate(solvers or [None], start=1):
-        deck = folder / f"{name}.sp"
-        deck.write_text(text.replace(SOLVER_MARK, solver) if solver else text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        label = f" with .options {solver}" if solver else ""
-        print(f"model_bench: {name} run{label} took {seconds:.1f} s of CPU", file=sys.stderr)
-        report = log.read_text(errors="replace")
-        found = FAILURE.search(report)
-        if result.returncode == 0 and not found:
-            return report
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"model_bench: {name} run took {seconds:.1f} s of CPU", file=sys.stderr)
+    report = log.read_text(errors="replace")
+    fallback = OP_FALLBACK.search(report)
+    if fallback:
+        raise MeasureError(f"{name}: the operating point did not converge ({fallback.group(0).strip()}), see {log}")
+    found = FAILURE.search(report)
+    if result.returncode != 0 or found:
         reason = report[found.start():].splitlines()[0].strip() if found else f"exit {result.returncode}"
-        if solver and attempt < len(solvers) and OP_FAILURE.search(report):
-            kept = folder / f"{name}.attempt{attempt}.log"
-            log.replace(kept)
-            print(f"model_bench: {name}: the operating point failed{label}, see {kept}; trying the next line",
-                  file=sys.stderr)
-            continue
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {log}")
-    raise MeasureError(f"{name}: no solver line was tried")
+    return report
 
 
 def printed(report, names, source):

@@ -403,13 +403,20 @@ def test_bench_outside_signoff_fails(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF" in capsys.readouterr().err
 
 
-# SOLVER LINES
+# OPERATING POINTS
 
 STUB = """#!/bin/sh
-# Stand-in for ngspice: counts its runs, fails the operating point under the solver line 'first', fails every
-# run of a deck that asks for 'broken', and otherwise prints one figure.
+# Stand-in for ngspice: counts its runs; a deck that asks for 'fallback' reaches its operating point through the
+# transient fallback and ends without an error, one that asks for 'unconverged' fails its operating point, one that
+# asks for 'broken' fails otherwise, and any other prints one figure.
 echo run >> runs.txt
-if grep -q '^.options first' "$2"; then
+if grep -q fallback "$2"; then
+    echo 'Note: Transient op started'
+    echo 'Note: Transient op finished successfully'
+    echo 'answer = 42'
+    exit 0
+fi
+if grep -q unconverged "$2"; then
     echo 'Error: The operating point could not be simulated successfully.'
     exit 1
 fi
@@ -417,6 +424,8 @@ if grep -q broken "$2"; then
     echo 'Error: unknown subcircuit broken'
     exit 1
 fi
+echo 'Note: Starting dynamic gmin stepping'
+echo 'Note: Dynamic gmin stepping completed'
 echo 'answer = 42'
 """
 
@@ -434,47 +443,36 @@ def stub_ngspice(tmp_path, monkeypatch):
     return run_dir
 
 
-def deck_text(extra=""):
-    return f"title\n.options {model_bench.SOLVER_MARK}\n{extra}\n.end\n"
+def runs(folder):
+    return (folder / "runs.txt").read_text().count("run")
 
 
-def test_second_solver_line_after_a_failed_operating_point(stub_ngspice):
-    report = model_bench.simulate(stub_ngspice, "deck", deck_text(), ["first", "second"])
+def test_converged_operating_point_runs_once(stub_ngspice):
+    report = model_bench.simulate(stub_ngspice, "deck", "title\n.end\n")
     assert "answer = 42" in report
-    assert (stub_ngspice / "runs.txt").read_text().count("run") == 2
-    assert ".options second" in (stub_ngspice / "deck.sp").read_text()
-    assert "operating point" in (stub_ngspice / "deck.attempt1.log").read_text()
+    assert runs(stub_ngspice) == 1
 
 
-def test_first_solver_line_alone_when_it_converges(stub_ngspice):
-    model_bench.simulate(stub_ngspice, "deck", deck_text(), ["second", "first"])
-    assert (stub_ngspice / "runs.txt").read_text().count("run") == 1
-    assert not (stub_ngspice / "deck.attempt1.log").exists()
+def test_transient_fallback_fails_without_a_retry(stub_ngspice):
+    with pytest.raises(MeasureError, match="operating point did not converge .*Transient op started"):
+        model_bench.simulate(stub_ngspice, "deck", "title\n* fallback\n.end\n")
+    assert runs(stub_ngspice) == 1
 
 
-def test_every_solver_line_failing_fails(stub_ngspice):
+def test_failed_operating_point_fails(stub_ngspice):
     with pytest.raises(MeasureError, match="operating point"):
-        model_bench.simulate(stub_ngspice, "deck", deck_text(), ["first", "first"])
-    assert (stub_ngspice / "runs.txt").read_text().count("run") == 2
+        model_bench.simulate(stub_ngspice, "deck", "title\n* unconverged\n.end\n")
+    assert runs(stub_ngspice) == 1
 
 
-def test_other_errors_fail_without_a_retry(stub_ngspice):
+def test_other_errors_fail(stub_ngspice):
     with pytest.raises(MeasureError, match="unknown subcircuit"):
-        model_bench.simulate(stub_ngspice, "deck", deck_text("* broken"), ["second", "third"])
-    assert (stub_ngspice / "runs.txt").read_text().count("run") == 1
+        model_bench.simulate(stub_ngspice, "deck", "title\n* broken\n.end\n")
+    assert runs(stub_ngspice) == 1
 
 
-def test_deck_and_solver_lines_must_match(stub_ngspice):
-    with pytest.raises(MeasureError, match="solver lines"):
-        model_bench.simulate(stub_ngspice, "deck", "title\n.end\n", ["first"])
-    with pytest.raises(MeasureError, match="solver lines"):
-        model_bench.simulate(stub_ngspice, "deck", deck_text(), [])
-
-
-def test_every_block_deck_has_its_solver_lines():
-    for name, deck in [("slice", model_bench.slice_deck("h", "n", 1.2, 27.0)),
-                       ("addrbuf", model_bench.addrbuf_deck("h", "n", 1.2)),
-                       ("macro", model_bench.macro_deck("h", "n"))]:
-        assert f".options {model_bench.SOLVER_MARK}" in deck
-        solvers = model_bench.SOLVERS[name]
-        assert len(solvers) >= 2 and len(set(solvers)) == len(solvers)
+def test_block_decks_carry_no_shunt_and_no_solver_of_their_own():
+    for deck in [model_bench.slice_deck("h", "n", 1.2, 27.0), model_bench.addrbuf_deck("h", "n", 1.2),
+                 model_bench.macro_deck("h", "n")]:
+        assert "rshunt" not in deck
+        assert not [line for line in deck.splitlines() if line.startswith(".options")]
