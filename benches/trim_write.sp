@@ -2,10 +2,6 @@ Ridvane trim latch write: every trim shifter flips against its held state and ba
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../netlist/ridvane_ldo.spice
 
-* At fast_cold with VDDH 3.6 V the row hold's detector stops the default tolerances on a timestep too small, and at
-* the crossing fast_slow_passives with VDDH 3.6 V these tolerances stop too without the shunt on every node that the
-* macro's frame has.
-.options vntol=1e-7 abstol=1e-13 rshunt=1e12
 
 * SUPPLIES, REFERENCE AND BIAS
 vvdd vdd 0 {vdd}
