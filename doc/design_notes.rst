@@ -441,3 +441,35 @@ static CMOS and neither bench converges differently with them shunted (iteration
 1 GOhm on each): the inner nodes of each NAND4 when its inputs are low (75 mV at slow_cold, in the
 drawn slice), and the stacked nodes of the address bit's idle side with EN high (0.47 V at
 slow_cold), where a pull would act on the row path.
+
+With those paths in place the decks were run without their aids (signoff sim at the five corners,
+schematic with the extracted slice, and copies of each deck that take the operating point alone):
+
+* The static, walk, wordline, trim and trim_write benches, the model bench and the operating points of
+  the pin capacitance and comparator benches need no shunt. In each the direct attempt stops at once on a
+  singular matrix at the noise node of a PSP transistor, because every device starts from zero bias,
+  and dynamic gmin stepping then converges in about 500 to 1,050 iterations. No run falls back to the
+  transient operating point. With the shunt the direct attempt instead runs its 100 iterations into
+  NaN, and with EN high at slow_cold a shunt of 100 GOhm or 1 TOhm made the operating point fail
+  where none converges.
+* trim_write writes every shifter within 101 ns at the five corners and both VDDH levels without the
+  shunt and without its tightened tolerances. With the new shifter and the old aids it stopped at
+  fast_cold with VDDH 3.6 V ('timestep too small' at VREF during the write), and it completes with
+  either the sink or the shunt taken out.
+* The model bench had four solver lines and node sets. With one line and no node sets every deck
+  converges at the five corners. With the node sets kept, the address buffer run at slow_hot failed
+  its gmin steps and fell back to the transient operating point, which the bench now refuses.
+* The trim frame keeps gmin steps of 3 (25,305 against 27,879 iterations for a run at each corner
+  with ngspice's default of 10) and moves from Sparse to KLU, which factors about three times faster
+  on it. The reach is now an operating point at the corner itself, which converges at -40 C too.
+* Cold starts cannot be avoided. Each analysis that ngspice begins (op, or the first point of a dc)
+  starts the PSP devices from zero: in a deck of the regulator alone a second op after a converged one
+  took the same 790 iterations, node sets from the operating point at code 10000 failed at three other
+  codes, and a DC sweep through a
+  code step converged only in steps of 0.1 V on the trim input. A transient that holds each trial
+  code and resumes after an alter stopped on 'timestep too small' at VREF at the first resume. The
+  trim bench therefore still takes eight gmin-stepped operating points a run.
+* The iteration count of gmin stepping turns on small details: at tt one operating point of the trim
+  frame took 403 iterations without the comparator's 4 nA trickle and 866 with it, although the
+  trickle carries nothing that matters with CMPEN high. A whole run of the trim bench at tt took 6,347
+  iterations with the mended cells against 4,621 with the old ones (Sparse, same deck).
