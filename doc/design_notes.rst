@@ -473,3 +473,7 @@ schematic with the extracted slice, and copies of each deck that take the operat
   frame took 403 iterations without the comparator's 4 nA trickle and 866 with it, although the
   trickle carries nothing that matters with CMPEN high. A whole run of the trim bench at tt took 6,347
   iterations with the mended cells against 4,621 with the old ones (Sparse, same deck).
+* The 35 runs of the trim bench took 33 CPU minutes (tt and its 30 seeds 29.0 minutes in signoff sim,
+  the other four corners 3.9 minutes in hand runs of the decks that signoff wrote), against 37 in the
+  last clean-clone run. Every run took its eight operating points by gmin stepping, and none fell
+  back to the transient operating point on KLU.
