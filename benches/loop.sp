@@ -32,7 +32,7 @@ xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 
 * REGULATOR AND LOAD
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl str nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl str nbias railok vwl ridvane_ldo
 Iload vwl 0 dc {iload}
 
 * LOOP BREAK

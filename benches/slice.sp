@@ -5,6 +5,8 @@ Ridvane slice of four rows alone: each row selected in turn from the predecoded 
 .include ../build/netlist/ridvane_pass.spice
 .include ../build/netlist/ridvane_trimls.spice
 .include ../build/netlist/ridvane_railok.spice
+.include ../build/netlist/ridvane_vddhdet.spice
+.include ../build/netlist/ridvane_sink.spice
 .include ../netlist/ridvane_ldo.spice
 .include ../build/bench/ridvane_array6.sp
 
@@ -45,7 +47,7 @@ xbuf_a3 a3 vdd vdd 0 sg13g2_buf_4
 xbuf_hold hold 0 vdd 0 sg13g2_buf_4
 
 * REGULATOR, SLICE AND ARRAY
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 xslice vdd vwl 0 a0t a0c a1t a1c a2 a3 hold wl0 wl1 wl2 wl3 ridvane_slice4
 * Rows 0 and 3 of a slice have a quiet neighbour in the next slice, so the ladder has six rows and
 * the outer two are held low at their near ends.

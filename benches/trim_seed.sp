@@ -26,7 +26,7 @@ xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_4
 xbuf_cmpen cmpen vdd vdd 0 sg13g2_buf_4
 
 * REGULATOR AND COMPARATOR
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 xcmp vdd vddh 0 nbias vwl vtest cmpen cmpout ridvane_cmp
 xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
 

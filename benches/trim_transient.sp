@@ -63,7 +63,7 @@ xbuf_a3 a3 0 vdd 0 sg13g2_buf_4
 xbuf_en en 0 vdd 0 sg13g2_buf_4
 
 * REGULATOR, ROWS AND COMPARATOR
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane_rows
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 xcmp vdd vddh 0 nbias vwl vtest cmpen cmpout ridvane_cmp

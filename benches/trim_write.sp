@@ -29,7 +29,7 @@ xbuf_t3 trim3 t3_in vdd 0 sg13g2_buf_4
 xbuf_t4 trim4 t4_in vdd 0 sg13g2_buf_4
 
 * REGULATOR WITH ITS TAP TREE
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 
 * A flip counts once the rising output is within 10% of the swing from its high level and the falling one within
 * 10% of its low level (the clamp), both within 1 us of the TRIM pin crossing VDD/2. The levels are the ones held

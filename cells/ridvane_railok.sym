@@ -4,23 +4,29 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -81 -6 0 0 0.3 0.3 {}
-T {@name} 135 -42 0 0 0.2 0.2 {}
-P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=VWL dir=inout sim_pinnumber=1}
-L 7 130 -20 150 -20 {}
-T {VWL} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=OK dir=out sim_pinnumber=6}
-L 4 130 0 150 0 {}
-T {OK} 125 -4 0 1 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=VREF dir=in sim_pinnumber=4}
-L 4 -150 -20 -130 -20 {}
-T {VREF} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=FB dir=in sim_pinnumber=5}
-L 4 -150 0 -130 0 {}
-T {FB} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=NBIAS dir=in sim_pinnumber=3}
-L 4 -150 20 -130 20 {}
-T {NBIAS} -125 16 0 0 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=VSS dir=inout sim_pinnumber=2}
-L 7 130 20 150 20 {}
-T {VSS} 125 16 0 1 0.2 0.2 {}
+T {@name} 135 -52 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=VWL dir=inout sim_pinnumber=1}
+L 7 130 -30 150 -30 {}
+T {VWL} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=ARMED dir=out sim_pinnumber=8}
+L 4 130 -10 150 -10 {}
+T {ARMED} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=OK dir=out sim_pinnumber=7}
+L 4 130 10 150 10 {}
+T {OK} 125 6 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=VREF dir=in sim_pinnumber=4}
+L 4 -150 -30 -130 -30 {}
+T {VREF} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=VDDHOK dir=in sim_pinnumber=6}
+L 4 -150 -10 -130 -10 {}
+T {VDDHOK} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=FB dir=in sim_pinnumber=5}
+L 4 -150 10 -130 10 {}
+T {FB} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=NBIAS dir=in sim_pinnumber=3}
+L 4 -150 30 -130 30 {}
+T {NBIAS} -125 26 0 0 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VSS dir=inout sim_pinnumber=2}
+L 7 130 30 150 30 {}
+T {VSS} 125 26 0 1 0.2 0.2 {}

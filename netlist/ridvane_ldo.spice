@@ -1,10 +1,16 @@
-.subckt ridvane_ldo VDD VDDH VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS VWL STR NBIAS RAILOK
+.subckt ridvane_ldo VDD VDDH VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS VWL STR NBIAS RAILOK VHOLD
 xbias VDDH VSS IBIAS NBIAS ridvane_bias
 xota VDDH VSS NBIAS VREF FB GATE ridvane_ota
 xpass VDDH VSS GATE VWL STR FB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B ridvane_pass
 
-* ROW HOLD WHILE THE RAIL IS ABOVE REGULATION
-xrailok VWL VSS NBIAS VREF FB RAILOK ridvane_railok
+* ROW HOLD FROM POWER-UP UNTIL THE RAIL REGULATES
+* The hold runs from VHOLD, which the macro ties to the rail, so that a bench can count its rail current with the
+* rows.
+xvddh VDDH VHOLD VSS NBIAS VREF VDDHOK ridvane_vddhdet
+xrailok VHOLD VSS NBIAS VREF FB VDDHOK RAILOK ARMED ridvane_railok
+
+* RAIL SINK
+xsink VDDH VWL VSS NBIAS ARMED ridvane_sink
 
 * TRIM SHIFTERS
 xtrim0 VDD VDDH VSS TRIM0 T0 T0B ridvane_trimls
@@ -31,5 +37,7 @@ xcvwl VWL VSS cparasitic c=150f
 xcgate GATE VSS cparasitic c=20f
 xcfb FB VSS cparasitic c=15f
 xcrailok RAILOK VSS cparasitic c=20f
+xcarmed ARMED VSS cparasitic c=20f
+xcvddhok VDDHOK VSS cparasitic c=5f
 xcnbias NBIAS VSS cparasitic c=30f
 .ends

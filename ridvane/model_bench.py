@@ -111,7 +111,7 @@ xbuf_hold hold 0 vdd 0 sg13g2_buf_4
 xbuf_cmpen cmpen vdd vdd 0 sg13g2_buf_4
 
 * REGULATOR, COMPARATOR, SLICE AND ARRAY
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 xcmp vdd vddh 0 nbias vwl vtest cmpen cmpout ridvane_cmp
 xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
 xslice vdd vwl 0 a0t a0c a1t a1c a2 a3 hold wl0 wl1 wl2 wl3 ridvane_slice4
@@ -176,7 +176,7 @@ xbuf_en en vdd vdd 0 sg13g2_buf_4
 
 * REGULATOR, ROWS AND ARRAY
 * The four slices and the wire loads of ridvane_rows are the address buffer's load.
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane_rows
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 

@@ -157,6 +157,29 @@ def access_figures(columns, start, access, count, first=6, second=5):
     return sag, 100 * lowest
 
 
+# RAIL STEPS
+
+def rail_steps(columns, row, start, until, band=0.005, high=0.9):
+    """Falls of a selected row's far end below 90% of the rail from `start` on, the highest rail and its level at `until`.
+
+    The row must be selected and the rail still between `start` and `until`, the first step."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    wave = column(columns, far(row))
+    if time[-1] <= until or not time[0] <= start < until:
+        raise MeasureError(f"the record from {time[0]:g} to {time[-1]:g} s does not hold the lead-in {start:g} to {until:g} s")
+    lead = (time >= start) & (time <= until)
+    swing = np.max(rail[lead]) - np.min(rail[lead])
+    if swing > band:
+        raise MeasureError(f"the rail moves {swing * 1e3:.1f} mV between {start:g} and {until:g} s, before the first step")
+    judged = time >= start
+    kept = wave[judged] >= high * rail[judged]
+    if not kept[0]:
+        raise MeasureError(f"row {row} is not selected at {start:g} s")
+    falls = int(np.count_nonzero(kept[:-1] & ~kept[1:]))
+    return falls, float(np.max(rail[judged])), float(np.interp(until, time, rail))
+
+
 # START-UP
 
 def startup_settle(columns, suffix, band=0.02, low=0.1):
@@ -196,15 +219,16 @@ def powerup_peak(columns, suffix, row, high=0.9, low=0.1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["walk", "wordline", "startup", "startup_row", "loop", "power"])
+    parser.add_argument("bench", choices=["walk", "wordline", "startup", "startup_row", "loop", "power", "rail_step"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--start", type=float, help="walk: time of the first step, s")
+    parser.add_argument("--start", type=float, help="walk: time of the first step; rail_step: start of the judged record, s")
     parser.add_argument("--step", type=float, help="walk: step length; power: access length, s")
     parser.add_argument("--count", type=int, help="power: accesses judged")
     parser.add_argument("--edges", help="wordline: FROM:TO@TIME,...")
     parser.add_argument("--more", default="", help="wordline: further edges judged for third rows only")
     parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
-    parser.add_argument("--row", type=int, help="startup_row: row addressed in the supply orders ovr and lfr")
+    parser.add_argument("--row", type=int, help="startup_row: row addressed in the supply orders ovr and lfr; rail_step: row selected")
+    parser.add_argument("--until", type=float, help="rail_step: time of the first step, which ends the settled lead-in, s")
     parser.add_argument("--lead", type=float, help="walk, wordline, power: end of the settled lead-in, when EN rises, s")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -272,6 +296,12 @@ def run(args, folder, vdd):
         columns = read_wrdata(folder / "startup.dat")
         orders = {suffix: startup_settle(columns, suffix) for suffix in ("hf", "lf")}
         figures["settle_us"] = max(orders.values()) * 1e6
+    elif args.bench == "rail_step":
+        if args.row is None or args.start is None or args.until is None:
+            raise MeasureError("rail_step needs --row, --start and --until")
+        columns = read_wrdata(folder / "rail_step.dat")
+        falls, peak, level = rail_steps(columns, args.row, args.start, args.until)
+        figures |= {"row_falls": falls, "rail_peak_v": peak, "rail_level_v": level}
     elif args.bench == "startup_row":
         if args.row is None:
             raise MeasureError("startup_row needs --row")

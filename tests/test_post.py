@@ -167,6 +167,69 @@ def test_powerup_wrong_row_fails():
         post.powerup_peak(powerup_record({"hfr": 2.6}), "hfr", 6)
 
 
+def rail_step_record(first=0.15, second=0.17, dips=(), late=False):
+    """Rail 2.545 V with a bump after the release at 0.4 us and the VDDH step at 1.4 us; row 5 follows it."""
+    time = np.arange(0, 3.6e-6, 1e-9)
+    bump = lambda at, height: height * np.clip(np.minimum((time - at) / 20e-9, (at + 200e-9 - time) / 180e-9), 0, 1)
+    rail = 2.545 + bump(0.4e-6, first) + bump(1.4e-6, second)
+    columns = {"time": time, "v(vwl)": rail}
+    row = rail.copy()
+    if late:
+        row[time < 0.35e-6] = 0.0
+    for at in dips:
+        row[(time > at) & (time < at + 0.5e-6)] = 0.0
+    columns["v(xarray.w5_16)"] = row
+    return columns
+
+
+def test_rail_step_known_answer():
+    falls, peak, level = post.rail_steps(rail_step_record(), 5, 0.3e-6, 0.4e-6)
+    assert falls == 0
+    assert peak == pytest.approx(2.545 + 0.17, abs=1e-4)
+    assert level == pytest.approx(2.545, abs=1e-6)
+
+
+def test_rail_step_counts_each_fall():
+    falls, _, _ = post.rail_steps(rail_step_record(dips=(0.45e-6, 1.55e-6)), 5, 0.3e-6, 0.4e-6)
+    assert falls == 2
+
+
+def test_rail_step_counts_a_fall_that_lasts_to_the_end():
+    falls, _, _ = post.rail_steps(rail_step_record(dips=(3.3e-6,)), 5, 0.3e-6, 0.4e-6)
+    assert falls == 1
+
+
+def test_rail_step_peak_in_both_orders():
+    for first, second in ((0.15, 0.21), (0.21, 0.15)):
+        _, peak, _ = post.rail_steps(rail_step_record(first, second), 5, 0.3e-6, 0.4e-6)
+        assert peak == pytest.approx(2.545 + 0.21, abs=1e-4)
+
+
+def test_rail_step_row_not_selected_fails():
+    with pytest.raises(MeasureError):
+        post.rail_steps(rail_step_record(late=True), 5, 0.3e-6, 0.4e-6)
+
+
+def test_rail_step_moving_lead_in_fails():
+    columns = rail_step_record()
+    columns["v(vwl)"] = columns["v(vwl)"] + np.where(columns["time"] < 0.35e-6, 0.01, 0.0)
+    with pytest.raises(MeasureError):
+        post.rail_steps(columns, 5, 0.3e-6, 0.4e-6)
+
+
+def test_rail_step_short_record_fails():
+    columns = rail_step_record()
+    cut = columns["time"] < 0.38e-6
+    with pytest.raises(MeasureError):
+        post.rail_steps({name: wave[cut] for name, wave in columns.items()}, 5, 0.3e-6, 0.4e-6)
+
+
+def test_rail_step_garbled_data_fails(tmp_path, capsys):
+    (tmp_path / "rail_step.dat").write_text("time v(vwl) v(xarray.w5_16)\n0 2.5 x\n")
+    assert post.main(["rail_step", "--dir", str(tmp_path), "--row", "5", "--start", "0", "--until", "1e-9"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
 def test_post_missing_data_fails(tmp_path, capsys):
     assert post.main(["loop", "--dir", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
