@@ -1,6 +1,6 @@
 Ridvane rail steps: 1 mA load release, then VDDH 3.0 to 3.6 V and back, row 5 selected, rail 45 mV high
 .include lib/macro.sp
-.param ten=100n trelease=400n tup=1.4u tdown=2.6u
+.param ten=100n trelease=300n tup=1.2u tdown=2.2u
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ let vref_high = 1.2*2.545/v(vwl)
 alter vref dc=$&vref_high
 destroy all
 
-tran 10n 3.6u
+tran 10n 3.0u
 wrdata rail_step.dat v(vwl) v(xarray.w5_16)
 .endc
 .end

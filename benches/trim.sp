@@ -104,7 +104,8 @@ else
 end
 echo "errfull_mv = $worst"
 
-* RAILOK must stay high wherever the trimmed rail regulates, or the rows are held for good.
+* RAILOK must stay high wherever the trimmed rail regulates. At DC the row hold sits disarmed, so this shows that nothing
+* re-arms it over temperature and VDDH, not the margin of its window.
 let railok_ratio = vecmin(v(railok)/v(vwl))
 echo "railok_ratio = $&railok_ratio"
 .endc

@@ -18,7 +18,7 @@ T {20 by 20 um MIM, about 0.6 pF} 1040 210 0 0 0.2 0.2 {}
 T {8 by 8 um MIM, pulse of about 1 us} 1000 270 0 0 0.2 0.2 {}
 T {long, 0.16 uA} 1300 290 0 0 0.2 0.2 {}
 T {OUTPUT} 1380 -620 0 0 0.3 0.3 {}
-N 1420 -520 1620 -520 {lab=VWL}
+N -700 -520 1620 -520 {lab=VWL}
 N -180 -520 -180 -180 {lab=VWL}
 N 20 -520 20 -180 {lab=VWL}
 N 220 -520 220 -180 {lab=VWL}
@@ -34,7 +34,7 @@ N 1020 -520 1020 -180 {lab=VWL}
 N 1300 -520 1300 -130 {lab=VWL}
 N 1420 -520 1420 -130 {lab=VWL}
 N 1620 -520 1620 -130 {lab=VWL}
-N 1420 420 1620 420 {lab=VSS}
+N -700 420 1620 420 {lab=VSS}
 N 100 250 100 420 {lab=VSS}
 N 780 90 780 420 {lab=VSS}
 N 1020 230 1020 420 {lab=VSS}
@@ -43,71 +43,71 @@ N 1220 130 1220 420 {lab=VSS}
 N 1280 280 1280 420 {lab=VSS}
 N 1420 190 1420 420 {lab=VSS}
 N 1620 190 1620 420 {lab=VSS}
-N -240 300 360 300 {lab=VREF}
-N -240 0 -240 300 {lab=VREF}
+N -700 300 360 300 {lab=VREF}
+N -240 300 -240 0 {lab=VREF}
 N -240 0 -220 0 {lab=VREF}
-N 360 0 360 300 {lab=VREF}
+N 360 300 360 0 {lab=VREF}
 N 360 0 380 0 {lab=VREF}
 N -700 340 -590 340 {lab=FB}
-N -40 340 160 340 {lab=FBR}
-N -40 0 -40 340 {lab=FBR}
+N -530 340 160 340 {lab=FBR}
+N -40 340 -40 0 {lab=FBR}
 N -40 0 -20 0 {lab=FBR}
-N 160 0 160 340 {lab=FBR}
+N 160 340 160 0 {lab=FBR}
 N 160 0 180 0 {lab=FBR}
-N 40 380 1240 380 {lab=NBIAS}
-N 1240 250 1240 380 {lab=NBIAS}
-N 40 220 40 380 {lab=NBIAS}
+N -700 380 1240 380 {lab=NBIAS}
+N 1240 380 1240 250 {lab=NBIAS}
+N 40 380 40 220 {lab=NBIAS}
 N 40 220 60 220 {lab=NBIAS}
 N -180 30 -180 60 {lab=TL}
-N 220 60 420 60 {lab=TL}
-N 420 30 420 60 {lab=TL}
+N -180 60 420 60 {lab=TL}
+N 420 60 420 30 {lab=TL}
 N 20 30 20 60 {lab=TL}
 N 220 30 220 60 {lab=TL}
 N 100 60 100 100 {lab=TL}
 N 520 -370 520 60 {lab=TL}
-N 420 60 520 60 {lab=TL}
+N 520 60 420 60 {lab=TL}
 N 100 160 100 190 {lab=TS}
-N -180 -90 -180 -30 {lab=DR}
-N -240 -150 -220 -150 {lab=DR}
+N -180 -120 -180 -30 {lab=DR}
+N -220 -150 -240 -150 {lab=DR}
 N -240 -150 -240 -90 {lab=DR}
 N -240 -90 -180 -90 {lab=DR}
-N -240 -240 -240 -150 {lab=DR}
-N -40 -240 960 -240 {lab=DR}
+N -240 -150 -240 -240 {lab=DR}
+N -240 -240 960 -240 {lab=DR}
 N 960 -240 960 -150 {lab=DR}
 N 960 -150 980 -150 {lab=DR}
 N -40 -240 -40 -150 {lab=DR}
 N -40 -150 -20 -150 {lab=DR}
 N -300 -370 -300 -240 {lab=DR}
 N -300 -240 -240 -240 {lab=DR}
-N 20 -70 20 -30 {lab=UNDER}
+N 20 -120 20 -30 {lab=UNDER}
 N -60 -370 -60 -70 {lab=UNDER}
 N -60 -70 20 -70 {lab=UNDER}
 N 20 -100 700 -100 {lab=UNDER}
-N 700 -250 700 -100 {lab=UNDER}
+N 700 -100 700 -250 {lab=UNDER}
 N 700 -250 740 -250 {lab=UNDER}
 N 700 -100 700 -60 {lab=UNDER}
 N 700 -60 740 -60 {lab=UNDER}
-N 220 -90 220 -30 {lab=DF}
-N 160 -150 180 -150 {lab=DF}
+N 220 -120 220 -30 {lab=DF}
+N 180 -150 160 -150 {lab=DF}
 N 160 -150 160 -90 {lab=DF}
 N 160 -90 220 -90 {lab=DF}
-N 160 -290 160 -150 {lab=DF}
+N 160 -150 160 -290 {lab=DF}
 N 160 -290 360 -290 {lab=DF}
 N 360 -290 360 -150 {lab=DF}
 N 360 -150 380 -150 {lab=DF}
 N 120 -370 120 -290 {lab=DF}
 N 120 -290 160 -290 {lab=DF}
-N 420 -50 420 -30 {lab=ABOVE}
+N 420 -120 420 -30 {lab=ABOVE}
 N 320 -370 320 -70 {lab=ABOVE}
 N 320 -70 420 -70 {lab=ABOVE}
 N 420 -50 660 -50 {lab=ABOVE}
 N 660 -50 660 60 {lab=ABOVE}
 N 660 60 740 60 {lab=ABOVE}
-N 660 -330 660 -50 {lab=ABOVE}
+N 660 -50 660 -330 {lab=ABOVE}
 N 660 -330 840 -330 {lab=ABOVE}
 N 840 -330 840 -250 {lab=ABOVE}
 N 840 -250 860 -250 {lab=ABOVE}
-N 1500 -470 1720 -470 {lab=ARMED}
+N 1720 -470 -380 -470 {lab=ARMED}
 N -380 -470 -380 130 {lab=ARMED}
 N -380 130 60 130 {lab=ARMED}
 N -360 -470 -360 -400 {lab=ARMED}
@@ -122,16 +122,16 @@ N 460 -470 460 -400 {lab=ARMED}
 N 460 -400 480 -400 {lab=ARMED}
 N 1240 -470 1240 -100 {lab=ARMED}
 N 1240 -100 1260 -100 {lab=ARMED}
-N 1420 30 1420 130 {lab=ARMED}
-N 1500 30 1560 30 {lab=ARMED}
-N 1560 -100 1560 30 {lab=ARMED}
+N 1420 -70 1420 130 {lab=ARMED}
+N 1420 30 1560 30 {lab=ARMED}
+N 1560 30 1560 -100 {lab=ARMED}
 N 1560 -100 1580 -100 {lab=ARMED}
 N 1560 30 1560 160 {lab=ARMED}
 N 1560 160 1580 160 {lab=ARMED}
-N 1500 -470 1500 30 {lab=ARMED}
+N 1500 30 1500 -470 {lab=ARMED}
 N 780 -220 780 -180 {lab=OUT}
 N 780 -180 900 -180 {lab=OUT}
-N 900 -220 900 -180 {lab=OUT}
+N 900 -180 900 -220 {lab=OUT}
 N 780 -180 780 -90 {lab=OUT}
 N 900 -180 940 -180 {lab=OUT}
 N 940 -180 940 -60 {lab=OUT}
@@ -140,71 +140,22 @@ N 940 -60 940 100 {lab=OUT}
 N 940 100 1080 100 {lab=OUT}
 N 780 -30 780 30 {lab=NN}
 N 1020 -120 1020 -90 {lab=CH}
-N 1020 40 1020 170 {lab=T}
-N 1300 40 1360 40 {lab=T}
+N 1020 -30 1020 170 {lab=T}
+N 1020 40 1360 40 {lab=T}
 N 1120 40 1120 70 {lab=T}
 N 1220 40 1220 70 {lab=T}
 N 1300 -70 1300 40 {lab=T}
-N 1360 -100 1360 40 {lab=T}
+N 1360 40 1360 -100 {lab=T}
 N 1360 -100 1380 -100 {lab=T}
 N 1360 40 1360 160 {lab=T}
 N 1360 160 1380 160 {lab=T}
-N 1180 190 1180 220 {lab=K}
+N 1180 100 1180 220 {lab=K}
 N 1180 190 1280 190 {lab=K}
 N 1280 190 1280 220 {lab=K}
 N 1180 280 1180 330 {lab=VDDHOK}
-N 1100 330 1180 330 {lab=VDDHOK}
-N 1620 30 1620 130 {lab=OK}
+N 1180 330 1100 330 {lab=VDDHOK}
+N 1620 -70 1620 130 {lab=OK}
 N 1620 30 1720 30 {lab=OK}
-N -300 -520 -180 -520 {lab=VWL}
-N -60 -520 20 -520 {lab=VWL}
-N 120 -520 220 -520 {lab=VWL}
-N 320 -520 420 -520 {lab=VWL}
-N -700 -520 -300 -520 {lab=VWL}
-N 20 -520 120 -520 {lab=VWL}
-N -180 -520 -60 -520 {lab=VWL}
-N 220 -520 320 -520 {lab=VWL}
-N 420 -520 520 -520 {lab=VWL}
-N 520 -520 780 -520 {lab=VWL}
-N 780 -520 900 -520 {lab=VWL}
-N 900 -520 1020 -520 {lab=VWL}
-N 1020 -520 1300 -520 {lab=VWL}
-N 1300 -520 1420 -520 {lab=VWL}
-N -700 420 100 420 {lab=VSS}
-N 100 420 780 420 {lab=VSS}
-N 780 420 1020 420 {lab=VSS}
-N 1020 420 1120 420 {lab=VSS}
-N 1120 420 1220 420 {lab=VSS}
-N 1220 420 1280 420 {lab=VSS}
-N 1280 420 1420 420 {lab=VSS}
-N -700 300 -240 300 {lab=VREF}
-N -530 340 -40 340 {lab=FBR}
-N -700 380 40 380 {lab=NBIAS}
-N -180 60 20 60 {lab=TL}
-N 100 60 220 60 {lab=TL}
-N 20 60 100 60 {lab=TL}
-N -180 -120 -180 -90 {lab=DR}
-N -240 -240 -40 -240 {lab=DR}
-N 20 -100 20 -70 {lab=UNDER}
-N 20 -120 20 -100 {lab=UNDER}
-N 220 -120 220 -90 {lab=DF}
-N 420 -120 420 -70 {lab=ABOVE}
-N 420 -70 420 -50 {lab=ABOVE}
-N -380 -470 -360 -470 {lab=ARMED}
-N -360 -470 -120 -470 {lab=ARMED}
-N -120 -470 60 -470 {lab=ARMED}
-N 60 -470 260 -470 {lab=ARMED}
-N 260 -470 460 -470 {lab=ARMED}
-N 460 -470 1240 -470 {lab=ARMED}
-N 1420 -70 1420 30 {lab=ARMED}
-N 1240 -470 1500 -470 {lab=ARMED}
-N 1420 30 1500 30 {lab=ARMED}
-N 1020 -30 1020 40 {lab=T}
-N 1020 40 1120 40 {lab=T}
-N 1120 40 1220 40 {lab=T}
-N 1220 40 1300 40 {lab=T}
-N 1180 100 1180 190 {lab=K}
-N 1620 -70 1620 30 {lab=OK}
 C {iopin.sym} -700 -520 0 1 {name=p1 lab=VWL sim_pinnumber=1}
 C {iopin.sym} -700 420 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {ipin.sym} -700 380 0 0 {name=p3 lab=NBIAS sim_pinnumber=3}

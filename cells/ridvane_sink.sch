@@ -7,6 +7,7 @@ E {}
 T {MEAN OF THE RAIL} -420 -140 0 0 0.3 0.3 {}
 T {about 1.1 MOhm, and with CL a mean over about 2.6 us} -180 -230 0 0 0.2 0.2 {}
 T {40 by 40 um MIM} -180 90 0 0 0.2 0.2 {}
+T {REF follows the rail while the hold is armed} -560 -260 0 0 0.2 0.2 {}
 T {DETECTOR, ABOUT 60 MV ABOVE THE MEAN} -60 -560 0 0 0.3 0.3 {}
 T {five times MA, so the pair trips near +60 mV} -160 -80 0 0 0.2 0.2 {}
 T {short, follows the rail within a few ns} 230 -40 0 0 0.2 0.2 {}
@@ -22,12 +23,16 @@ N -200 -480 -200 -230 {lab=VWL}
 N 260 -480 260 0 {lab=VWL}
 N 220 0 260 0 {lab=VWL}
 N 820 -480 820 120 {lab=VWL}
+N -320 -480 -320 -230 {lab=VWL}
 N 180 -400 420 -400 {lab=VDDH}
 N 20 -400 20 -30 {lab=VDDH}
 N 180 -400 180 -280 {lab=VDDH}
 N 420 -400 420 -280 {lab=VDDH}
 N -200 0 -200 70 {lab=REF}
+N -320 -170 -320 -130 {lab=REF}
+N -320 -130 -200 -130 {lab=REF}
 N -200 0 -20 0 {lab=REF}
+N -600 -200 -360 -200 {lab=OFFB}
 N 20 30 20 60 {lab=TAIL}
 N 100 60 180 60 {lab=TAIL}
 N 180 30 180 60 {lab=TAIL}
@@ -58,11 +63,13 @@ N 420 130 420 300 {lab=VSS}
 N 540 180 540 300 {lab=VSS}
 N 680 180 680 300 {lab=VSS}
 N 820 180 820 300 {lab=VSS}
-N -600 -480 -200 -480 {lab=VWL}
+N -320 -480 -200 -480 {lab=VWL}
 N -200 -480 260 -480 {lab=VWL}
+N -600 -480 -320 -480 {lab=VWL}
 N -600 -400 20 -400 {lab=VDDH}
 N 20 -400 180 -400 {lab=VDDH}
-N -200 -170 -200 0 {lab=REF}
+N -200 -170 -200 -130 {lab=REF}
+N -200 -130 -200 0 {lab=REF}
 N 20 60 100 60 {lab=TAIL}
 N 220 -250 240 -250 {lab=DA}
 N 180 -220 180 -190 {lab=DA}
@@ -79,8 +86,10 @@ C {iopin.sym} -600 -480 0 1 {name=p2 lab=VWL sim_pinnumber=2}
 C {iopin.sym} -600 300 0 1 {name=p3 lab=VSS sim_pinnumber=3}
 C {ipin.sym} -600 200 0 0 {name=p4 lab=NBIAS sim_pinnumber=4}
 C {ipin.sym} -600 250 0 0 {name=p5 lab=OFF sim_pinnumber=5}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=OFFB sim_pinnumber=6}
 C {sg13g2_pr/rhigh.sym} -200 -200 0 0 {name=RL w=0.5u l=100u model=rhigh body=VSS spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=CL model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -340 -200 0 0 {name=MPR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 1 {name=MA l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 120 0 0 {name=MT l=2u w=6.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -90,6 +99,7 @@ C {sg13g2_pr/rppd.sym} 420 100 0 0 {name=RY w=0.5u l=180u model=rppd body=VSS sp
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 150 0 0 {name=MNS l=2u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 150 0 0 {name=MOFF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MS l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -200 0 1 {name=l9 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 20 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 120 0 1 {name=l3 sig_type=std_logic lab=VSS}

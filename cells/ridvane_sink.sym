@@ -12,12 +12,15 @@ T {VWL} 125 -24 0 1 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=VDDH dir=inout sim_pinnumber=1}
 L 7 130 0 150 0 {}
 T {VDDH} 125 -4 0 1 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=NBIAS dir=in sim_pinnumber=4}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=OFFB dir=in sim_pinnumber=6}
 L 4 -150 -20 -130 -20 {}
-T {NBIAS} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=OFF dir=in sim_pinnumber=5}
+T {OFFB} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=NBIAS dir=in sim_pinnumber=4}
 L 4 -150 0 -130 0 {}
-T {OFF} -125 -4 0 0 0.2 0.2 {}
+T {NBIAS} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=OFF dir=in sim_pinnumber=5}
+L 4 -150 20 -130 20 {}
+T {OFF} -125 16 0 0 0.2 0.2 {}
 B 5 147.5 17.5 152.5 22.5 {name=VSS dir=inout sim_pinnumber=3}
 L 7 130 20 150 20 {}
 T {VSS} 125 16 0 1 0.2 0.2 {}

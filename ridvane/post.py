@@ -183,11 +183,14 @@ def rail_steps(columns, row, start, until, band=0.005, high=0.9):
 # START-UP
 
 def startup_settle(columns, suffix, band=0.02, low=0.1):
-    """Settle time from the later supply at 90% until the rail is within band of its end value and every row low."""
+    """Settle time from the later supply at 90% until the rail is within band of its end value and every row low.
+
+    A supply that is up from the start of the record is ready at its start."""
     time = column(columns, "time")
     rail = column(columns, f"v(vwl_{suffix})")
     supplies = [column(columns, f"v(vdd_{suffix})"), column(columns, f"v(vddh_{suffix})")]
-    ready = max(crossing(time, supply, 0.9 * supply[-1], 1) for supply in supplies)
+    ready = max(time[0] if supply[0] >= 0.9 * supply[-1] else crossing(time, supply, 0.9 * supply[-1], 1)
+                for supply in supplies)
     final = rail[-1]
     settled = settled_at(time, rail, final, band, ready)
     for row in range(ROWS):

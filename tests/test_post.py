@@ -122,6 +122,14 @@ def test_startup_settle_known_answer():
     assert post.startup_settle(startup_record(), "lf") == pytest.approx(4.984e-6, abs=0.02e-6)
 
 
+def test_startup_supply_up_from_the_start():
+    columns = startup_record()
+    columns["v(vdd_lf)"] = np.full_like(columns["time"], 1.2)
+    columns["v(vddh_lf)"] = 3.3 * np.clip((columns["time"] - 2e-6) / 10e-6, 0, 1)
+    # VDDH at 90% at 11 us, rail at 2.48 V at 13.984 us
+    assert post.startup_settle(columns, "lf") == pytest.approx(2.984e-6, abs=0.02e-6)
+
+
 def test_startup_late_wordline_counts():
     assert post.startup_settle(startup_record(late_row=3), "lf") == pytest.approx(12e-6, abs=0.02e-6)
 

@@ -36,7 +36,9 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 r
 .options trtol=1
 
 * SUPPLY ORDERS
+* In the VDD-first order VDD is up from the operating point, because while VDDH is 0 nothing on the rail side can
+* move. Both orders then ramp VDDH over the same 10 us, so their power-up events fall together and the run is short.
 vvdd_hf vdd_hf 0 pwl(0 0 10u 0 20u {vdd})
 vvddh_hf vddh_hf 0 pwl(0 0 10u {vddh})
-vvdd_lf vdd_lf 0 pwl(0 0 10u {vdd})
-vvddh_lf vddh_lf 0 pwl(0 0 10u 0 20u {vddh})
+vvdd_lf vdd_lf 0 {vdd}
+vvddh_lf vddh_lf 0 pwl(0 0 10u {vddh})
