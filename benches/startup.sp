@@ -1,4 +1,4 @@
-Ridvane start-up: supplies ramp in 10 us, VDDH first (hf) and VDD first (lf), EN low
+Ridvane start-up: supplies ramp in 10 us, VDDH first (hf) and VDDH 1 us after VDD (lf), EN low
 .include lib/startup_frame.sp
 
 * EN LOW, ADDRESS 0

@@ -1,4 +1,4 @@
-Ridvane power-up with a row addressed: supplies ramp in 10 us, VDD 1 us after VDDH (ovr) and VDD first (lfr), EN high
+Ridvane power-up with a row addressed: supplies ramp in 10 us, VDD 1 us after VDDH (ovr) and VDDH 1 us after VDD (lfr), EN high
 .include lib/startup_frame.sp
 
 * Where the VDD-absent detector flips and the addressed row rises at once, trtol alone is not enough.
@@ -21,7 +21,7 @@ x_lfr vdd_lf vddh_lf vdd_lf vwl_lfr wl0_lfr wl1_lfr wl2_lfr wl3_lfr wl4_lfr wl5_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50n 15u
+tran 50n 16u
 wrdata startup.dat v(vdd_ov) v(vddh_hf) v(vdd_lf) v(vddh_lf) v(vwl_ovr) v(vwl_lfr) v(wl0_ovr) v(wl1_ovr) v(wl2_ovr) v(wl3_ovr) v(wl4_ovr) v(wl5_ovr) v(wl6_ovr) v(wl7_ovr) v(wl8_ovr) v(wl9_ovr) v(wl10_ovr) v(wl11_ovr) v(wl12_ovr) v(wl13_ovr) v(wl14_ovr) v(wl15_ovr) v(wl0_lfr) v(wl1_lfr) v(wl2_lfr) v(wl3_lfr) v(wl4_lfr) v(wl5_lfr) v(wl6_lfr) v(wl7_lfr) v(wl8_lfr) v(wl9_lfr) v(wl10_lfr) v(wl11_lfr) v(wl12_lfr) v(wl13_lfr) v(wl14_lfr) v(wl15_lfr)
 .endc
 .end
