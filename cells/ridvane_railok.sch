@@ -6,7 +6,9 @@ S {}
 E {}
 T {WINDOW COMPARATOR} -640 -620 0 0 0.3 0.3 {}
 T {Cut while disarmed: MCUT opens the tail and MU1 to MU5 pull every node to VWL, so UNDER and ABOVE then read inside the window.} -640 -590 0 0 0.2 0.2 {}
-T {about 65 kOhm: keeps the pair gates off FB, where they cost 1.3 dB of gain margin} -660 370 0 0 0.2 0.2 {}
+T {about 65 kOhm each: keep the pair gates off FB, where they cost 1.3 dB of gain margin, and off VREF} -660 400 0 0 0.2 0.2 {}
+T {long pull-ups, so the nodes rise slowly when the tail is cut} 540 -360 0 0 0.2 0.2 {}
+T {weak, RAILOK rises over about 50 ns} 1640 -140 0 0 0.2 0.2 {}
 T {four equal devices, 1.25 uA in all} -260 90 0 0 0.2 0.2 {}
 T {MMU 2.5 times MD, so UNDER falls near FB = VREF + 55 mV} -40 -190 0 0 0.2 0.2 {}
 T {MMA 1.35 times MDF, so ABOVE rises near FB = VREF - 19 mV} 180 -330 0 0 0.2 0.2 {}
@@ -43,11 +45,12 @@ N 1220 130 1220 420 {lab=VSS}
 N 1280 280 1280 420 {lab=VSS}
 N 1420 190 1420 420 {lab=VSS}
 N 1620 190 1620 420 {lab=VSS}
-N -700 300 360 300 {lab=VREF}
-N -240 300 -240 0 {lab=VREF}
-N -240 0 -220 0 {lab=VREF}
-N 360 300 360 0 {lab=VREF}
-N 360 0 380 0 {lab=VREF}
+N -700 300 -590 300 {lab=VREF}
+N -530 300 360 300 {lab=VREFR}
+N -240 300 -240 0 {lab=VREFR}
+N -240 0 -220 0 {lab=VREFR}
+N 360 300 360 0 {lab=VREFR}
+N 360 0 380 0 {lab=VREFR}
 N -700 340 -590 340 {lab=FB}
 N -530 340 160 340 {lab=FBR}
 N -40 340 -40 0 {lab=FBR}
@@ -165,6 +168,7 @@ C {ipin.sym} 1100 330 0 0 {name=p6 lab=VDDHOK sim_pinnumber=6}
 C {opin.sym} 1720 30 0 0 {name=p7 lab=OK sim_pinnumber=7}
 C {opin.sym} 1720 -470 0 0 {name=p8 lab=ARMED sim_pinnumber=8}
 C {sg13g2_pr/rhigh.sym} -560 340 1 0 {name=RF w=0.5u l=23u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -560 300 1 0 {name=RV w=0.5u l=23u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 0 0 0 {name=MR l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MFU l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MFL l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -175,11 +179,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -200 -150 0 0 {name=MD l=2u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=MMU l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=MDF l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=MMA l=2u w=5.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -320 -400 0 0 {name=MU1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MU2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -80 -400 0 0 {name=MU3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MU4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MU5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -320 -400 0 0 {name=MU1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MU2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -80 -400 0 0 {name=MU3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MU4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MU5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -250 0 0 {name=MPN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -250 0 0 {name=MPN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -60 0 0 {name=MNN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -188,13 +192,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -150 0 0 {name=MMT l=2u w=4u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -60 0 0 {name=MPS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1020 200 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MNS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1180 250 0 0 {name=CK model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 250 0 0 {name=MNK l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -100 0 0 {name=MPH l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -100 0 0 {name=MPH l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MPI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 160 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=MPI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=MPI2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 160 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=VSS}

@@ -36,10 +36,10 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 r
 .options trtol=1
 
 * SUPPLY ORDERS
-* In the VDD-first order VDDH follows VDD by 1 us, so both orders ramp VDDH at nearly the same time, their power-up
-* events fall together and the run is short. VDD passes the VDD-absent detector's 0.8 V while VDDH is still under
-* 2.5 V, so the overshoot meets the row hold alone.
-vvdd_hf vdd_hf 0 pwl(0 0 10u 0 20u {vdd})
-vvddh_hf vddh_hf 0 pwl(0 0 10u {vddh})
+* VDDH ramps from 1 to 11 us in both orders, so their power-up events fall together and the run is short. In the
+* VDD-first order VDD leads by 1 us and passes the VDD-absent detector's 0.8 V while VDDH is still under 2.5 V, so the
+* overshoot meets the row hold alone.
+vvdd_hf vdd_hf 0 pwl(0 0 11u 0 21u {vdd})
+vvddh_hf vddh_hf 0 pwl(0 0 1u 0 11u {vddh})
 vvdd_lf vdd_lf 0 pwl(0 0 10u {vdd})
 vvddh_lf vddh_lf 0 pwl(0 0 1u 0 11u {vddh})
