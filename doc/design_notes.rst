@@ -349,3 +349,67 @@ Schematics
   where the OUTB line crossed it on the way to its pin. The comparison of the built netlist with
   the one from before the redraw showed it (make netlists, schematic), and the OUT column is now
   one wire past that line.
+
+Row hold and rail sink
+----------------------
+
+The row hold (ridvane_railok) is armed at power-up, because its timer capacitor starts empty, and again
+whenever VDDH rises through about 2.7 V (ridvane_vddhdet). It disarms once the rail has sat inside a
+window, from about 45 mV under the regulated level to about 120 mV over it, for about 2 us, and then
+cuts its comparator, so that it draws only leakage. The rail sink (ridvane_sink) turns on in proportion
+once the rail rises about 60 mV above its own 2.6 us mean, and is held off while the hold is armed.
+
+* The first hold took the VDDH detector's output as a level into its timer and kept its state in a
+  cross-coupled latch. The operating point of the macro with EN low then failed at tt and at both
+  cold corners, in 4 to 6 of 10 trial points (development deck of the macro's operating point, five
+  corners at VDDH 3.0 and 3.6 V, schematic), while each new cell converged alone. Two causes were
+  found. The comparator's tail gate was switched between NBIAS and VSS by two NMOS, and in a half-armed
+  state both conducted, pulled NBIAS to 0.26 V and took every bias of the regulator with it, a
+  consistent wrong solution. The detector's output, a comparison of 0.16 uA, swung high wherever gmin
+  or source stepping loaded its mirror, so the hold had to arm and flip back inside the continuation.
+  The tail is now cut by a switch in series with its mirror device, the detector reaches the timer only
+  through an 8 by 8 um capacitor (its rising edge arms, its level cannot), and the state is the timer
+  node itself, held high by a PMOS on ARMED. All 10 points then converged.
+* The first sink was a comparator that switched a 10 um NMOS fully on or off. After a 1 mA release the
+  rail chattered between 2.31 and 2.67 V at about 40 MHz for microseconds (development deck of the
+  macro, tt, schematic), because the chatter averaged to the rail's mean, the OTA saw no error and the
+  sink carried the released current in place of the pass device. That run also cost 5 CPU minutes for
+  7 us. The sink is now linear: its detector's output current, less a fixed 3 uA, sets the gate of the
+  sink through a resistor, so the rail settles about 80 mV above its mean and the OTA sees the error.
+* With an rhigh gate resistor the sink gave at most about 1 mA at slow_hot and fast_hot, where rhigh
+  is low and the detector's pair is soft at 125 C, and the rail reached 2.751 V through the VDDH step
+  at slow_hot. An rppd resistor, a mirror ratio of three and the 3 uA subtraction give 1 mA at 107 to
+  151 mV and 2 mA at 128 to 199 mV above the mean over the five corners (development deck of the sink
+  alone, rail ramped 250 mV in 200 ns).
+* At power-up the sink's mean lagged the ramping rail by several hundred millivolts. At the disarm the
+  sink then pulled the rail 100 mV down, and the startup settle time rose from 1.25 to 4.7 us at tt
+  (signoff sim startup, tt). The mean now follows the rail through a PMOS while the hold is armed.
+* The detector's mirror first ran at 0.08 uA, where its diode node has a time constant near 10 us, and
+  it tripped at 2.85 to 2.88 V on a 10 us ramp against 2.70 V in a DC sweep (development deck of the
+  detector alone, five corners). A 1 um mirror at 0.47 uA leaves it 0.14 to 0.18 V late on that ramp.
+  It was left there, because the window, not the detector, decides when the hold disarms.
+* The sink's mirror output MPO sees up to 3.07 V from gate to drain at VDDH 3.6 V, because the 3 uA
+  subtraction holds its drain near 0 V at rest (hv_gate_walk at fast_hot 3.074 V and hv_gate_startup
+  3.055 V, signoff sim, schematic with the extracted slice). It is under the 3.3 V of the process
+  specification. A PMOS cascode on NBIAS would halve it if more margin is wanted.
+* When the rows are released at the end of power-up the rail rises 20 to 65 mV for about 0.5 us, with
+  EN low and with a row addressed (signoff sim startup_row at tt, cut-down deck with the hold's nodes
+  saved). The hold current through the address buffer's MPOV and the VDD-absent detector's NMOS stops
+  at that moment and the loop sees it as a load release. The addressed row peaks at 2.556 to 2.567 V
+  over the corners against 2.75 V.
+
+Power-up decks
+--------------
+
+* The two supply orders of each power-up deck ran one after the other (VDDH, then VDD, and the
+  reverse), so every time point of one order's events also solved the other instance. VDDH now ramps
+  from 1 to 11 us in both orders: VDDH first keeps VDD from 11 to 21 us, so the VDD-absent detector
+  still holds the rows alone after the row hold releases, and VDD first leads VDDH by 1 us. Starting the
+  VDD-first order from an operating point with VDD up instead failed that point at slow_cold with EN low,
+  on the address bit's stacked nodes (signoff sim startup, slow_cold).
+* Other cuts were tried on the startup deck at tt and the failing corners: the default trtol halves the
+  time points but stopped with 'timestep too small' at VREF at fast_cold and slow_hot, as did trtol 3
+  with VREF isolated from the hold by 65 kOhm; a 100 ns print step or reltol 1e-3 stopped the run at
+  12 us; a 200 ns maximum step saved 3% of the time points; softer edges in the hold saved 0 to 6%. The
+  device models take 85% of the run (ngspice rusage: 130 of 154 s in loading, 10,593 equations, 28% of
+  the time points rejected), so the cost follows the time points.
