@@ -61,10 +61,19 @@ def worst(row, numbers):
 
 
 def summary(row, figures):
-    """Least, typical (the worst over the row's conditions at tt) and greatest value."""
+    """Least, typical (the worst over the row's conditions at tt) and greatest value.
+
+    A row without a limit records a figure and has no worst, so its typical is its one figure at tt."""
     numbers = [value for _, value, _, _ in figures]
     at_typical = [value for where, value, _, _ in figures if where.split()[0] == "tt"]
-    typical = worst(row, at_typical) if at_typical else None
+    if not at_typical:
+        typical = None
+    elif "min" in row or "max" in row:
+        typical = worst(row, at_typical)
+    elif len(at_typical) == 1:
+        typical = at_typical[0]
+    else:
+        raise MeasureError(f"row {row['name']} has no limit and {len(at_typical)} figures at tt")
     return min(numbers), typical, max(numbers)
 
 
@@ -79,7 +88,7 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts)
+    return " and ".join(parts) or "none, recorded"
 
 
 def table(rows, values):

@@ -51,9 +51,16 @@ def test_typical_without_tt_is_empty():
     assert datasheet.summary(RISE, [("slow_hot", 3.4, "ns", "schematic")])[1] is None
 
 
-def test_row_without_limit_fails():
+def test_row_without_limit_takes_its_figure_at_tt():
+    figures = [("slow_hot", 4.0, "mV/mA", "schematic"), ("tt", 3.1, "mV/mA", "schematic"),
+               ("fast_cold", 2.2, "mV/mA", "schematic")]
+    assert datasheet.summary({"name": "load"}, figures) == (2.2, 3.1, 4.0)
+    assert datasheet.limit_text({"name": "load"}) == "none, recorded"
+
+
+def test_row_without_limit_and_two_figures_at_tt_fails():
     with pytest.raises(MeasureError):
-        datasheet.summary({"name": "odd"}, [("tt", 1.0, "ns", "schematic")])
+        datasheet.summary({"name": "odd"}, [("tt iload=0", 1.0, "ns", "schematic"), ("tt iload=1m", 2.0, "ns", "schematic")])
 
 
 VALUES = ("row,where,value,unit,netlist\nrise,tt,2.33,ns,{netlist}\nrise,slow_hot,3.44,ns,{netlist}\n"
