@@ -91,17 +91,33 @@ def limit_text(row):
     return " and ".join(parts) or "none, recorded"
 
 
+def conditions(row):
+    """Where a row runs: its corners, its seeds and its own settings."""
+    if "samples" in row:
+        where = f"tt, {row['samples']} mismatch seeds"
+    elif "corners" in row:
+        where = ", ".join(row["corners"])
+    else:
+        where = "every corner"
+    for name, setting in row.get("at", {}).items():
+        shown = ", ".join(str(value) for value in setting) if isinstance(setting, list) else str(setting)
+        where += f"; {name} {shown}"
+    return where
+
+
 def table(rows, values):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 12 9 9 9 8 16", "",
-             "   * - Row", "     - Limit", "     - Least", "     - Typical", "     - Greatest", "     - Unit", "     - From"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 30 16 9 8 8 8 6 12", "",
+             "   * - Row", "     - Figure and condition", "     - Runs at", "     - Limit", "     - Least",
+             "     - Typical", "     - Greatest", "     - Unit", "     - From"]
     for row in rows:
         name = row["name"]
         if name not in values:
             raise MeasureError(f"row {name} has no figure")
         least, typical, greatest = summary(row, values[name])
         shown = "" if typical is None else f"{typical:.4g}"
-        label = name + (" (stretch)" if row.get("stretch") else "") + (f", {row['samples']} seeds" if "samples" in row else "")
-        lines += [f"   * - {label}", f"     - {limit_text(row)}", f"     - {least:.4g}", f"     - {shown}",
+        label = name + (" (stretch)" if row.get("stretch") and ("min" in row or "max" in row) else "")
+        lines += [f"   * - {label}", f"     - {row.get('about', '')}", f"     - {conditions(row)}",
+                  f"     - {limit_text(row)}", f"     - {least:.4g}", f"     - {shown}",
                   f"     - {greatest:.4g}", f"     - {row.get('unit', values[name][0][2])}",
                   f"     - {sources(values[name])}"]
     return "\n".join(lines) + "\n"

@@ -70,8 +70,16 @@ VALUES = ("row,where,value,unit,netlist\nrise,tt,2.33,ns,{netlist}\nrise,slow_ho
 def test_table_from_values(config, tmp_path):
     values = write(tmp_path / "values.csv", VALUES.format(netlist="extracted"))
     text = datasheet.table(datasheet.read_rows("top.toml", config), datasheet.read_values(values))
-    assert "     - at most 6\n     - 2.33\n     - 2.33\n     - 3.44\n     - ns\n     - extracted\n" in text
+    assert "     - every corner\n     - at most 6\n     - 2.33\n     - 2.33\n     - 3.44\n     - ns\n     - extracted\n" in text
     assert "     - at least 10\n     - 11.5\n     - 11.5\n     - 27\n     - dB\n     - schematic\n" in text
+
+
+def test_conditions_of_a_row():
+    assert datasheet.conditions({"name": "r"}) == "every corner"
+    assert datasheet.conditions({"name": "r", "corners": ["fast_hot"]}) == "fast_hot"
+    assert datasheet.conditions({"name": "r", "samples": 30}) == "tt, 30 mismatch seeds"
+    assert datasheet.conditions({"name": "r", "at": {"iload": ["0", "1m"], "temp": 27}}) == \
+        "every corner; iload 0, 1m; temp 27"
 
 
 def test_from_column_follows_the_netlist_column(config, tmp_path):
