@@ -68,9 +68,12 @@ First review
      - Address edge 0 to 15. Each complement line lags its true line, so every row is selected for
        that moment.
      - breaks droop and function
-     - Predecoded lines are break-before-make by construction (ridvane_addrbuf).
-     - wordline bench, edges 7 to 8, 0 to 15 and 15 to 0 (own row address_skew counts any third
-       row); walk bench counts any third row above 10% of the rail (rows function_tt, function)
+     - Predecoded lines are break-before-make: each line rises late and falls early
+       (ridvane_addrbuf).
+     - model bench's address buffer run at every corner (own row break_before_make: the least gap
+       from a line's fall to its complement's rise at VDD/2); wordline bench, edges 7 to 8, 0 to 15
+       and 15 to 0 (own row address_skew counts any third row); walk bench counts any third row
+       above 10% of the rail (rows function_tt, function)
    * - R7
      - Droop on one wordline charge at the bcs capacitor, with the deselecting driver's gate charge
        and junction and crowbar charge, is 47 to 52 mV against 60 mV.
@@ -304,8 +307,9 @@ nothing.
      - The plan's budget was summed wrongly, and the 30-minute aim of the specification does not
        hold on a 2-core machine.
      - costs review
-     - The README lists the measured CPU minutes of every part of CI. On 2 cores the wall time is
-       about half the CPU time, which misses the 30-minute aim and meets the 120-minute limit.
+     - The README lists the measured CPU minutes of every part of CI. The wall time on 2 cores was
+       not measured; it is derived as about half the CPU time, which would miss the 30-minute aim
+       and meet the 120-minute limit.
      - CPU and wall time printed by .ci/run
    * - P7
      - The transient trim row's corners at 27 C were undefined, and one transient cannot show the
