@@ -1,7 +1,7 @@
 .subckt ridvane_ldo VDD VDDH VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS VWL STR NBIAS RAILOK
 xbias VDDH VSS IBIAS NBIAS ridvane_bias
 xota VDDH VSS NBIAS VREF FB GATE ridvane_ota
-xpass VDDH VSS GATE VWL STR FB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B ridvane_pass
+xpass VDDH VSS GATE VWL STR FB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B NBIAS ridvane_pass
 
 * ROW HOLD WHILE THE RAIL IS ABOVE REGULATION
 xrailok VWL VSS NBIAS VREF FB RAILOK ridvane_railok
