@@ -15,12 +15,17 @@ cref vref 0 1p
 ibias vddh ibias 5u
 rbias vddh ibias 100meg
 
-* UNTRIMMED CODE 10000
-xbuf_t0 trim0 0 vdd 0 sg13g2_buf_4
-xbuf_t1 trim1 0 vdd 0 sg13g2_buf_4
-xbuf_t2 trim2 0 vdd 0 sg13g2_buf_4
-xbuf_t3 trim3 0 vdd 0 sg13g2_buf_4
-xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_4
+* TRIM CODE, SET BY ALTER
+vt0 t0_in 0 0
+vt1 t1_in 0 0
+vt2 t2_in 0 0
+vt3 t3_in 0 0
+vt4 t4_in 0 0
+xbuf_t0 trim0 t0_in vdd 0 sg13g2_buf_4
+xbuf_t1 trim1 t1_in vdd 0 sg13g2_buf_4
+xbuf_t2 trim2 t2_in vdd 0 sg13g2_buf_4
+xbuf_t3 trim3 t3_in vdd 0 sg13g2_buf_4
+xbuf_t4 trim4 t4_in vdd 0 sg13g2_buf_4
 
 * IDLE ROWS, EN LOW
 xbuf_a0 a0 0 vdd 0 sg13g2_buf_4
@@ -46,18 +51,31 @@ vinject inject 0 dc 0 ac 1
 .options sparse
 .nodeset v(vwl)=2.5 v(str)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85
 
+* Each code costs one operating point, the one of its AC analysis, which keepopinfo keeps as a plot of its own
+* for the DC figures.
 .control
 set num_threads=1
-op
-let pass_gate_v = v(xldo.gate)
-let vwl_dc_v = v(vwl)
-echo "pass_gate_v = $&pass_gate_v"
-echo "vwl_dc_v = $&vwl_dc_v"
-
-ac dec 20 10 1g
-let lg = -v(vwl)/v(str)
+set keepopinfo
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat lg
+let logic_level = @vvdd[dc]
+set logic = "$&logic_level"
+
+foreach code 16 0 31
+  let upper = $logic*($code ge 16)
+  let lower = $logic*($code eq 31)
+  alter vt4 dc=$&upper
+  foreach bit 0 1 2 3
+    alter vt$bit dc=$&lower
+  end
+  destroy all
+  ac dec 10 1k 1g
+  let lg = -v(vwl)/v(str)
+  wrdata loop_{$code}.dat lg
+  setplot previous
+  let pass_gate_v = v(xldo.gate)
+  let vwl_dc_v = v(vwl)
+  echo "code $code: pass gate $&pass_gate_v V, rail $&vwl_dc_v V"
+end
 .endc
 .end

@@ -139,3 +139,31 @@ def gain_margin(frequency, gain):
             margins.append((-20.0 * log_magnitude, where))
         level -= 360.0
     return min(margins) if margins else None
+
+
+def vector_margin(frequency, gain, steps=16):
+    """Smallest |1 + L| over the sweep, and its frequency.
+
+    Between two points the magnitude in dB and the phase are interpolated on log frequency, as in the margins
+    above, so a minimum between the points of a sweep of 20 a decade is not missed."""
+    frequency, magnitude, phase = loop_phase(frequency, gain)
+    log_frequency, log_magnitude = np.log10(frequency), np.log10(magnitude)
+    fraction = np.linspace(0.0, 1.0, steps, endpoint=False)
+    fine_frequency = np.concatenate([log_frequency[:-1, None] + fraction * np.diff(log_frequency)[:, None],
+                                     log_frequency[-1:, None]], axis=None)
+    fine_magnitude = np.interp(fine_frequency, log_frequency, log_magnitude)
+    fine_phase = np.radians(np.interp(fine_frequency, log_frequency, phase))
+    distance = np.abs(1 + 10 ** fine_magnitude * np.exp(1j * fine_phase))
+    index = int(np.argmin(distance))
+    return float(distance[index]), float(10 ** fine_frequency[index])
+
+
+def unity_crossings(frequency, gain):
+    """Frequencies at which the loop gain crosses 1, either way, and whether each one falls."""
+    frequency, magnitude, _ = loop_phase(frequency, gain)
+    log_magnitude = np.log10(magnitude)
+    found = []
+    for index, fraction in level_crossings(frequency, log_magnitude, 0.0):
+        found.append((interpolate(frequency, log_magnitude, index, fraction)[0],
+                      bool(log_magnitude[index + 1] < log_magnitude[index])))
+    return found

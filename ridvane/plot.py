@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from .datasheet import read_values  # noqa: E402
 from .measure import MeasureError, column, loop_phase, read_wrdata  # noqa: E402
-from .post import far  # noqa: E402
+from .post import LOOP_CODES, far  # noqa: E402
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold"]
 
@@ -77,13 +77,15 @@ def trim(folder, output, label):
 
 
 def loop(folder, output, label):
-    columns = read_wrdata(Path(folder) / "loop.dat")
-    frequency, magnitude, phase = loop_phase(column(columns, "frequency"), column(columns, "lg"))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2))
-    top.semilogx(frequency, 20 * np.log10(magnitude), color="black", linewidth=0.8)
+    for code, color in zip(LOOP_CODES, ("tab:blue", "black", "tab:red")):
+        columns = read_wrdata(Path(folder) / f"loop_{code}.dat")
+        frequency, magnitude, phase = loop_phase(column(columns, "frequency"), column(columns, "lg"))
+        top.semilogx(frequency, 20 * np.log10(magnitude), color=color, linewidth=0.8, label=f"code {code:05b}")
+        bottom.semilogx(frequency, phase, color=color, linewidth=0.8)
     top.axhline(0, color="grey", linewidth=0.6, linestyle="--")
     top.set_ylabel("loop gain (dB)")
-    bottom.semilogx(frequency, phase, color="tab:blue", linewidth=0.8)
+    top.legend(fontsize=7)
     bottom.axhline(-180, color="grey", linewidth=0.6, linestyle="--")
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")

@@ -1,13 +1,16 @@
 """Figures from the data files that the benches write, printed as name = number."""
 
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, column, crossing, gain_margin, phase_margin, read_wrdata, settled_at
+from .measure import (MeasureError, column, crossing, gain_margin, phase_margin, read_wrdata, settled_at,
+                      unity_crossings, vector_margin)
 
 ROWS = 16
 
@@ -192,11 +195,208 @@ def powerup_peak(columns, suffix, row, high=0.9, low=0.1):
     return peak
 
 
+# LOOP
+
+LOOP_CODES = (0, 16, 31)
+
+
+def loop_figures(folder, codes=LOOP_CODES):
+    """Worst phase margin, gain margin and |1+L| over the trim codes of one load, from loop_CODE.dat."""
+    found = {"pm_deg": [], "gm_db": [], "vm": []}
+    crossings = 0
+    for code in codes:
+        columns = read_wrdata(Path(folder) / f"loop_{code}.dat")
+        frequency, gain = column(columns, "frequency"), column(columns, "lg")
+        found["pm_deg"].append(phase_margin(frequency, gain))
+        found["vm"].append(vector_margin(frequency, gain))
+        found_gain = gain_margin(frequency, gain)
+        if found_gain is None:
+            print(f"post loop: at code {code:05b} the phase never reaches -180 degrees up to {frequency[-1]:g} Hz, "
+                  "so the gain margin is not measured", file=sys.stderr)
+        else:
+            found["gm_db"].append(found_gain)
+        unity = unity_crossings(frequency, gain)
+        crossings = max(crossings, len(unity))
+        print(f"code {code:05b}: phase margin {found['pm_deg'][-1][0]:.1f} deg, "
+              f"|1+L| {found['vm'][-1][0]:.3f} at {found['vm'][-1][1] / 1e6:.3g} MHz, "
+              f"unity at {', '.join(f'{where / 1e6:.3g}' for where, _ in unity)} MHz", file=sys.stderr)
+    figures = {}
+    for name, at_name in (("pm_deg", "pm_at_mhz"), ("gm_db", "gm_at_mhz"), ("vm", "vm_at_mhz")):
+        # a code without a gain margin leaves the figure out, so its row fails as unmeasured
+        if len(found[name]) == len(codes):
+            value, where = min(found[name])
+            figures[name], figures[at_name] = value, where / 1e6
+    figures["unity_crossings"] = crossings
+    return figures
+
+
+# REGULATOR
+
+def value_at(sweep, wave, where):
+    """The wave at a point of a rising sweep, interpolated; the point must lie inside the sweep."""
+    sweep, wave = np.asarray(sweep, float), np.asarray(wave, float)
+    if len(sweep) < 2 or np.any(np.diff(sweep) <= 0):
+        raise MeasureError("the sweep needs two or more rising points")
+    if not sweep[0] - 1e-12 * abs(sweep[0]) <= where <= sweep[-1] + 1e-12 * abs(sweep[-1]):
+        raise MeasureError(f"{where:g} lies outside the sweep from {sweep[0]:g} to {sweep[-1]:g}")
+    return float(np.interp(where, sweep, wave))
+
+
+def regulation(sweep, rail, low, high):
+    """Change of the rail from the sweep point low to high, over the change of the swept quantity."""
+    return (value_at(sweep, rail, high) - value_at(sweep, rail, low)) / (high - low)
+
+
+def rejection(frequency, output, source):
+    """Rejection in dB (output over source, with its sign changed) at each point of a noise sweep."""
+    frequency, output, source = (np.asarray(x, float) for x in (frequency, output, source))
+    if np.any(output <= 0) or np.any(source <= 0):
+        raise MeasureError("a noise density is zero or negative")
+    return -20 * np.log10(output / source)
+
+
+def rejection_at(frequency, rejected, where):
+    """Rejection at one frequency, interpolated on log frequency."""
+    return value_at(np.log10(frequency), rejected, np.log10(where))
+
+
+def integrated_noise(frequency, density, low, high):
+    """Rms of a noise density integrated from low to high, which must be points of the sweep."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not np.any(np.isclose(frequency, low, rtol=1e-6)) or not np.any(np.isclose(frequency, high, rtol=1e-6)):
+        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold both {low:g} and {high:g} Hz")
+    # on a log sweep the integral of S df is that of S f over ln f
+    return math.sqrt(np.trapezoid(density[inside] ** 2 * frequency[inside], np.log(frequency[inside])))
+
+
+RESISTORS = {"string": ("n.xldo.xpass.xrtop.nr1", "n.xldo.xpass.xrbot.nr1"), "rhigh": ("n.xldo.xpass.xrg0.nr1",)}
+
+
+def resistor_noise(path):
+    """Integrated body thermal noise at the rail of the resistors that must make noise, from ngspice's summary."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    found = {}
+    for kind, names in RESISTORS.items():
+        for name in names:
+            match = re.search(rf"^onoise_total_{re.escape(name)}_body thermal noise = (\S+)$", text, re.M)
+            if not match:
+                raise MeasureError(f"{path} has no thermal noise of {name}")
+            value = float(match.group(1))
+            if not value > 0:
+                raise MeasureError(f"{name} makes no thermal noise at the rail, so resistor noise is off")
+            found[kind] = found.get(kind, 0.0) + value
+    return found
+
+
+def regulator_figures(folder):
+    load = read_wrdata(Path(folder) / "regulator_load.dat")
+    line = read_wrdata(Path(folder) / "regulator_line.dat")
+    noise = read_wrdata(Path(folder) / "regulator_noise.dat")
+    frequency = column(noise, "frequency")
+    output = column(noise, "onoise_spectrum")
+    rejected = rejection(frequency, output, column(noise, "inoise_spectrum"))
+    worst = int(np.argmin(rejected))
+    resistor_noise(Path(folder) / "regulator_noise_total.txt")
+    return {"load_mv_per_ma": regulation(column(load, "i-sweep"), column(load, "v(vwl)"), 0.0, 1e-3),
+            "line_mv_per_v": regulation(column(line, "v-sweep"), column(line, "v(vwl)"), 3.0, 3.6) * 1e3,
+            "psrr_10k_db": rejection_at(frequency, rejected, 1e4),
+            "psrr_100k_db": rejection_at(frequency, rejected, 1e5),
+            "psrr_1m_db": rejection_at(frequency, rejected, 1e6),
+            "psrr_worst_db": float(rejected[worst]), "psrr_worst_mhz": float(frequency[worst]) / 1e6,
+            "noise_uv": integrated_noise(frequency, output, 10.0, 10e6) * 1e6}
+
+
+# RAIL STEPS
+
+def parse_times(text, count=2):
+    try:
+        times = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a list of times") from None
+    if len(times) != count or times != sorted(times):
+        raise MeasureError(f"{text!r} is not {count} times in order")
+    return times
+
+
+def parse_codes(text):
+    """TIME:CODE,... with the code in binary, as 0.2e-6:11111."""
+    changes = []
+    for part in text.split(","):
+        try:
+            when, code = part.split(":")
+            changes.append((float(when), int(code, 2)))
+        except ValueError:
+            raise MeasureError(f"code change {part!r} is not TIME:CODE with a binary code") from None
+    if [when for when, _ in changes] != sorted(when for when, _ in changes):
+        raise MeasureError("the code changes are not in time order")
+    return changes
+
+
+def settled_level(time, wave, until, window=100e-9, drift=1e-3):
+    """Mean of the wave over the window before `until`; the wave must move less than `drift` in it."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= until - window) & (time < until)
+    if inside.sum() < 2 or time[0] > until - window:
+        raise MeasureError(f"the record holds no settled window before {until:g} s")
+    moved = float(np.max(wave[inside]) - np.min(wave[inside]))
+    if moved > drift:
+        raise MeasureError(f"the rail moves {moved * 1e3:.2f} mV in the {window * 1e9:.0f} ns before {until:g} s, "
+                           "so it has not settled")
+    return float(np.mean(wave[inside]))
+
+
+def step_response(time, wave, start, end, band):
+    """(old, new, lowest, highest, settle): settled levels before start and end, extremes between, and the time
+    from start after which the wave stays within band of the new level."""
+    old, new = settled_level(time, wave, start), settled_level(time, wave, end)
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= start) & (time < end)
+    settle = settled_at(time[inside], wave[inside], new, band, start)
+    return old, new, float(np.min(wave[inside])), float(np.max(wave[inside])), settle
+
+
+def code_change_figures(time, rail, changes, end, band=5e-3):
+    """Worst excursion beyond the span of the settled old and new levels over every code change, and the longest
+    time to within band of the new level."""
+    worst, slowest = None, None
+    bounds = [when for when, _ in changes] + [end]
+    for index, (when, code) in enumerate(changes):
+        old, new, lowest, highest, settle = step_response(time, rail, when, bounds[index + 1], band)
+        beyond = max(highest - max(old, new), min(old, new) - lowest)
+        print(f"code {code:05b} at {when * 1e6:.2f} us: {old:.4f} to {new:.4f} V, {beyond * 1e3:.1f} mV beyond, "
+              f"within {band * 1e3:g} mV after {settle * 1e9:.0f} ns", file=sys.stderr)
+        worst = beyond if worst is None else max(worst, beyond)
+        slowest = settle if slowest is None else max(slowest, settle)
+    return worst, slowest
+
+
+def rail_step_figures(folder, changes, load, line, end):
+    columns = read_wrdata(Path(folder) / "rail_steps.dat")
+    time, rail = column(columns, "time"), column(columns, "v(vwl)")
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before {end:g} s")
+    beyond, settle = code_change_figures(time, rail, changes, load[0])
+    figures = {"code_change_mv": beyond * 1e3, "code_settle_ns": settle * 1e9}
+    steps = {"load_on": (load[0], load[1], -1), "load_off": (load[1], line[0], 1),
+             "vddh_step": (line[0], line[1], 0), "vddh_back": (line[1], end, 0)}
+    for name, (start, stop, sign) in steps.items():
+        old, _, lowest, highest, settle = step_response(time, rail, start, stop, 20e-3)
+        # a load step is judged by its undershoot on and its overshoot off, a VDDH step by its larger excursion
+        excursion = {-1: old - lowest, 1: highest - old, 0: max(old - lowest, highest - old)}[sign]
+        figures[f"{name}_mv"], figures[f"{name}_ns"] = excursion * 1e3, settle * 1e9
+    return figures
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["walk", "wordline", "startup", "startup_row", "loop", "power"])
+    parser.add_argument("bench", choices=["walk", "wordline", "startup", "startup_row", "loop", "power", "regulator",
+                                          "rail_steps"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--start", type=float, help="walk: time of the first step, s")
     parser.add_argument("--step", type=float, help="walk: step length; power: access length, s")
@@ -206,6 +406,10 @@ def main(argv=None):
     parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
     parser.add_argument("--row", type=int, help="startup_row: row addressed in the supply orders ovr and lfr")
     parser.add_argument("--lead", type=float, help="walk, wordline, power: end of the settled lead-in, when EN rises, s")
+    parser.add_argument("--codes", help="rail_steps: code changes, TIME:CODE,...")
+    parser.add_argument("--load", help="rail_steps: times of the load step on and off, s")
+    parser.add_argument("--line", help="rail_steps: times of the VDDH step and its return, s")
+    parser.add_argument("--end", type=float, help="rail_steps: end of the record, s")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -221,18 +425,13 @@ def main(argv=None):
 
 def run(args, folder, vdd):
     if args.bench == "loop":
-        columns = read_wrdata(folder / "loop.dat")
-        frequency, gain = column(columns, "frequency"), column(columns, "lg")
-        margin, unity = phase_margin(frequency, gain)
-        figures = {"pm_deg": margin, "pm_at_mhz": unity / 1e6}
-        worst_gain = gain_margin(frequency, gain)
-        if worst_gain is None:
-            # no figure, so the gain margin row fails as unmeasured rather than passing or reading zero
-            print(f"post loop: the phase never reaches -180 degrees up to {frequency[-1]:g} Hz, "
-                  "so the gain margin is not measured", file=sys.stderr)
-        else:
-            figures |= {"gm_db": worst_gain[0], "gm_at_mhz": worst_gain[1] / 1e6}
-        return figures
+        return loop_figures(folder)
+    if args.bench == "regulator":
+        return regulator_figures(folder)
+    if args.bench == "rail_steps":
+        if not (args.codes and args.load and args.line and args.end):
+            raise MeasureError("rail_steps needs --codes, --load, --line and --end")
+        return rail_step_figures(folder, parse_codes(args.codes), parse_times(args.load), parse_times(args.line), args.end)
     figures = {}
     if args.bench in ("walk", "wordline", "power") and args.lead is None:
         raise MeasureError(f"{args.bench} needs --lead")

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ridvane.measure import MeasureError, crossing, gain_margin, phase_margin, read_wrdata, settled_at
+from ridvane.measure import (MeasureError, crossing, gain_margin, phase_margin, read_wrdata, settled_at, unity_crossings,
+                             vector_margin)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -149,6 +150,49 @@ def test_gain_margin_wrong_sign_fails():
     frequency, gain = shaped_loop([(1, 60), (6, 0), (9, -60)], [(1, -90), (9, -200)])
     with pytest.raises(MeasureError):
         gain_margin(frequency, -gain)
+
+
+def test_vector_margin_of_a_constant_phase():
+    # at -150 degrees the nearest point to -1 is sin(30 deg) = 0.5 away, where |L| = cos(30 deg), 1.249 dB under unity
+    frequency, gain = shaped_loop([(1, 60), (6, 0), (9, -60)], [(1, -90), (5, -150), (9, -150)])
+    distance, where = vector_margin(frequency[::10], gain[::10])
+    assert distance == pytest.approx(0.5, abs=0.002)
+    assert where == pytest.approx(10 ** (6 + 1.249 / 20), rel=0.02)
+
+
+def test_vector_margin_of_two_poles():
+    frequency = np.logspace(1, 9, 161)
+    dense = np.logspace(1, 9, 400001)
+    for second in (1e6, 3e6):
+        exact = np.min(np.abs(1 + two_pole(dense, 1000, 1e3, second)))
+        distance, _ = vector_margin(frequency, two_pole(frequency, 1000, 1e3, second))
+        assert distance == pytest.approx(exact, abs=0.005)
+
+
+def test_vector_margin_finds_a_plateau_that_the_phase_margin_misses():
+    # unity crossed once with 60 degrees, then the gain stays 1 dB under unity near -150 degrees over a decade
+    frequency, gain = shaped_loop([(1, 60), (6, 0), (6.3, -1), (7.3, -1), (7.4, -20), (9, -40)],
+                                  [(1, -90), (6, -120), (6.3, -150), (7.3, -150), (9, -200)])
+    assert phase_margin(frequency, gain)[0] == pytest.approx(60, abs=0.3)
+    distance, where = vector_margin(frequency[::10], gain[::10])
+    assert distance == pytest.approx(np.min(np.abs(1 + gain)), abs=0.002)
+    assert distance < 0.55
+    assert 10 ** 6.3 <= where <= 10 ** 7.4
+
+
+def test_vector_margin_wrong_sign_fails():
+    frequency = np.logspace(1, 9, 161)
+    with pytest.raises(MeasureError):
+        vector_margin(frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def test_unity_crossings_count_and_direction():
+    frequency, gain = shaped_loop(DIP, [(1, -90), (9, -200)])
+    found = unity_crossings(frequency, gain)
+    assert [falling for _, falling in found] == [True, False, True]
+    assert [where for where, _ in found] == pytest.approx([1e6, 10 ** 6.3, 10 ** 6.6], rel=0.01)
+    frequency = np.logspace(1, 9, 161)
+    assert len(unity_crossings(frequency, two_pole(frequency, 1000, 1e3, 1e6))) == 1
 
 
 # FILES

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -212,26 +214,235 @@ def write_loop(path, frequency, gain):
                                                    for f, g in zip(frequency, gain)))
 
 
-def test_loop_prints_worst_margins(tmp_path, capsys):
+def shaped(magnitude_db, phase_deg):
     decades = np.linspace(1, 9, 1601)
-    magnitude = np.interp(decades, [1, 6, 6.2, 6.4, 6.6, 9], [60, 0, -2, 2, 0, -48])
-    phase = np.interp(decades, [1, 6, 6.3, 6.6, 9], [-90, -100, -110, -150, -200])
-    write_loop(tmp_path / "loop.dat", 10 ** decades, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase)))
-    assert post.main(["loop", "--dir", str(tmp_path)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # worst of three unity crossings; phase -180 at 10^8.04 where the gain is -28.8 dB
-    assert float(figures["pm_deg"]) == pytest.approx(30, abs=0.2)
-    assert float(figures["gm_db"]) == pytest.approx(28.8, abs=0.1)
+    magnitude = np.interp(decades, *zip(*magnitude_db))
+    phase = np.interp(decades, *zip(*phase_deg))
+    return 10 ** decades, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+
+# one falling crossing at 10^6 with 80 degrees; -180 degrees at 10^8.5, where the gain is -40 dB
+CLEAN = shaped([(1, 60), (6, 0), (8.5, -40), (9, -50)], [(1, -90), (6, -100), (8.5, -180), (9, -200)])
+
+
+def write_codes(folder, loops):
+    for code, (frequency, gain) in loops.items():
+        write_loop(folder / f"loop_{code}.dat", frequency, gain)
+
+
+def loop_figures(capsys, folder):
+    assert post.main(["loop", "--dir", str(folder)]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_loop_prints_worst_margins(tmp_path, capsys):
+    dip = shaped([(1, 60), (6, 0), (6.2, -2), (6.4, 2), (6.6, 0), (9, -48)],
+                 [(1, -90), (6, -100), (6.3, -110), (6.6, -150), (9, -200)])
+    write_codes(tmp_path, {0: CLEAN, 16: dip, 31: CLEAN})
+    figures = loop_figures(capsys, tmp_path)
+    # worst of three unity crossings at code 10000; phase -180 at 10^8.04 where the gain is -28.8 dB
+    assert figures["pm_deg"] == pytest.approx(30, abs=0.2)
+    assert figures["gm_db"] == pytest.approx(28.8, abs=0.1)
+    assert figures["unity_crossings"] == 3
+
+
+def test_loop_vm_known_answer(tmp_path, capsys):
+    # -150 degrees from 10^5 on: the nearest approach to -1 is sin(30 deg) = 0.5
+    flat = shaped([(1, 60), (6, 0), (9, -60)], [(1, -90), (5, -150), (9, -150)])
+    write_codes(tmp_path, {0: CLEAN, 16: CLEAN, 31: flat})
+    figures = loop_figures(capsys, tmp_path)
+    assert figures["vm"] == pytest.approx(0.5, abs=0.002)
+    assert figures["vm_at_mhz"] == pytest.approx(10 ** (6 + 1.249 / 20) / 1e6, rel=0.02)
+
+
+def test_loop_worst_code_in_either_order(tmp_path, capsys):
+    # a plateau 1 dB under unity near -150 degrees at one code; the others cross cleanly
+    plateau = shaped([(1, 60), (6, 0), (6.3, -1), (7.3, -1), (7.4, -20), (9, -40)],
+                     [(1, -90), (6, -120), (6.3, -150), (7.3, -150), (9, -200)])
+    expected = np.min(np.abs(1 + plateau[1]))
+    for loops in ({0: plateau, 16: CLEAN, 31: CLEAN}, {0: CLEAN, 16: CLEAN, 31: plateau}):
+        write_codes(tmp_path, loops)
+        figures = loop_figures(capsys, tmp_path)
+        assert figures["vm"] == pytest.approx(expected, abs=0.003)
+        assert figures["pm_deg"] == pytest.approx(60, abs=0.3)
+        # -180 degrees at 10^8.32, where the plateau's loop is down to -31.5 dB
+        assert figures["gm_db"] == pytest.approx(31.5, abs=0.2)
 
 
 def test_loop_without_phase_crossing_says_so(tmp_path, capsys):
     frequency = np.logspace(1, 9, 161)
     s = 2j * np.pi * frequency
-    write_loop(tmp_path / "loop.dat", frequency, 1000 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e6 / np.pi)))
+    two_poles = (frequency, 1000 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e6 / np.pi)))
+    write_codes(tmp_path, {0: CLEAN, 16: two_poles, 31: CLEAN})
     assert post.main(["loop", "--dir", str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert "pm_deg" in captured.out and "gm_db" not in captured.out
+    assert "pm_deg" in captured.out and "vm" in captured.out and "gm_db" not in captured.out
     assert "never reaches -180" in captured.err
+
+
+def test_loop_missing_code_fails(tmp_path, capsys):
+    write_codes(tmp_path, {0: CLEAN, 16: CLEAN})
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "loop_31.dat" in capsys.readouterr().err
+
+
+def test_loop_garbled_code_fails(tmp_path, capsys):
+    write_codes(tmp_path, {0: CLEAN, 16: CLEAN, 31: CLEAN})
+    (tmp_path / "loop_16.dat").write_text(" frequency lg lg\n 1e3 2.0 nonsense\n")
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+# REGULATOR
+
+def test_regulation_of_a_straight_line():
+    load = np.linspace(0, 1e-3, 21)
+    assert post.regulation(load, 2.5 - 3.0 * load, 0.0, 1e-3) == pytest.approx(-3.0)
+    supply = np.linspace(3.0, 3.6, 13)
+    assert post.regulation(supply, 2.5 + 2e-4 * (supply - 3.0), 3.0, 3.6) == pytest.approx(2e-4)
+    with pytest.raises(MeasureError):
+        post.regulation(load, load, 0.0, 2e-3)
+
+
+def test_rejection_and_its_worst(tmp_path):
+    frequency = np.logspace(1, 8, 141)
+    source = np.full_like(frequency, 1e-6)
+    # rail over VDDH rises 20 dB a decade from -80 dB at 10 Hz to -4 dB at 10^4.8, then falls again
+    gain_db = np.where(frequency < 10 ** 4.8, -80 + 20 * np.log10(frequency / 10), -4 - 20 * np.log10(frequency / 10 ** 4.8))
+    rejected = post.rejection(frequency, source * 10 ** (gain_db / 20), source)
+    assert post.rejection_at(frequency, rejected, 1e3) == pytest.approx(40, abs=0.01)
+    assert post.rejection_at(frequency, rejected, 1e4) == pytest.approx(20, abs=0.01)
+    assert float(np.min(rejected)) == pytest.approx(4, abs=0.2)
+    with pytest.raises(MeasureError):
+        post.rejection_at(frequency, rejected, 1e9)
+    with pytest.raises(MeasureError):
+        post.rejection(frequency, np.zeros_like(frequency), source)
+
+
+def test_integrated_noise_known_answers():
+    frequency = np.logspace(1, 8, 141)
+    white = np.full_like(frequency, 10e-9)
+    assert post.integrated_noise(frequency, white, 10, 10e6) == pytest.approx(10e-9 * math.sqrt(10e6 - 10), rel=1e-3)
+    # 1/f: the power over three decades is a ln(1000)
+    flicker = np.sqrt(1e-12 / frequency)
+    assert post.integrated_noise(frequency, flicker, 1e3, 1e6) == pytest.approx(math.sqrt(1e-12 * math.log(1e3)), rel=1e-3)
+    with pytest.raises(MeasureError):
+        post.integrated_noise(frequency, white, 10, 20e6 * 10)
+
+
+def write_regulator(folder, summary=True, rhigh=1e-9):
+    load = np.linspace(0, 1e-3, 21)
+    (folder / "regulator_load.dat").write_text(" i-sweep v(vwl)\n" + "".join(f" {x:.8e} {2.5 - 3.0 * x:.10e}\n" for x in load))
+    supply = np.linspace(3.0, 3.6, 13)
+    (folder / "regulator_line.dat").write_text(" v-sweep v(vwl)\n" + "".join(f" {x:.8e} {2.5 + 1e-4 * (x - 3.0):.10e}\n" for x in supply))
+    frequency = np.logspace(1, 8, 141)
+    # rail over VDDH peaks at 0.5 at 1 MHz, and falls 20 dB a decade each side of it
+    gain = 0.5 * np.minimum(frequency / 1e6, 1e6 / frequency)
+    output = np.full_like(frequency, 20e-9)
+    (folder / "regulator_noise.dat").write_text(" frequency onoise_spectrum inoise_spectrum\n" + "".join(
+        f" {f:.8e} {o:.8e} {o / g:.8e}\n" for f, o, g in zip(frequency, output, gain)))
+    lines = ["onoise_total = 1e-4"]
+    if summary:
+        lines += [f"onoise_total_n.xldo.xpass.xrtop.nr1_body thermal noise = 2e-5",
+                  f"onoise_total_n.xldo.xpass.xrbot.nr1_body thermal noise = 2e-5",
+                  f"onoise_total_n.xldo.xpass.xrg0.nr1_body thermal noise = {rhigh:g}"]
+    (folder / "regulator_noise_total.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_regulator_figures(tmp_path, capsys):
+    write_regulator(tmp_path)
+    assert post.main(["regulator", "--dir", str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["load_mv_per_ma"] == pytest.approx(-3.0, rel=1e-6)
+    assert figures["line_mv_per_v"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["psrr_10k_db"] == pytest.approx(46.02, abs=0.01)
+    assert figures["psrr_100k_db"] == pytest.approx(26.02, abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["psrr_worst_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["psrr_worst_mhz"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["noise_uv"] == pytest.approx(20e-9 * math.sqrt(10e6 - 10) * 1e6, rel=1e-3)
+
+
+def test_regulator_needs_resistor_noise(tmp_path, capsys):
+    write_regulator(tmp_path, rhigh=0)
+    assert post.main(["regulator", "--dir", str(tmp_path)]) == 1
+    assert "resistor noise is off" in capsys.readouterr().err
+    write_regulator(tmp_path, summary=False)
+    assert post.main(["regulator", "--dir", str(tmp_path)]) == 1
+    assert "no thermal noise" in capsys.readouterr().err
+
+
+# RAIL STEPS
+
+STEP_CODES = "1e-6:11111,3e-6:00000,5e-6:10000,6e-6:01111,7e-6:10000"
+
+
+def rail_record(bumps, end=14e-6):
+    """Settled levels of each interval, with a triangular excursion of (time, height, width) added."""
+    time = np.arange(0, end + 1e-9, 1e-9)
+    levels = [(0, 2.27), (1e-6, 2.76), (3e-6, 2.27), (5e-6, 2.50), (6e-6, 2.4845), (7e-6, 2.50),
+              (8e-6, 2.497), (10e-6, 2.50), (11e-6, 2.501), (12.5e-6, 2.50)]
+    rail = np.zeros_like(time)
+    for when, level in levels:
+        rail[time >= when] = level
+    for when, height, width in bumps:
+        rail += height * np.clip(1 - np.abs(time - when) / width, 0, None)
+    return time, rail
+
+
+def write_steps(folder, bumps):
+    time, rail = rail_record(bumps)
+    (folder / "rail_steps.dat").write_text(" time v(vwl)\n" + "".join(f" {t:.10e} {v:.10e}\n" for t, v in zip(time, rail)))
+
+
+def step_figures(capsys, folder):
+    assert post.main(["rail_steps", "--dir", str(folder), "--codes", STEP_CODES, "--load", "8e-6,10e-6",
+                      "--line", "11e-6,12.5e-6", "--end", "14e-6"]) == 0
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_rail_steps_known_answers(tmp_path, capsys):
+    # 30 mV under the new level after 11111 to 00000, a 300 mV drop on the load step and 200 mV over on its release
+    write_steps(tmp_path, [(3.2e-6, -0.03, 50e-9), (8.05e-6, -0.297, 40e-9), (10.05e-6, 0.2, 40e-9),
+                           (11.05e-6, 0.15, 40e-9), (12.55e-6, -0.1, 40e-9)])
+    figures = step_figures(capsys, tmp_path)
+    assert figures["code_change_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["load_on_mv"] == pytest.approx(300, abs=0.1)
+    assert figures["load_off_mv"] == pytest.approx(203, abs=0.1)
+    assert figures["vddh_step_mv"] == pytest.approx(151, abs=0.1)
+    assert figures["vddh_back_mv"] == pytest.approx(101, abs=0.1)
+    # the 300 mV triangle of 40 ns half width is back within 20 mV 37.3 ns after its peak
+    assert figures["load_on_ns"] == pytest.approx(50 + 40 * (1 - 0.02 / 0.297), abs=1)
+
+
+def test_rail_steps_worst_change_in_either_order(tmp_path, capsys):
+    # an overshoot over the new level on the way up and an undershoot on the way down, each the worst in turn
+    for up, down, worst in ((0.02, -0.04, 40), (0.04, -0.02, 40)):
+        write_steps(tmp_path, [(1.2e-6, up, 50e-9), (3.2e-6, down, 50e-9)])
+        assert step_figures(capsys, tmp_path)["code_change_mv"] == pytest.approx(worst, abs=0.1)
+    # a kick of 40 mV on the new level of a falling change of 15.5 mV goes 24.5 mV over the old level
+    write_steps(tmp_path, [(6.02e-6, 0.04, 15e-9)])
+    assert step_figures(capsys, tmp_path)["code_change_mv"] == pytest.approx(24.5, abs=0.1)
+
+
+def test_rail_steps_unsettled_rail_fails(tmp_path, capsys):
+    write_steps(tmp_path, [(2.99e-6, 0.01, 60e-9)])
+    assert post.main(["rail_steps", "--dir", str(tmp_path), "--codes", STEP_CODES, "--load", "8e-6,10e-6",
+                      "--line", "11e-6,12.5e-6", "--end", "14e-6"]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_rail_steps_garbled_arguments_fail(tmp_path, capsys):
+    write_steps(tmp_path, [])
+    for codes in ("1e-6:11112", "1e-6", "3e-6:00000,1e-6:11111"):
+        assert post.main(["rail_steps", "--dir", str(tmp_path), "--codes", codes, "--load", "8e-6,10e-6",
+                          "--line", "11e-6,12.5e-6", "--end", "14e-6"]) == 1
+    assert post.main(["rail_steps", "--dir", str(tmp_path), "--codes", STEP_CODES, "--load", "8e-6",
+                      "--line", "11e-6,12.5e-6", "--end", "14e-6"]) == 1
+    assert post.main(["rail_steps", "--dir", str(tmp_path), "--codes", STEP_CODES, "--load", "8e-6,10e-6",
+                      "--line", "11e-6,12.5e-6", "--end", "15e-6"]) == 1
+    capsys.readouterr()
 
 
 def test_settled_start_passes_an_idle_lead_in():
