@@ -270,7 +270,7 @@ def integrated_noise(frequency, density, low, high):
     return math.sqrt(np.trapezoid(density[inside] ** 2 * frequency[inside], np.log(frequency[inside])))
 
 
-RESISTORS = {"string": ("n.xldo.xpass.xrtop.nr1", "n.xldo.xpass.xrbot.nr1"), "rhigh": ("n.xldo.xpass.xrg0.nr1",)}
+RESISTORS = {"string": ("n.xldo.xpass.xrtop.nr1", "n.xldo.xpass.xrbot.nr1"), "rhigh": ("n.xldo.xpass.xrd0.nr1",)}
 
 
 def resistor_noise(path):

@@ -346,7 +346,7 @@ def write_regulator(folder, summary=True, rhigh=1e-9):
     if summary:
         lines += [f"onoise_total_n.xldo.xpass.xrtop.nr1_body thermal noise = 2e-5",
                   f"onoise_total_n.xldo.xpass.xrbot.nr1_body thermal noise = 2e-5",
-                  f"onoise_total_n.xldo.xpass.xrg0.nr1_body thermal noise = {rhigh:g}"]
+                  f"onoise_total_n.xldo.xpass.xrd0.nr1_body thermal noise = {rhigh:g}"]
     (folder / "regulator_noise_total.txt").write_text("\n".join(lines) + "\n")
 
 
