@@ -137,6 +137,69 @@ Regulator
   VDDH-first order, where the VDD-absent detector flips and the addressed row rises. A vntol of
   0.1 uV and an abstol of 0.1 pA, beside the trtol of 1 that the bench already had, let it pass.
 
+Regulator loop, code changes and figures
+----------------------------------------
+
+* The nulling rppd of the first compensation had four bends, and the kit takes its l as one segment
+  when b is above zero, so the resistor was about 105 um (27 kOhm) long instead of 20 um. That put the
+  zero near 1.6 MHz, on the crossover, and at 1 mA the loop gain stayed within about 2.5 dB of unity up
+  to the second pole near 16 MHz. Each unity crossing showed 91 to 129 degrees, but the smallest
+  \|1+L\| was 0.63 at slow_cold with 1 mA and 0.66 to 0.73 at the other corners (signoff sim loop at
+  the five corners on the netlists of 53be2f3, code 10000, schematic). No fixed zero serves the range,
+  because the pass device's gm moves from 0.65 to 1.2 mS at no load to 5.2 to 7.2 mS at 1 mA over the
+  corners (operating points of the loop deck).
+* The zero now tracks that gm. A triode hv PMOS (MZ) in series with the Miller capacitor gets the
+  overdrive of the pass device: a replica of a hundredth of its width (MR) carries its current, a 1:1
+  mirror (MN1, MN2) draws that current through two diodes (MC at the level of the pass gate, MY below
+  it), and MY's gate drives MZ. MZ's resistance times the pass device's gm is 8 to 9 at no load and 13
+  to 16 at 1 mA, against 14 for a zero on the second pole, so the zero follows the pole and the gain
+  falls through unity once. The replica branches draw about 1.5 uA at no load and 23 uA at 1 mA from
+  VDDH. Over the five corners, four loads and codes 00000, 10000 and 11111 the phase margin is 74 to 87
+  degrees, the gain margin 36 to 39 dB and the smallest \|1+L\| 0.88 to 0.96 (signoff sim loop,
+  schematic).
+* A trim code change that cleared a bit lifted the rail because the tap tree broke before it made. The
+  trim shifter's output falls fast, through its clamp, and rises slowly through its long PMOS, and a tree
+  switch that passes 1.2 V needs its gate above about 2.4 V, so for about 30 ns after each change both
+  switches of every level that changed were off. FB then floated, the falling gates pulled it down
+  through their overlap and channel charge (1.20 to 1.07 V at tt), the OTA pulled the pass gate down
+  by 50 mV and the rail rose 30 mV before the tree closed again, and only the string current brings it
+  back down (a deck of the regulator and idle rows with FB, T0 to T4B and the pass gate saved, tt, with
+  the tracking zero in). The same floating tree nodes stopped that deck with 'timestep too small' about
+  25 ns after a code change, which is the failure that the transient trim deck had met.
+* A 0.5 pF capacitor from the rail to FB cut the kick to 6 mV but the deck still stopped at the next
+  code change, and an inverter on each tree gate, with its NMOS source on the shifter's low side, made
+  the operating point fail. Each tree gate now has a PMOS from VDDH, driven by the opposite shifter
+  output, that raises it as fast as that output falls, and a 1 MOhm rhigh to its own shifter output,
+  which sets its levels and lowers it slowly. The new switch of a level closes before the old one
+  opens, FB is never left open, and the transients run without a shunt on any node.
+* With the tree mended, a full-scale change down undershot the new level by 88 mV at tt. While the
+  string alone discharges the rail, the OTA winds the pass gate up to about 3.0 V, and once the rail
+  reaches the new level the gate slews back at about 2.7 V/us through the Miller capacitor. A 20 uA
+  OTA tail gave 122 mV, a 40 kOhm rppd across MZ 108 mV, a 2 pF Miller capacitor 153 mV, and a 1 pF
+  capacitor from the rail to FB 48 mV with a tail of 3 mV still left 1 us later (the same deck without
+  the rows, tt). The pass device now has a minimum current: a copy of the replica current is compared
+  with 0.25 uA from NBIAS, and below it a 1:160 mirror (MWD, MWC) pulls the pass gate down, so the pass
+  device keeps about 15 uA and the gate waits about 0.1 V above its idle level. The undershoot is now
+  under 1 mV, and the worst excursion beyond the old and new levels is 9 to 11 mV, on the LSB change
+  from 01111 to 10000 (own row rail_code_change). MWC first took 3.13 V from gate to drain at fast_hot
+  (signoff sim static), so an NMOS cascode with its gate on the rail (MWK) now sits above it.
+* The regulator figures and rail_code_change simulate ridvane_ldo without the idle rows. The rows put
+  0.8 pF and 52 nA on the rail at tt, beside 50 pF, and with them the transient deck cost 64 s instead of
+  12.6 s at tt (ngspice CPU time).
+* KLU gives wrong .noise results, so the regulator deck selects Sparse. Its rejection of VDDH is the
+  transfer that the noise analysis uses to refer the rail noise to VDDH, and it agreed with an AC
+  analysis of the same deck within 0.01 dB at 10 Hz, 10 kHz, 100 kHz, 1 MHz and 2 MHz at tt. A
+  development deck gave 9.28 nV/sqrt(Hz) for an rppd of 5.2 kOhm and 32.4 nV/sqrt(Hz) at 10 kHz for an
+  rhigh of 65 kOhm, against 9.27 and 32.8 from 4kTR, and the rhigh showed its 1/f noise below that. The
+  bench's post fails when the string's rppd or a tree driver's rhigh shows no thermal noise.
+* Each code of the loop bench costs a whole operating point, which goes through gmin stepping on the
+  rows (600 to 950 iterations), so the bench took 10.8 CPU minutes for the five corners and four loads
+  instead of 6.0 (signoff sim loop, both measured on this machine while other runs shared it). KLU lost
+  the operating point at no load at slow_cold and fast_cold, as it had before, so the deck keeps Sparse,
+  and the AC sweep now has 10 points a decade from 1 kHz. In one of about six runs of the same deck
+  side by side with another, the operating point of code 11111 at fast_cold with no load failed and the
+  fallback took 403 s; ten runs one at a time converged every time. The cause was not found.
+
 Trim comparator
 ---------------
 
