@@ -183,6 +183,13 @@ Regulator loop, code changes and figures
   under 1 mV, and the worst excursion beyond the old and new levels is 9 to 11 mV, on the LSB change
   from 01111 to 10000 (own row rail_code_change). MWC first took 3.13 V from gate to drain at fast_hot
   (signoff sim static), so an NMOS cascode with its gate on the rail (MWK) now sits above it.
+* With VDDH up and VDD still absent, the trim shifters have no input, and the tap tree drivers tip each
+  shifter to one side where both its outputs used to sit high together. The rail then waits at about
+  2.55 V instead of 2.50 V until VDD passes about 0.6 V (startup bench at tt, VDDH first, against the
+  same deck on the netlists of 53be2f3). The rows are held low then, and the code is not defined in
+  either circuit. The rail also follows VDDH a little longer before the loop takes hold, and the largest
+  gate voltage of the power-up rose from 2.94 V to 3.07 V at tt, on the address buffer's PMOS on the
+  rail (own row hv_gate_startup, limit 3.3 V).
 * The regulator figures and rail_code_change simulate ridvane_ldo without the idle rows. The rows put
   0.8 pF and 52 nA on the rail at tt, beside 50 pF, and with them the transient deck cost 64 s instead of
   12.6 s at tt (ngspice CPU time).
