@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots crossings trim_engine flow linearity mismatch datasheet clean
+.PHONY: all netlists layout cosim picture symbols test walk bench signoff plots timing crossings trim_engine flow linearity mismatch slice_rc datasheet characterise clean
 
 all: netlists layout cosim
 
@@ -57,11 +57,12 @@ $(COSIM): benches/lib/ridvane_trim_store.sv rtl/ridvane_trim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s ridvane_trim_store -o $@ $^
 
-# SLICE LAYOUT
+# SLICE AND COLUMN LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SLICE_GDS := build/layout/ridvane_slice4.gds
+COLUMN_GDS := build/layout/ridvane_column.gds
 
-layout: $(SLICE_GDS) build/netlist/ridvane_slice4_lvs.spice build/bench/ridvane_array6.sp
+layout: $(SLICE_GDS) $(COLUMN_GDS) build/netlist/ridvane_slice4_lvs.spice build/netlist/ridvane_column_lvs.spice build/bench/ridvane_array6.sp
 
 # Magic does not stop on a script error in batch mode, so the GDS is removed first and checked after.
 $(SLICE_GDS): layout/ridvane_slice4.tcl
@@ -71,8 +72,18 @@ $(SLICE_GDS): layout/ridvane_slice4.tcl
 	@test -s $@ || { echo "layout: no GDS, see $(dir $@)magic.log" >&2; exit 1; }
 	@grep -h '^ridvane_slice4:' $(dir $@)magic.log
 
+# the column reads the slice's GDS back and places it four times
+$(COLUMN_GDS): layout/ridvane_column.tcl $(SLICE_GDS)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > column.log 2>&1
+	@test -s $@ || { echo "layout: no GDS, see $(dir $@)column.log" >&2; exit 1; }
+	@grep -h '^ridvane_column:' $(dir $@)column.log
+
 # the schematic that LVS reads: the slice and its leaf cells
 build/netlist/ridvane_slice4_lvs.spice: build/netlist/ridvane_nand4.spice build/netlist/ridvane_ls.spice build/netlist/ridvane_wldrv.spice netlist/ridvane_slice4.spice
+	cat $^ > $@
+
+build/netlist/ridvane_column_lvs.spice: build/netlist/ridvane_slice4_lvs.spice netlist/ridvane_column.spice
 	cat $^ > $@
 
 # wordline ladder of the slice bench: its four rows and the neighbour on each side
@@ -80,8 +91,9 @@ build/bench/ridvane_array6.sp: ridvane/array.py
 	@mkdir -p $(dir $@)
 	python3 -m ridvane.array --rows 6 > $@
 
-picture: $(SLICE_GDS)
-	$(PYTHON_EXE) -m ridvane.layout_png $< --out doc/slice_layout.png --width 900
+picture: $(SLICE_GDS) $(COLUMN_GDS)
+	$(PYTHON_EXE) -m ridvane.layout_png $(SLICE_GDS) --out doc/slice_layout.png --width 900
+	$(PYTHON_EXE) -m ridvane.layout_png $(COLUMN_GDS) --out doc/column_layout.png --width 360
 
 # symbols are generated from the schematics and committed; xschem saves each schematic in its own format on the way.
 # An existing symbol is removed first, because xschem without a display keeps it and says nothing. No netlist is
@@ -92,13 +104,17 @@ symbols:
 	  rm -f $$cell.sym && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' $$cell.sch || exit 1; \
 	done
 
-test: netlists
+# the tests read only tests/ and the model's sources, so nothing is built first
+test:
 	python3 -m pytest -q tests
 
 walk: netlists
 	signoff sim $(CONFIG) walk --corner $(CORNER)
 
-bench: netlists cosim
+# The names are checked first, because signoff empties the run folder before it reads them.
+bench:
+	@python3 -m ridvane.names $(CONFIG) '$(BENCH)' '$(CORNER)'
+	$(MAKE) netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: netlists cosim
@@ -124,6 +140,14 @@ plots: netlists cosim
 	signoff sim $(CONFIG) startup_row --corner slow_hot --out $(PLOT_RUNS)/startup_row
 	python3 -m ridvane.plot powerup $(PLOT_RUNS)/startup_row/spec/startup_row/slow_hot doc/powerup_slow_hot.png --row 5 --label "signoff sim startup_row, slow_hot, extracted slice"
 
+# one trim of the engine's RTL, clock by clock, drawn as the datasheet's timing diagram
+timing:
+	@mkdir -p build/timing
+	iverilog -g2012 -s trim_timing_tb -o build/timing/trim_timing.vvp benches/trim_engine/trim_timing_tb.sv rtl/ridvane_trim.sv
+	vvp -n build/timing/trim_timing.vvp > build/timing/trim_timing.txt
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 -m ridvane.plot timing build/timing/trim_timing.txt doc/trim_timing.png --label "make timing, engine RTL in Icarus"
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI; doc/crossings.rst keeps
 # the figures
 CROSSINGS := fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_apart
@@ -148,11 +172,24 @@ linearity: netlists
 	-signoff sim $(RECORDS) linearity model_blocks --corner $(RECORD_CORNERS) -j 2 --out build/linearity
 	python3 -m ridvane.records linearity build/linearity --doc doc/linearity.rst --plot doc/linearity.png
 
+# The slice bench at every corner and the wordline bench at its two judged corners, with the slice's wire
+# resistance extracted as well; doc/slice_rc.rst keeps the figures beside those with capacitance only.
+slice_rc: netlists
+	signoff sim signoff/slice.toml slice --corner $(RECORD_CORNERS) -D slice_parasitics=rc -j 2 --out build/slice_rc/slice
+	signoff sim $(CONFIG) wordline --corner slow_hot,fast_hot -D slice_parasitics=rc -j 2 --out build/slice_rc/wordline
+
 mismatch: netlists
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	-signoff sim $(RECORDS) trim_seed --corner tt --samples 300 -j 2 --out build/mismatch
 	signoff sim $(RECORDS) model_blocks --corner tt -j 1 --out build/mismatch_model
 	python3 -m ridvane.records mismatch build/mismatch build/mismatch_model --samples 300 --doc doc/mismatch.rst --plot doc/mismatch.png
+
+# Timing, supply current and pin capacitance of the whole macro at the five corners, outside CI. The access cycle is
+# searched by bisection, at most three walks a corner. A run that fails is written into doc/characterisation.rst, and
+# the target then fails.
+characterise: netlists
+	-python3 -m ridvane.characterisation run --out build/characterise --corners $(RECORD_CORNERS) -j 2
+	python3 -m ridvane.characterisation record build/characterise --doc doc/characterisation.rst
 
 clean:
 	rm -rf build

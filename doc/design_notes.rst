@@ -137,6 +137,76 @@ Regulator
   VDDH-first order, where the VDD-absent detector flips and the addressed row rises. A vntol of
   0.1 uV and an abstol of 0.1 pA, beside the trtol of 1 that the bench already had, let it pass.
 
+Regulator loop, code changes and figures
+----------------------------------------
+
+* The nulling rppd of the first compensation had four bends, and the kit takes its l as one segment
+  when b is above zero, so the resistor was about 105 um (27 kOhm) long instead of 20 um. That put the
+  zero near 1.6 MHz, on the crossover, and at 1 mA the loop gain stayed within about 2.5 dB of unity up
+  to the second pole near 16 MHz. Each unity crossing showed 91 to 129 degrees, but the smallest
+  \|1+L\| was 0.63 at slow_cold with 1 mA and 0.66 to 0.73 at the other corners (signoff sim loop at
+  the five corners on the netlists of 53be2f3, code 10000, schematic). No fixed zero serves the range,
+  because the pass device's gm moves from 0.65 to 1.2 mS at no load to 5.2 to 7.2 mS at 1 mA over the
+  corners (operating points of the loop deck).
+* The zero now tracks that gm. A triode hv PMOS (MZ) in series with the Miller capacitor gets the
+  overdrive of the pass device: a replica of a hundredth of its width (MR) carries its current, a 1:1
+  mirror (MN1, MN2) draws that current through two diodes (MC at the level of the pass gate, MY below
+  it), and MY's gate drives MZ. MZ's resistance times the pass device's gm is 8 to 9 at no load and 13
+  to 16 at 1 mA, against 14 for a zero on the second pole, so the zero follows the pole and the gain
+  falls through unity once. The replica branches draw about 1.5 uA at no load and 23 uA at 1 mA from
+  VDDH. Over the five corners, four loads and codes 00000, 10000 and 11111 the phase margin is 74 to 87
+  degrees, the gain margin 36 to 39 dB and the smallest \|1+L\| 0.88 to 0.96 (signoff sim loop,
+  schematic).
+* A trim code change that cleared a bit lifted the rail because the tap tree broke before it made. The
+  trim shifter's output falls fast, through its clamp, and rises slowly through its long PMOS, and a tree
+  switch that passes 1.2 V needs its gate above about 2.4 V, so for about 30 ns after each change both
+  switches of every level that changed were off. FB then floated, the falling gates pulled it down
+  through their overlap and channel charge (1.20 to 1.07 V at tt), the OTA pulled the pass gate down
+  by 50 mV and the rail rose 30 mV before the tree closed again, and only the string current brings it
+  back down (a deck of the regulator and idle rows with FB, T0 to T4B and the pass gate saved, tt, with
+  the tracking zero in). The same floating tree nodes stopped that deck with 'timestep too small' about
+  25 ns after a code change, which is the failure that the transient trim deck had met.
+* A 0.5 pF capacitor from the rail to FB cut the kick to 6 mV but the deck still stopped at the next
+  code change, and an inverter on each tree gate, with its NMOS source on the shifter's low side, made
+  the operating point fail. Each tree gate now has a PMOS from VDDH, driven by the opposite shifter
+  output, that raises it as fast as that output falls, and a 1 MOhm rhigh to its own shifter output,
+  which sets its levels and lowers it slowly. The new switch of a level closes before the old one
+  opens, FB is never left open, and the transients run without a shunt on any node.
+* With the tree mended, a full-scale change down undershot the new level by 88 mV at tt. While the
+  string alone discharges the rail, the OTA winds the pass gate up to about 3.0 V, and once the rail
+  reaches the new level the gate slews back at about 2.7 V/us through the Miller capacitor. A 20 uA
+  OTA tail gave 122 mV, a 40 kOhm rppd across MZ 108 mV, a 2 pF Miller capacitor 153 mV, and a 1 pF
+  capacitor from the rail to FB 48 mV with a tail of 3 mV still left 1 us later (the same deck without
+  the rows, tt). The pass device now has a minimum current: a copy of the replica current is compared
+  with 0.25 uA from NBIAS, and below it a 1:160 mirror (MWD, MWC) pulls the pass gate down, so the pass
+  device keeps about 15 uA and the gate waits about 0.1 V above its idle level. The undershoot is now
+  under 1 mV, and the worst excursion beyond the old and new levels is 9 to 11 mV, on the LSB change
+  from 01111 to 10000 (own row rail_code_change). MWC first took 3.13 V from gate to drain at fast_hot
+  (signoff sim static), so an NMOS cascode with its gate on the rail (MWK) now sits above it.
+* With VDDH up and VDD still absent, the trim shifters have no input, and the tap tree drivers tip each
+  shifter to one side where both its outputs used to sit high together. The rail then waits at about
+  2.55 V instead of 2.50 V until VDD passes about 0.6 V (startup bench at tt, VDDH first, against the
+  same deck on the netlists of 53be2f3). The rows are held low then, and the code is not defined in
+  either circuit. The rail also follows VDDH a little longer before the loop takes hold, and the largest
+  gate voltage of the power-up rose from 2.94 V to 3.07 V at tt, on the address buffer's PMOS on the
+  rail (own row hv_gate_startup, limit 3.3 V).
+* The regulator figures and rail_code_change simulate ridvane_ldo without the idle rows. The rows put
+  0.8 pF and 52 nA on the rail at tt, beside 50 pF, and with them the transient deck cost 64 s instead of
+  12.6 s at tt (ngspice CPU time).
+* KLU gives wrong .noise results, so the regulator deck selects Sparse. Its rejection of VDDH is the
+  transfer that the noise analysis uses to refer the rail noise to VDDH, and it agreed with an AC
+  analysis of the same deck within 0.01 dB at 10 Hz, 10 kHz, 100 kHz, 1 MHz and 2 MHz at tt. A
+  development deck gave 9.28 nV/sqrt(Hz) for an rppd of 5.2 kOhm and 32.4 nV/sqrt(Hz) at 10 kHz for an
+  rhigh of 65 kOhm, against 9.27 and 32.8 from 4kTR, and the rhigh showed its 1/f noise below that. The
+  bench's post fails when the string's rppd or a tree driver's rhigh shows no thermal noise.
+* Each code of the loop bench costs a whole operating point, which goes through gmin stepping on the
+  rows (600 to 950 iterations), so the bench took 10.8 CPU minutes for the five corners and four loads
+  instead of 6.0 (signoff sim loop, both measured on this machine while other runs shared it). KLU lost
+  the operating point at no load at slow_cold and fast_cold, as it had before, so the deck keeps Sparse,
+  and the AC sweep now has 10 points a decade from 1 kHz. In one of about six runs of the same deck
+  side by side with another, the operating point of code 11111 at fast_cold with no load failed and the
+  fallback took 403 s; ten runs one at a time converged every time. The cause was not found.
+
 Trim comparator
 ---------------
 
@@ -171,6 +241,33 @@ Layout
   the minimum area of 0.144 um2 (M2.d, M3.d). The pads inside a stack are now 0.52 um long.
 * The taps were drawn as a single contact box, so Magic placed cuts at the edge of their diffusion
   (Cnt.c, Cnt.g2). Each tap is now diffusion with its contacts 0.07 um inside.
+
+Slice redrawn and column
+------------------------
+
+The slice was redrawn with its rows mirrored in pairs, multi-cut supply stacks, a 0.9 um wordline
+strap, tie strips under every rail and dummies at the ends of the shifter pairs. The 16-row column
+of four slices is a cell of the slice's configuration. These notes come from signoff run
+signoff/slice.toml --only drc,lvs on the drawn slice and column.
+
+* The first redrawn slice failed pSD.b, pSD.e and Cnt.g1 along the VWL tie strip between two rows'
+  output PMOS. Magic grows pSD 0.4 um beyond every hv PMOS gate, so the implant of the 5 um fingers
+  covered the strip. The diffusions now start 0.05 um lower, on a VSS rail of 1.16 um, and the VWL
+  and VDD strips are 0.30 um high, which leaves their contacts 0.12 um from the implant at the same
+  6.7 um pitch.
+* The 0.9 um wordline strap counts as a wide line, and metal2 beside it must keep 0.24 um (M2.e).
+  The X track was 0.21 um away. The strap now sits 0.26 um from it.
+* A single via on a lower gate contact left metal1 of 0.086 um2 against 0.09 um2 (M1.d), and the
+  landing pad of OUT on MPB's gate was 0.09 um2 of metal2 against 0.144 um2 (M2.d). Both pads are
+  wider now. The wider pad, used on the NAND's VDD line as well, made a notch beside the PMOS
+  strips there (M1.b), so that one keeps the narrow pad.
+* A copy of the slice mirrored above another passes DRC (a one-off run of three slices, the middle
+  one mirrored, not kept in CI). The first drawing failed there with 35 errors. The column places its
+  slices unmirrored, because mirroring a slice would reverse the order of its four wordlines.
+* The column takes the row pitch from the slice's wordline labels. Magic writes the cell boundary
+  (FIXED_BBOX) into the GDS 200 times too large on this kit, so the slice carries no boundary.
+* Magic's findlabel leaves the box empty in batch mode unless a box is set before it, so the first
+  column script read no port positions.
 
 Benches
 -------
@@ -413,3 +510,32 @@ Power-up decks
   12 us; a 200 ns maximum step saved 3% of the time points; softer edges in the hold saved 0 to 6%. The
   device models take 85% of the run (ngspice rusage: 130 of 154 s in loading, 10,593 equations, 28% of
   the time points rejected), so the cost follows the time points.
+
+Characterisation
+----------------
+
+* The first supply current bench ran fifteen cycles of rows 5 and 6 alternating, as the power bench
+  does, and then a trim, and took 5.7 CPU minutes at tt (signoff sim benches/characterise.toml
+  supply_current, extracted slice). Each access cost about 11 s. It now runs seven cycles and
+  averages the fourth to the seventh, and took 2.3 minutes at tt. Over the fifteen cycles of the
+  first run the VDDH current fell from 157 to 154 uA a cycle while the rail rose from 2.475 V, its
+  lowest, to 2.516 V, 14 mV above its level before the accesses, and it was still rising by about
+  0.1 mV a cycle at the end.
+* The trim's current was first taken with VTEST 100 mV under and then over the rail. With CMPOUT
+  high, the comparator's VDD current crept from 0.02 to 0.8 uA over 400 ns, and the window failed
+  its check that the state had settled. A trim decides with the rail within a few mV of the trip
+  point, so the current is now taken in the comparator bench with VTEST 5 mV either side of it,
+  where CMPOUT settles within about 150 ns.
+* With the trim ahead of the selected row in the same deck, the VDD current was still falling from
+  0.27 to 0.04 uA a microsecond after CMPEN fell, because the comparator's mirrors carry no DC
+  current with CMPEN low and only leakage defines their nodes (design review, G4). The supply bench
+  no longer enables the comparator.
+* The wordline bench's edge finder (ridvane.post, pins_crossing) takes each address pin's next
+  crossing, however late, and stops when a pin never moves again. The wordline bench moves every pin
+  after each edge, but the edge bench's last edge moves A0 alone. The characterisation takes the
+  first crossing of any pin inside the edge's window instead.
+* In ngspice a let vector belongs to the plot of the analysis before it, so half of VDD was lost
+  after the comparator bench's second sweep and its trip measure failed. It is computed again after
+  each sweep.
+* The first cycle search compared the step lengths as text, so it found "50n" longer than "100n",
+  refused the list and ran no walk. The search now works on numbers.

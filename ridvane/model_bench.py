@@ -382,6 +382,18 @@ def line_delays(columns, vdd):
     return delays
 
 
+def break_before_make(delays):
+    """Least time from a predecoded line's fall to its complement's rise at VDD/2, over both edges of every bit."""
+    gaps = []
+    for bit in range(4):
+        try:
+            gaps.append(delays[f"a{bit}t_rise"] - delays[f"a{bit}c_fall"])
+            gaps.append(delays[f"a{bit}c_rise"] - delays[f"a{bit}t_fall"])
+        except KeyError as missing:
+            raise MeasureError(f"no delay {missing.args[0]} of the address buffer") from None
+    return min(gaps)
+
+
 def macro_rise(columns, vdd, before=7, after=8):
     """Whole macro: first address pin at VDD/2 to the new row's far end at 90% of the rail at that moment."""
     time = column(columns, "time")
@@ -447,6 +459,16 @@ def slopes(rails, vddh, temp):
     else:
         drift = (corner[1] - other[1]) / (temp - 27.0)
     return line, drift
+
+
+def rise_figures(rises):
+    """The model's worst rise over every edge between two rows, and its rise of the edge 7 to 8."""
+    edges = {(first, second) for first in range(16) for second in range(16) if first != second}
+    if set(rises) != edges:
+        raise MeasureError(f"the model's rises cover {len(set(rises) & edges)} of the 240 edges")
+    worst = max(rises, key=lambda edge: rises[edge])
+    return {"rise_ns": rises[worst], "rise_worst_from": worst[0], "rise_worst_to": worst[1],
+            "rise_model_ns": rises[(7, 8)]}
 
 
 def rise_error_pct(model, transistors):
@@ -564,6 +586,7 @@ def block_runs(folder, header, netlist, vdd, vddh, temp):
                    "LEVEL_HIGH": high["level"], "RISE_HIGH": high["rise"] * 1e9, "FALL_HIGH": high["fall"] * 1e9}
     figures = {
         "address_rise_ns": max(delays[f"{name}_rise"] for name in LINES) * 1e9,
+        "bbm_gap_ns": break_before_make(delays) * 1e9,
         "slice_rise_low_ns": low["rise"] * 1e9, "slice_rise_high_ns": high["rise"] * 1e9,
         "rail_low_v": low["level"], "rail_high_v": high["level"], "rail_middle_v": middle,
         "droop_mv": droop * 1e3, "tau_up_ns": tau * 1e9, "trip_mv": trip * 1e3,
@@ -585,13 +608,12 @@ def measure(compare, folder, corner):
             record.write(f"{code} {rails[code]:.7f}\n")
     figures["divider_error_mv"] = (rails[CODE_MIDDLE] - figures["rail_middle_v"]) * 1e3
     figures["lsb_mv"] = (rails[CODE_MIDDLE + 1] - rails[CODE_MIDDLE]) * 1e3
-    figures["rise_ns"] = max(rises.values())
-    figures["rise_model_ns"] = rises[(7, 8)]
+    figures |= rise_figures(rises)
     if compare:
         simulate(folder, "macro", macro_deck(header, netlist))
         transistors = macro_rise(read_wrdata(folder / "macro.dat"), vdd) * 1e9
         figures["rise_transistors_ns"] = transistors
-        figures["rise_err_pct"] = rise_error_pct(rises[(7, 8)], transistors)
+        figures["rise_err_pct"] = rise_error_pct(figures["rise_model_ns"], transistors)
     return figures
 
 

@@ -139,6 +139,32 @@ def macro_record(rise, late_pin=None):
     return columns
 
 
+def line_set(changed=None):
+    delays = {}
+    for bit in range(4):
+        delays |= {f"a{bit}t_rise": 0.50e-9, f"a{bit}c_fall": 0.20e-9, f"a{bit}t_fall": 0.22e-9,
+                   f"a{bit}c_rise": 0.55e-9}
+    return delays | (changed or {})
+
+
+@pytest.mark.parametrize("changed, gap", [({}, 0.30e-9), ({"a2c_fall": 0.45e-9}, 0.05e-9),
+                                          ({"a0t_fall": 0.60e-9}, -0.05e-9), ({"a3t_rise": 0.30e-9}, 0.10e-9)])
+def test_break_before_make_takes_the_least_gap(changed, gap):
+    assert model_bench.break_before_make(line_set(changed)) == pytest.approx(gap)
+
+
+def test_break_before_make_sign():
+    # a true line that rises before its complement falls overlaps, so the gap is negative
+    assert model_bench.break_before_make(line_set({"a1t_rise": 0.10e-9})) == pytest.approx(-0.10e-9)
+
+
+def test_break_before_make_missing_line_fails():
+    delays = line_set()
+    del delays["a3c_rise"]
+    with pytest.raises(MeasureError):
+        model_bench.break_before_make(delays)
+
+
 def test_macro_rise_known_answer():
     assert model_bench.macro_rise(macro_record(2.4e-9), VDD) == pytest.approx(2.4e-9, abs=0.01e-9)
     assert model_bench.macro_rise(macro_record(3.5e-9), VDD) == pytest.approx(3.5e-9, abs=0.01e-9)
@@ -277,6 +303,37 @@ def test_model_log_worst_in_both_orders():
         assert rises[(7, 8)] == pytest.approx(2.4)
         assert rails[16] == pytest.approx(2.27 + 0.0155 * 16)
         assert thirds == 0
+
+
+def edge_rises(changed):
+    rises = {(first, second): 2.0 for first in range(16) for second in range(16) if first != second}
+    return rises | changed
+
+
+@pytest.mark.parametrize("slowest", [(0, 1), (15, 14)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rise_figures_take_the_worst_edge(slowest, reverse):
+    rises = edge_rises({slowest: 3.2, (7, 8): 2.4, (8, 7): 2.9})
+    if reverse:
+        rises = dict(reversed(list(rises.items())))
+    figures = model_bench.rise_figures(rises)
+    assert figures["rise_ns"] == pytest.approx(3.2)
+    assert (figures["rise_worst_from"], figures["rise_worst_to"]) == slowest
+    assert figures["rise_model_ns"] == pytest.approx(2.4)
+
+
+def test_rise_figures_from_the_log():
+    rails, rises, thirds = model_bench.read_model_log(model_log({(15, 14): 3.2, (7, 8): 2.4}))
+    figures = model_bench.rise_figures(rises)
+    assert figures["rise_ns"] == pytest.approx(3.2)
+    assert figures["rise_model_ns"] == pytest.approx(2.4)
+
+
+def test_rise_figures_missing_edge_fails():
+    rises = edge_rises({})
+    del rises[(3, 12)]
+    with pytest.raises(MeasureError):
+        model_bench.rise_figures(rises)
 
 
 def test_model_log_missing_code_fails():

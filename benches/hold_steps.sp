@@ -38,6 +38,6 @@ alter vref dc=$&vref_high
 destroy all
 
 tran 10n 3.0u
-wrdata rail_step.dat v(vwl) v(xarray.w5_16)
+wrdata hold_steps.dat v(vwl) v(xarray.w5_16)
 .endc
 .end
