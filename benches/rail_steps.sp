@@ -31,7 +31,7 @@ xbuf_t4 trim4 t4_in vdd 0 sg13g2_buf_4
 * REGULATOR AND LOAD
 * The idle rows are left out, as in the regulator bench: 0.8 pF and 52 nA on the rail at tt, and five times the
 * cost of the run. The load steps from zero to 1 mA at 6.6 us and back at 8.2 us, with 10 ns edges.
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 iload vwl 0 pwl(0 0 6.6u 0 6.61u 1m 8.2u 1m 8.21u 0)
 
 .control

@@ -24,7 +24,7 @@ xbuf_t4 trim4 vdd vdd 0 sg13g2_buf_4
 * REGULATOR AND LOAD
 * The idle rows are left out: on the rail they are 0.8 pF beside the 50 pF of MIM and 52 nA at tt, and with them
 * every analysis of this deck costs five times as much.
-xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok ridvane_ldo
+xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
 iload vwl 0 dc 0
 
 * Rejection comes from the same noise analysis: ngspice refers the rail noise to VDDH through the transfer from

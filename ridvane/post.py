@@ -165,14 +165,40 @@ def access_figures(columns, start, access, count, first=6, second=5):
     return sag, 100 * lowest
 
 
+# RAIL STEPS
+
+def hold_steps(columns, row, start, until, band=0.005, high=0.9):
+    """Falls of a selected row's far end below 90% of the rail from `start` on, the highest rail and its level at `until`.
+
+    The row must be selected and the rail still between `start` and `until`, the first step."""
+    time = column(columns, "time")
+    rail = column(columns, "v(vwl)")
+    wave = column(columns, far(row))
+    if time[-1] <= until or not time[0] <= start < until:
+        raise MeasureError(f"the record from {time[0]:g} to {time[-1]:g} s does not hold the lead-in {start:g} to {until:g} s")
+    lead = (time >= start) & (time <= until)
+    swing = np.max(rail[lead]) - np.min(rail[lead])
+    if swing > band:
+        raise MeasureError(f"the rail moves {swing * 1e3:.1f} mV between {start:g} and {until:g} s, before the first step")
+    judged = time >= start
+    kept = wave[judged] >= high * rail[judged]
+    if not kept[0]:
+        raise MeasureError(f"row {row} is not selected at {start:g} s")
+    falls = int(np.count_nonzero(kept[:-1] & ~kept[1:]))
+    return falls, float(np.max(rail[judged])), float(np.interp(until, time, rail))
+
+
 # START-UP
 
 def startup_settle(columns, suffix, band=0.02, low=0.1):
-    """Settle time from the later supply at 90% until the rail is within band of its end value and every row low."""
+    """Settle time from the later supply at 90% until the rail is within band of its end value and every row low.
+
+    A supply that is up from the start of the record is ready at its start."""
     time = column(columns, "time")
     rail = column(columns, f"v(vwl_{suffix})")
     supplies = [column(columns, f"v(vdd_{suffix})"), column(columns, f"v(vddh_{suffix})")]
-    ready = max(crossing(time, supply, 0.9 * supply[-1], 1) for supply in supplies)
+    ready = max(time[0] if supply[0] >= 0.9 * supply[-1] else crossing(time, supply, 0.9 * supply[-1], 1)
+                for supply in supplies)
     final = rail[-1]
     settled = settled_at(time, rail, final, band, ready)
     for row in range(ROWS):
@@ -401,14 +427,15 @@ def rail_step_figures(folder, changes, load, line, end):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["walk", "wordline", "startup", "startup_row", "loop", "power", "regulator",
-                                          "rail_steps"])
+                                          "rail_steps", "hold_steps"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--start", type=float, help="walk: time of the first step, s")
+    parser.add_argument("--start", type=float, help="walk: time of the first step; hold_steps: start of the judged record, s")
     parser.add_argument("--step", type=float, help="walk: step length; power: access length, s")
     parser.add_argument("--count", type=int, help="power: accesses judged")
     parser.add_argument("--edges", help="wordline: FROM:TO@TIME,...")
     parser.add_argument("--window", type=float, help="wordline: time after each edge that is judged, s")
-    parser.add_argument("--row", type=int, help="startup_row: row addressed in the supply orders ovr and lfr")
+    parser.add_argument("--row", type=int, help="startup_row: row addressed in the supply orders ovr and lfr; hold_steps: row selected")
+    parser.add_argument("--until", type=float, help="hold_steps: time of the first step, which ends the settled lead-in, s")
     parser.add_argument("--lead", type=float, help="walk, wordline, power: end of the settled lead-in, when EN rises, s")
     parser.add_argument("--codes", help="rail_steps: code changes, TIME:CODE,...")
     parser.add_argument("--load", help="rail_steps: times of the load step on and off, s")
@@ -475,6 +502,12 @@ def run(args, folder, vdd):
         columns = read_wrdata(folder / "startup.dat")
         orders = {suffix: startup_settle(columns, suffix) for suffix in ("hf", "lf")}
         figures["settle_us"] = max(orders.values()) * 1e6
+    elif args.bench == "hold_steps":
+        if args.row is None or args.start is None or args.until is None:
+            raise MeasureError("hold_steps needs --row, --start and --until")
+        columns = read_wrdata(folder / "hold_steps.dat")
+        falls, peak, level = hold_steps(columns, args.row, args.start, args.until)
+        figures |= {"row_falls": falls, "rail_peak_v": peak, "rail_level_v": level}
     elif args.bench == "startup_row":
         if args.row is None:
             raise MeasureError("startup_row needs --row")
