@@ -137,6 +137,76 @@ Regulator
   VDDH-first order, where the VDD-absent detector flips and the addressed row rises. A vntol of
   0.1 uV and an abstol of 0.1 pA, beside the trtol of 1 that the bench already had, let it pass.
 
+Regulator loop, code changes and figures
+----------------------------------------
+
+* The nulling rppd of the first compensation had four bends, and the kit takes its l as one segment
+  when b is above zero, so the resistor was about 105 um (27 kOhm) long instead of 20 um. That put the
+  zero near 1.6 MHz, on the crossover, and at 1 mA the loop gain stayed within about 2.5 dB of unity up
+  to the second pole near 16 MHz. Each unity crossing showed 91 to 129 degrees, but the smallest
+  \|1+L\| was 0.63 at slow_cold with 1 mA and 0.66 to 0.73 at the other corners (signoff sim loop at
+  the five corners on the netlists of 53be2f3, code 10000, schematic). No fixed zero serves the range,
+  because the pass device's gm moves from 0.65 to 1.2 mS at no load to 5.2 to 7.2 mS at 1 mA over the
+  corners (operating points of the loop deck).
+* The zero now tracks that gm. A triode hv PMOS (MZ) in series with the Miller capacitor gets the
+  overdrive of the pass device: a replica of a hundredth of its width (MR) carries its current, a 1:1
+  mirror (MN1, MN2) draws that current through two diodes (MC at the level of the pass gate, MY below
+  it), and MY's gate drives MZ. MZ's resistance times the pass device's gm is 8 to 9 at no load and 13
+  to 16 at 1 mA, against 14 for a zero on the second pole, so the zero follows the pole and the gain
+  falls through unity once. The replica branches draw about 1.5 uA at no load and 23 uA at 1 mA from
+  VDDH. Over the five corners, four loads and codes 00000, 10000 and 11111 the phase margin is 74 to 87
+  degrees, the gain margin 36 to 39 dB and the smallest \|1+L\| 0.88 to 0.96 (signoff sim loop,
+  schematic).
+* A trim code change that cleared a bit lifted the rail because the tap tree broke before it made. The
+  trim shifter's output falls fast, through its clamp, and rises slowly through its long PMOS, and a tree
+  switch that passes 1.2 V needs its gate above about 2.4 V, so for about 30 ns after each change both
+  switches of every level that changed were off. FB then floated, the falling gates pulled it down
+  through their overlap and channel charge (1.20 to 1.07 V at tt), the OTA pulled the pass gate down
+  by 50 mV and the rail rose 30 mV before the tree closed again, and only the string current brings it
+  back down (a deck of the regulator and idle rows with FB, T0 to T4B and the pass gate saved, tt, with
+  the tracking zero in). The same floating tree nodes stopped that deck with 'timestep too small' about
+  25 ns after a code change, which is the failure that the transient trim deck had met.
+* A 0.5 pF capacitor from the rail to FB cut the kick to 6 mV but the deck still stopped at the next
+  code change, and an inverter on each tree gate, with its NMOS source on the shifter's low side, made
+  the operating point fail. Each tree gate now has a PMOS from VDDH, driven by the opposite shifter
+  output, that raises it as fast as that output falls, and a 1 MOhm rhigh to its own shifter output,
+  which sets its levels and lowers it slowly. The new switch of a level closes before the old one
+  opens, FB is never left open, and the transients run without a shunt on any node.
+* With the tree mended, a full-scale change down undershot the new level by 88 mV at tt. While the
+  string alone discharges the rail, the OTA winds the pass gate up to about 3.0 V, and once the rail
+  reaches the new level the gate slews back at about 2.7 V/us through the Miller capacitor. A 20 uA
+  OTA tail gave 122 mV, a 40 kOhm rppd across MZ 108 mV, a 2 pF Miller capacitor 153 mV, and a 1 pF
+  capacitor from the rail to FB 48 mV with a tail of 3 mV still left 1 us later (the same deck without
+  the rows, tt). The pass device now has a minimum current: a copy of the replica current is compared
+  with 0.25 uA from NBIAS, and below it a 1:160 mirror (MWD, MWC) pulls the pass gate down, so the pass
+  device keeps about 15 uA and the gate waits about 0.1 V above its idle level. The undershoot is now
+  under 1 mV, and the worst excursion beyond the old and new levels is 9 to 11 mV, on the LSB change
+  from 01111 to 10000 (own row rail_code_change). MWC first took 3.13 V from gate to drain at fast_hot
+  (signoff sim static), so an NMOS cascode with its gate on the rail (MWK) now sits above it.
+* With VDDH up and VDD still absent, the trim shifters have no input, and the tap tree drivers tip each
+  shifter to one side where both its outputs used to sit high together. The rail then waits at about
+  2.55 V instead of 2.50 V until VDD passes about 0.6 V (startup bench at tt, VDDH first, against the
+  same deck on the netlists of 53be2f3). The rows are held low then, and the code is not defined in
+  either circuit. The rail also follows VDDH a little longer before the loop takes hold, and the largest
+  gate voltage of the power-up rose from 2.94 V to 3.07 V at tt, on the address buffer's PMOS on the
+  rail (own row hv_gate_startup, limit 3.3 V).
+* The regulator figures and rail_code_change simulate ridvane_ldo without the idle rows. The rows put
+  0.8 pF and 52 nA on the rail at tt, beside 50 pF, and with them the transient deck cost 64 s instead of
+  12.6 s at tt (ngspice CPU time).
+* KLU gives wrong .noise results, so the regulator deck selects Sparse. Its rejection of VDDH is the
+  transfer that the noise analysis uses to refer the rail noise to VDDH, and it agreed with an AC
+  analysis of the same deck within 0.01 dB at 10 Hz, 10 kHz, 100 kHz, 1 MHz and 2 MHz at tt. A
+  development deck gave 9.28 nV/sqrt(Hz) for an rppd of 5.2 kOhm and 32.4 nV/sqrt(Hz) at 10 kHz for an
+  rhigh of 65 kOhm, against 9.27 and 32.8 from 4kTR, and the rhigh showed its 1/f noise below that. The
+  bench's post fails when the string's rppd or a tree driver's rhigh shows no thermal noise.
+* Each code of the loop bench costs a whole operating point, which goes through gmin stepping on the
+  rows (600 to 950 iterations), so the bench took 10.8 CPU minutes for the five corners and four loads
+  instead of 6.0 (signoff sim loop, both measured on this machine while other runs shared it). KLU lost
+  the operating point at no load at slow_cold and fast_cold, as it had before, so the deck keeps Sparse,
+  and the AC sweep now has 10 points a decade from 1 kHz. In one of about six runs of the same deck
+  side by side with another, the operating point of code 11111 at fast_cold with no load failed and the
+  fallback took 403 s; ten runs one at a time converged every time. The cause was not found.
+
 Trim comparator
 ---------------
 
@@ -376,6 +446,70 @@ Schematics
   where the OUTB line crossed it on the way to its pin. The comparison of the built netlist with
   the one from before the redraw showed it (make netlists, schematic), and the OUT column is now
   one wire past that line.
+
+Row hold and rail sink
+----------------------
+
+The row hold (ridvane_railok) is armed at power-up, because its timer capacitor starts empty, and again
+whenever VDDH rises through about 2.7 V (ridvane_vddhdet). It disarms once the rail has sat inside a
+window, from about 45 mV under the regulated level to about 120 mV over it, for about 2 us, and then
+cuts its comparator, so that it draws only leakage. The rail sink (ridvane_sink) turns on in proportion
+once the rail rises about 60 mV above its own 2.6 us mean, and is held off while the hold is armed.
+
+* The first hold took the VDDH detector's output as a level into its timer and kept its state in a
+  cross-coupled latch. The operating point of the macro with EN low then failed at tt and at both
+  cold corners, in 4 to 6 of 10 trial points (development deck of the macro's operating point, five
+  corners at VDDH 3.0 and 3.6 V, schematic), while each new cell converged alone. Two causes were
+  found. The comparator's tail gate was switched between NBIAS and VSS by two NMOS, and in a half-armed
+  state both conducted, pulled NBIAS to 0.26 V and took every bias of the regulator with it, a
+  consistent wrong solution. The detector's output, a comparison of 0.16 uA, swung high wherever gmin
+  or source stepping loaded its mirror, so the hold had to arm and flip back inside the continuation.
+  The tail is now cut by a switch in series with its mirror device, the detector reaches the timer only
+  through an 8 by 8 um capacitor (its rising edge arms, its level cannot), and the state is the timer
+  node itself, held high by a PMOS on ARMED. All 10 points then converged.
+* The first sink was a comparator that switched a 10 um NMOS fully on or off. After a 1 mA release the
+  rail chattered between 2.31 and 2.67 V at about 40 MHz for microseconds (development deck of the
+  macro, tt, schematic), because the chatter averaged to the rail's mean, the OTA saw no error and the
+  sink carried the released current in place of the pass device. That run also cost 5 CPU minutes for
+  7 us. The sink is now linear: its detector's output current, less a fixed 3 uA, sets the gate of the
+  sink through a resistor, so the rail settles about 80 mV above its mean and the OTA sees the error.
+* With an rhigh gate resistor the sink gave at most about 1 mA at slow_hot and fast_hot, where rhigh
+  is low and the detector's pair is soft at 125 C, and the rail reached 2.751 V through the VDDH step
+  at slow_hot. An rppd resistor, a mirror ratio of three and the 3 uA subtraction give 1 mA at 107 to
+  151 mV and 2 mA at 128 to 199 mV above the mean over the five corners (development deck of the sink
+  alone, rail ramped 250 mV in 200 ns).
+* At power-up the sink's mean lagged the ramping rail by several hundred millivolts. At the disarm the
+  sink then pulled the rail 100 mV down, and the startup settle time rose from 1.25 to 4.7 us at tt
+  (signoff sim startup, tt). The mean now follows the rail through a PMOS while the hold is armed.
+* The detector's mirror first ran at 0.08 uA, where its diode node has a time constant near 10 us, and
+  it tripped at 2.85 to 2.88 V on a 10 us ramp against 2.70 V in a DC sweep (development deck of the
+  detector alone, five corners). A 1 um mirror at 0.47 uA leaves it 0.14 to 0.18 V late on that ramp.
+  It was left there, because the window, not the detector, decides when the hold disarms.
+* The sink's mirror output MPO sees up to 3.07 V from gate to drain at VDDH 3.6 V, because the 3 uA
+  subtraction holds its drain near 0 V at rest (hv_gate_walk at fast_hot 3.074 V and hv_gate_startup
+  3.055 V, signoff sim, schematic with the extracted slice). It is under the 3.3 V of the process
+  specification. A PMOS cascode on NBIAS would halve it if more margin is wanted.
+* When the rows are released at the end of power-up the rail rises 20 to 65 mV for about 0.5 us, with
+  EN low and with a row addressed (signoff sim startup_row at tt, cut-down deck with the hold's nodes
+  saved). The hold current through the address buffer's MPOV and the VDD-absent detector's NMOS stops
+  at that moment and the loop sees it as a load release. The addressed row peaks at 2.556 to 2.567 V
+  over the corners against 2.75 V.
+
+Power-up decks
+--------------
+
+* The two supply orders of each power-up deck ran one after the other (VDDH, then VDD, and the
+  reverse), so every time point of one order's events also solved the other instance. VDDH now ramps
+  from 1 to 11 us in both orders: VDDH first keeps VDD from 11 to 21 us, so the VDD-absent detector
+  still holds the rows alone after the row hold releases, and VDD first leads VDDH by 1 us. Starting the
+  VDD-first order from an operating point with VDD up instead failed that point at slow_cold with EN low,
+  on the address bit's stacked nodes (signoff sim startup, slow_cold).
+* Other cuts were tried on the startup deck at tt and the failing corners: the default trtol halves the
+  time points but stopped with 'timestep too small' at VREF at fast_cold and slow_hot, as did trtol 3
+  with VREF isolated from the hold by 65 kOhm; a 100 ns print step or reltol 1e-3 stopped the run at
+  12 us; a 200 ns maximum step saved 3% of the time points; softer edges in the hold saved 0 to 6%. The
+  device models take 85% of the run (ngspice rusage: 130 of 154 s in loading, 10,593 equations, 28% of
+  the time points rejected), so the cost follows the time points.
 
 Characterisation
 ----------------
