@@ -539,3 +539,75 @@ Characterisation
   each sweep.
 * The first cycle search compared the step lengths as text, so it found "50n" longer than "100n",
   refused the list and ran no walk. The search now works on numbers.
+
+Operating points
+----------------
+
+The decks found their operating points only with a 1 TOhm shunt on every node, Sparse, tighter
+tolerances or gmin stepping. A shunt of 100 GOhm against none moved these nodes by 30 mV to 2.3 V
+at slow_cold (static bench's operating point, hand runs of the deck that signoff wrote, schematic with
+the extracted slice), so only leakage defined them:
+
+* the off clamp node of each trim shifter (net2 or net3, between the off switch and the clamp
+  diode), 2.24 V without a shunt against 1.95 V with 1 GOhm;
+* the stacked PMOS nodes of the address bit with EN low (net2 and net3, net7 and net8), up to 1.06 V;
+* every node of the comparator's mirrors and its tail with CMPEN low.
+
+Each now has a DC path:
+
+* The trim shifter has a 0.3 um by 150 um hv NMOS between its two clamp nodes with its gate on
+  NBIAS. It sinks 3.0 to 5.0 nA from whichever clamp node is off (slow_cold to fast_hot), against
+  0.24 nA of switch leakage at fast_hot, and draws nothing while IBIAS is off. The shifter takes
+  NBIAS as a seventh port.
+* The comparator clamps both VSS mirror gates to VSS and the VDD mirror gate to VDD while CMPEN is
+  low, and a 0.3 um by 150 um trickle from NBIAS in its tail holds the input pair and the VDDH loads
+  at about 4 nA. The VDD current 0.2 us after CMPEN falls was 311 to 583 nA over the five corners and
+  is now 0.05 to 37 nA, the rest being leakage (dev deck of the comparator alone, built netlists).
+  The clamps put VDDH less a threshold across the gate and drain of the VDDH mirror devices, which
+  is the worst static hv gate voltage at fast_hot (3.14 V, static bench).
+* The address bit pulls its upper stacked node to VDD and its lower one to VSS while EN is low.
+  The pulls are off while EN is high, so the row path sees only their junctions. With EN low at
+  fast_hot the address buffer's VDD current rose from 0.90 to 1.04 uA, because one stack device per
+  side now has all of VDD across it.
+
+Two kinds of node are still set by leakage alone and were left, because both are ordinary stacks of
+static CMOS and neither bench converges differently with them shunted (iterations within 5% with
+1 GOhm on each): the inner nodes of each NAND4 when its inputs are low (75 mV at slow_cold, in the
+drawn slice), and the stacked nodes of the address bit's idle side with EN high (0.47 V at
+slow_cold), where a pull would act on the row path.
+
+With those paths in place the decks were run without their aids (signoff sim at the five corners,
+schematic with the extracted slice, and copies of each deck that take the operating point alone):
+
+* The static, walk, wordline, trim and trim_write benches, the model bench and the operating points of
+  the pin capacitance and comparator benches need no shunt. In each the direct attempt stops at once on a
+  singular matrix at the noise node of a PSP transistor, because every device starts from zero bias,
+  and dynamic gmin stepping then converges in about 500 to 1,050 iterations. No run falls back to the
+  transient operating point. With the shunt the direct attempt instead runs its 100 iterations into
+  NaN, and with EN high at slow_cold a shunt of 100 GOhm or 1 TOhm made the operating point fail
+  where none converges.
+* trim_write writes every shifter within 101 ns at the five corners and both VDDH levels without the
+  shunt and without its tightened tolerances. With the new shifter and the old aids it stopped at
+  fast_cold with VDDH 3.6 V ('timestep too small' at VREF during the write), and it completes with
+  either the sink or the shunt taken out.
+* The model bench had four solver lines and node sets. With one line and no node sets every deck
+  converges at the five corners. With the node sets kept, the address buffer run at slow_hot failed
+  its gmin steps and fell back to the transient operating point, which the bench now refuses.
+* The trim frame keeps gmin steps of 3 (25,305 against 27,879 iterations for a run at each corner
+  with ngspice's default of 10) and moves from Sparse to KLU, which factors about three times faster
+  on it. The reach is now an operating point at the corner itself, which converges at -40 C too.
+* Cold starts cannot be avoided. Each analysis that ngspice begins (op, or the first point of a dc)
+  starts the PSP devices from zero: in a deck of the regulator alone a second op after a converged one
+  took the same 790 iterations, node sets from the operating point at code 10000 failed at three other
+  codes, and a DC sweep through a
+  code step converged only in steps of 0.1 V on the trim input. A transient that holds each trial
+  code and resumes after an alter stopped on 'timestep too small' at VREF at the first resume. The
+  trim bench therefore still takes eight gmin-stepped operating points a run.
+* The iteration count of gmin stepping turns on small details: at tt one operating point of the trim
+  frame took 403 iterations without the comparator's 4 nA trickle and 866 with it, although the
+  trickle carries nothing that matters with CMPEN high. A whole run of the trim bench at tt took 6,347
+  iterations with the mended cells against 4,621 with the old ones (Sparse, same deck).
+* The 35 runs of the trim bench took 33 CPU minutes (tt and its 30 seeds 29.0 minutes in signoff sim,
+  the other four corners 3.9 minutes in hand runs of the decks that signoff wrote), against 37 in the
+  last clean-clone run. Every run took its eight operating points by gmin stepping, and none fell
+  back to the transient operating point on KLU.
