@@ -158,7 +158,8 @@ crossings: netlists
 # figures table of the datasheet, from the values of the last whole sign-off of both configurations
 datasheet:
 	python3 -m ridvane.datasheet --config signoff/ridvane.toml --values build/signoff/ridvane/spec/values.csv \
-	  --config signoff/slice.toml --values build/signoff/slice/spec/values.csv --out doc/datasheet_figures.rst
+	  --config signoff/slice.toml --values build/signoff/slice/spec/values.csv --out doc/datasheet_figures.rst \
+	  --readme README.md
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	python3 -m ridvane.plot corners build/signoff/ridvane/spec/values.csv doc/rise_corners.png --row rise --label "signoff run, extracted slice"
 

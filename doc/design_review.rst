@@ -345,3 +345,166 @@ nothing.
        record, so 4.5 mV is 3 sigma. The mismatch record takes each seed's offsets from its own
        transistor run and says that it is model-based.
      - make mismatch (doc/mismatch.rst)
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read as netlists, layout, benches and waveforms, and run from a clean clone,
+by four reviewers who had no part in it, one for each of the circuits, the model with the engine and
+the flow, the drawn slice, and the first run of a new user with the datasheet. They found G1 to G17.
+A review of the plan for the low-power modes found H1 to H3 in the same circuits (H4 and H5 belong to
+the modes). The row hold of P1, P5 and P8 above was replaced by the one of G1 and H1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The row hold was live in normal operation and tripped about 119 mV above the trimmed rail, so a
+       1 mA load release or a VDDH step of 0.3 V in 100 ns deselected every row for 1.3 to 1.6 us in
+       the middle of an access.
+     - breaks a read
+     - The hold is armed at power-up and by VDDH rising through about 2.7 V, and disarms, latched,
+       once FB has sat in a window for about 2 us, then cuts its tails (ridvane_railok,
+       ridvane_vddhdet; doc/regulator.rst).
+     - own row row_kept (bench hold_steps: 1 mA release and VDDH 3.0 to 3.6 V and back in 100 ns,
+       row 5 selected, every corner, 0 falls); powerup_row in both supply orders
+   * - G2
+     - The nulling rppd's four bends made it about 105 um long, so the zero sat on the crossover and
+       the smallest \|1+L\| was 0.63 at slow_cold with 1 mA. Codes 00000 and 11111 were never run.
+     - costs margin, hides a crossing
+     - The zero tracks the pass device's gm (H3). The loop bench runs codes 00000, 10000 and 11111
+       and reports the worst, with the number of unity crossings.
+     - own row loop_vm (at least 0.7, every corner, load and code); rows phase_margin and gain_margin
+       over the three codes
+   * - G3
+     - The idle row did not count the row hold, which drew 1.29 to 1.40 uA from the rail inside
+       ridvane_ldo.
+     - hides 65% of the row's limit
+     - The hold runs from the ldo's VHOLD port, which the macro and the idle bench tie to the rail
+       behind the bench's ammeter. Disarmed, it draws only leakage.
+     - row idle_rail_current, with the hold counted
+   * - G4
+     - Operating points rested on nodes that only leakage defined (the off side of each trim shifter,
+       the address bit's stacked nodes with EN low, the comparator's mirrors with CMPEN low), mended
+       by a 1 TOhm shunt on every node and four solver lines in the model bench.
+     - costs every future deck
+     - A DC path on each such node (design notes, Operating points). rshunt is gone from every deck,
+       and the model bench takes one solver line and fails on ngspice's transient fallback.
+     - every bench at every corner in the sign-off run; model bench tests with a stand-in ngspice
+   * - G5
+     - Each trim code change that cleared a bit kicked the rail up by 34 to 118 mV.
+     - breaks the rail bound at a code change
+     - The tap tree broke before it made and left FB floating (design notes, Regulator loop). Each tree
+       gate now has a PMOS that raises it as fast as the opposite shifter output falls, and the pass
+       device keeps a minimum current so its gate does not wind up on a step down. The row bounds the
+       excursion beyond the span of the old and new settled levels, because code 11111 settles at
+       about 2.76 V, where no absolute 2.75 V bound can hold.
+     - own row rail_code_change (bench rail_steps: full-scale and one-LSB changes each way, at most
+       50 mV, every corner)
+   * - G6
+     - Nothing measured the regulator's datasheet figures.
+     - missing datasheet figures
+     - Benches for load and line regulation, rejection of VDDH at 10 kHz, 100 kHz, 1 MHz and its worst
+       frequency, rail noise from 10 Hz to 10 MHz with the resistors' noise checked present, a 0 to
+       1 mA load step in 10 ns and a VDDH step of 0.3 V each way.
+     - benches regulator and rail_steps, every corner, rows without limit in the datasheet's table
+   * - G7
+     - The rise row skipped the A3-late edges of the wordline bench.
+     - costs margin, unmeasured
+     - The wordline post judges all seven edges, the A3-late ones included.
+     - row rise
+   * - G8
+     - The routed netlist of the trim engine was never simulated; its reset test found 1,173 unknowns,
+       all from START left at X.
+     - hides a gate-level fault
+     - The engine bench and the reset test run on the flow's 6_final.v with the kit's cell models.
+       START is driven 0 or 1 and checked known once RSTN is high; CMPOUT keeps its X cases.
+     - own row trim_engine_gates (failures of both benches on the routed netlist, at most 0)
+   * - G9
+     - The datasheet's From column was typed by hand and each typical was the first tt run.
+     - breaks the datasheet
+     - ``make datasheet`` takes From from the netlist column of signoff's values and the typical as
+       the worst over the row's conditions at tt.
+     - tests of ridvane.datasheet with a changed netlist column and a second load
+   * - G10
+     - The datasheet lacked a trim timing diagram, conditions beside its figures, absolute maximum
+       ratings, current per supply, the engine's clock and START and RSTN timing, a timing table,
+       area, power-up assumptions and a tester procedure with guard bands, and said that every row
+       ran at five corners.
+     - breaks integration
+     - doc/datasheet.rst rewritten as a product datasheet. Its timing, current and pin tables are
+       included from the generated characterisation record, and its row table names each row's
+       condition and corners.
+     - doc/datasheet.rst read against the last run
+   * - G11
+     - The flow was called stock but overrode five platform defaults, and both corners were timed on
+       one typical-RC SPEF.
+     - over-claims
+     - The flow keeps only CORNERS, CORE_UTILIZATION and MAKE_TRACKS, each with its reason (the tracks
+       save 1.4 CPU minutes and move no figure by 0.01 ns). The single typical RC is stated.
+     - flow bench (rows trim_engine_route, setup and hold slack at both corners)
+   * - G12
+     - The worst-edge pick behind rise_by_model was untested.
+     - hides a model fault
+     - The figure's assembly is one function, model_bench.rise_figures.
+     - pytest with the worst edge first, last and in both orders
+   * - G13
+     - Each row's supply entered the slice through one via cut at each level, and the wordline left on
+       0.3 um of metal2.
+     - costs rise, unmeasured
+     - Multi-cut stacks wherever a row's supply or wordline current passes, and a 0.9 um wordline
+       strap.
+     - slice DRC and LVS; ``make slice_rc`` records rise and glitch with resistance extracted
+       (doc/slice_rc.rst)
+   * - G14
+     - Mirrored slices failed DRC at the shared VSS edge, and nothing checked abutment.
+     - breaks the column
+     - VSS is centred on the slice boundary, and the 16-row column (four slices as the macro places
+       them) is a cell of signoff/slice.toml with its own netlist.
+     - column DRC and LVS in the slice configuration
+   * - G15
+     - The shifter pairs did not share their surroundings, and one well tie served a row from its
+       left end.
+     - costs latch-up and matching margin
+     - Dummies at each end of the shifter pairs, a mirrored PMOS pair, tie strips under the shared
+       rails; the README says what is drawn.
+     - slice DRC and LVS
+   * - G16
+     - A new user's first run lacked the pip install, tool versions and the walk's run time; a misspelt
+       corner deleted the previous results; make test needed xschem and Magic.
+     - breaks a first run
+     - README Use section; ``make bench`` checks the bench and corner names before it calls signoff;
+       ``make test`` builds nothing.
+     - tests of ridvane.names; the clean-clone run of .ci/run
+   * - G17
+     - DRC clean did not say which rules ran; break-before-make rested on a deck that was not kept; a
+       2-core time was derived but not said to be.
+     - over-claims
+     - The README says that the kit's KLayout deck ran without its antenna and density rules. The own
+       row break_before_make measures the gap. P6 says that the 2-core time is derived.
+     - own row break_before_make (model bench's address buffer run, every corner)
+   * - H1
+     - A hold disarmed at its first release disarms before the power-up overshoot's peak, and arming
+       on VDDH rising also fired on a 0.3 V step.
+     - breaks powerup_row or a read
+     - Armed by a VDDH level detector near 2.7 V, whose edge reaches the timer through a capacitor, and
+       disarmed by the 2 us window. Power-down does not exist yet; its exit belongs to the modes.
+     - powerup_row in both orders; row_kept; own rows hold_release and hold_release_mismatch (VDDH
+       rising through the detector to RAILOK, FB 8 mV either side of VREF, at most 5 us)
+   * - H2
+     - With the hold disarmed, a 1 mA release lifted a rail trimmed 45 mV high past 2.75 V.
+     - breaks the rail bound
+     - A linear rail sink of about 2 mA above the rail's own mean (ridvane_sink).
+     - own row rail_peak (bench hold_steps with VREF raised so that the rail sits 45 mV high, at most
+       2.75 V, every corner)
+   * - H3
+     - No fixed zero gives one crossing from 0 to 1 mA.
+     - breaks loop_vm
+     - A triode hv PMOS in series with the Miller capacitor, driven from a replica of the pass device.
+     - loop_vm, phase_margin and gain_margin at the three codes; the loop plot

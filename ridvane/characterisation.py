@@ -379,8 +379,11 @@ def record_text(summary, values, failures):
             rows.append([key, condition, f"{number(least[0], digits)} ({least[1]})",
                          number(found["typical"], digits), f"{number(greatest[0], digits)} ({greatest[1]})",
                          unit, bench])
+        # the datasheet includes each table between these comments
+        lines += [f".. {group} table begins", ""]
         lines += table(["Figure", "Condition", "Least", "Typical (tt)", "Greatest", "Unit", "Run"], rows,
                        [14, 40, 12, 10, 12, 5, 14])
+        lines += [f".. {group} table ends", ""]
     lines += ["At each corner", "--------------", ""]
     rows = []
     for key, _, _, _, unit, digits, _ in FIGURES:

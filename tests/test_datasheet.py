@@ -107,3 +107,39 @@ def test_garbled_values_fail(tmp_path):
         datasheet.read_values(tmp_path / "missing.csv")
     with pytest.raises(MeasureError):
         datasheet.read_values(write(tmp_path / "c.csv", "row,where,value,unit,netlist\nrise,tt,2.33,ns,\n"))
+
+
+# README RESULTS
+
+def test_readme_rows_known_answer(config, tmp_path):
+    values = write(tmp_path / "values.csv", VALUES.format(netlist="extracted"))
+    lines = datasheet.readme_table(datasheet.read_rows("top.toml", config), datasheet.read_values(values))
+    assert lines == ["| rise | at most 6 | 3.44 ns | slow_hot | extracted | met |",
+                     "| gain | at least 10 | 11.5 dB | tt iload=1m | schematic | met |"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_readme_worst_and_where_in_both_orders(reverse):
+    figures = [("slow_hot", 7.0, "ns", "schematic"), ("tt", 2.0, "ns", "schematic")]
+    figures = figures[::-1] if reverse else figures
+    assert datasheet.readme_table([{"name": "rise", "max": 6, "unit": "ns"}], {"rise": figures}) == \
+        ["| rise | at most 6 | 7 ns | slow_hot | schematic | not met |"]
+
+
+def test_readme_row_without_limit_shows_tt():
+    figures = [("slow_hot", 40.0, "dB", "schematic"), ("tt", 20.0, "dB", "schematic")]
+    assert datasheet.readme_table([{"name": "psrr", "unit": "dB"}], {"psrr": figures}) == \
+        ["| psrr | none, recorded | 20 dB | tt | schematic | recorded |"]
+
+
+def test_readme_markers_replace_only_the_table():
+    text = f"intro\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\nafter\n"
+    assert datasheet.replace_between(text, ["new"]) == \
+        f"intro\n{datasheet.README_BEGIN}\nnew\n{datasheet.README_END}\nafter\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{datasheet.README_END}\n{datasheet.README_BEGIN}\n",
+                                  f"{datasheet.README_BEGIN}\n{datasheet.README_BEGIN}\n{datasheet.README_END}\n"])
+def test_readme_without_its_markers_fails(text):
+    with pytest.raises(MeasureError):
+        datasheet.replace_between(text, ["new"])
