@@ -326,8 +326,8 @@ Area and what is drawn
 
 * The slice of four rows (ridvane_slice4) is drawn in Magic: 51.83 by 26.80 um at a row pitch of
   6.70 um, DRC clean in the kit's KLayout deck, LVS clean, and resimulated from its extraction.
-* The column of 16 rows (ridvane_column), four slices placed as the macro places them with mirrored
-  neighbours sharing VSS, is drawn too: 54.41 by 108.36 um, DRC and LVS clean.
+* The column of 16 rows (ridvane_column), four slices abutted as the macro places them, sharing the
+  VSS rail centred on each boundary, is drawn too: 54.41 by 108.36 um, DRC and LVS clean.
 * The address buffer, the regulator, the row hold, the rail sink, the trim shifters and the
   comparator are schematics with estimated wire loads and are not drawn. The rail's decoupling alone
   is ten cap_cmim plates of 57.6 by 57.6 um (33,200 um2). The macro's area is therefore not known.

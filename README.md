@@ -212,15 +212,30 @@ resistor on its input.
 
 The slice of four rows is drawn by layout/ridvane_slice4.tcl in Magic with the kit's device
 generators. Each row is a strip at a pitch of 6.70 um, set by the 5 um fingers of the driver's
-output PMOS, with NAND4, level shifter and driver from left to right and its wordline leaving on
-metal2 at the right edge. A0T, A0C, A1T, A1C, HOLD, VDD, VWL and VSS run vertically on metal4, so
-four slices abut into the 16-row column, and A2 and A3 enter as pins on the slice's left edge. The
-level shifter's cross-coupled hv NMOS and PMOS pairs are each one device cell placed twice, side by
-side in the same orientation. The drawn slice is 47.40 um by 26.80 um (1270 um2). signoff reports
-1283.6 um2, because the thick-oxide layer that the generators draw reaches 0.28 um below the slice.
-It is DRC clean in the kit's KLayout deck and matches its schematic in LVS (signoff/slice.toml).
+output PMOS, with NAND4, level shifter and driver from left to right. The rows are mirrored in pairs,
+so two rows share each VSS and VWL rail, and the VSS rails at the top and bottom of the slice are
+centred on its edges, so abutted slices share them. A0T, A0C, A1T, A1C, HOLD, VDD, VWL and VSS run
+vertically on metal4, and A2 and A3 enter as pins on the slice's left edge.
+
+* Every row's supply and wordline current passes through multi-cut via stacks from metal1 to metal4,
+  and the wordline leaves on a 0.9 um metal2 strap.
+* Substrate and well tie strips run under the shared rails along each row.
+* The level shifter's hv NMOS pair is one device cell in one orientation with a dummy finger at each
+  end. Its hv PMOS pair is mirrored about the pair's centre, with a dummy at each outer end, so both
+  devices see the same well edge and neighbours; the cross-coupling wires are mirror images.
+
+The drawn slice is 51.83 um by 26.80 um. The column of 16 rows (layout/ridvane_column.tcl) abuts four
+slices as the macro places them and is 54.41 um by 108.36 um. Both are cells of signoff/slice.toml:
+DRC runs the kit's KLayout deck without its antenna and density rules, which signoff does not run on
+these cells, and LVS compares each with its netlist (netlist/ridvane_slice4.spice,
+netlist/ridvane_column.spice). The regulator, comparator, trim shifters, row hold, rail sink and
+address buffer are not drawn. ``make slice_rc`` runs the slice bench once with wire resistance
+extracted as well and records rise and glitch beside the capacitance-only figures
+(doc/slice_rc.rst).
 
 ![Slice of four rows](doc/slice_layout.png)
+
+![Column of 16 rows](doc/column_layout.png)
 
 ## Use
 
