@@ -205,8 +205,8 @@ Supply current
 
 Currents are averages over a settled window of each state. The VDDH figures leave out the 5 uA of
 IBIAS, which the bench feeds from VDDH and which is given apart. While the row hold is armed, during
-power-up and for about 3 us after VDDH rises through 2.7 V, it adds about 1.3 uA from the rail,
-which the own row idle_rail_current counts.
+power-up and for about 3 us after VDDH rises through 2.7 V, its comparators draw from the rail as
+well. Once it is disarmed it draws only leakage.
 
 .. include:: characterisation.rst
    :start-after: .. current table begins

@@ -508,3 +508,75 @@ the modes). The row hold of P1, P5 and P8 above was replaced by the one of G1 an
      - breaks loop_vm
      - A triode hv PMOS in series with the Miller capacitor, driven from a replica of the pass device.
      - loop_vm, phase_margin and gain_margin at the three codes; the loop plot
+
+Review of the regulator plan
+----------------------------
+
+The plan of the changed regulator (doc/regulator.rst: the gm-tracking zero, the minimum pass
+current, the make-before-break tap tree, the row hold with its VDDH detector, the rail sink and the
+DC paths) was given, with the specification alone, to one reviewer who had no part in it. The
+reviewer ran five small decks of kit devices and worked the rest by hand, and found N1 to N6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - VDDH dips below 2.7 V and comes back. An edge of 2.5 V through the 97 fF capacitor into the
+       timer's 0.6 pF moves the timer by only 0.35 V, so the hold would not arm again.
+     - the plan's function, a gap in its tests
+     - None in the circuit: the capacitor drives the gate of an NMOS that discharges the timer node,
+       not the timer capacitor. The plan did not say so. The hold bench now dips VDDH to 2.4 V after
+       the release, with the rail sagging to 2.3 V, and fails unless the hold arms again.
+     - hold bench (rows hold_release and hold_release_mismatch take the later of the two releases)
+   * - N2
+     - The sink is a local loop of 21 to 48 mS on 50 pF (crossover 67 to 153 MHz), driven from a
+       gate node of a few microamperes, and no bench looks at its stability.
+     - a gap in the tests
+     - None. A development copy of the hold_steps deck stepped the load by 50 uA in 1 ns each way
+       while the sink carried the released current (0.2 ns steps, fast_cold and slow_hot, schematic
+       with the extracted slice): the rail moved 4 to 31 mV with one overshoot and settled within
+       about 20 ns, with no ringing. That deck is not kept in CI.
+     - that run; rows row_kept and rail_peak through the release at every corner
+   * - N3
+     - The minimum-current loop never acts at the loop bench's operating points, so its stability is
+       not shown in .ac.
+     - a gap in the tests
+     - None. It acts after a release and after a code change down, which the hold_steps and
+       rail_steps benches run at every corner. No small-signal run of that loop was made.
+     - rows rail_code_change and rail_peak, and the settle times of the rail_steps bench
+   * - N4
+     - At no load the tracking zero's device runs in weak inversion, so its resistance follows the
+       threshold mismatch of four pairs exponentially, and the loop bench has no mismatch run.
+     - a gap in the tests, may cost phase margin
+     - None. The loop bench was run once outside CI with 10 fixed mismatch seeds at no load, at
+       slow_cold and fast_hot (LOOP_MISMATCH_RESULT).
+     - that run; rows phase_margin and loop_vm without mismatch at every corner
+   * - N5
+     - The plan gave no supply for the VDDH detector, the sink's detector and its fixed 3 uA, so
+       their currents could land on the rail and break idle_rail_current.
+     - may break a row, a gap in the plan
+     - The plan now gives each circuit's supply: the detectors and the sink's bias run from VDDH,
+       and only the hold's comparators, which are cut once it disarms, draw from the rail.
+     - idle_rail_current; the VDDH currents of the power row and the characterisation record
+   * - N6
+     - The hold releases at whatever code the shifters hold, and a rail at code 11111 (2.70 V or
+       more) lifted by a release passes 2.75 V.
+     - a gap in the tests
+     - None in the circuit. A part stores the code that brings its rail within 45 mV of 2.50 V, so
+       after the store is read the highest rail is the one that rail_peak runs. Until then STORED
+       is 10000, and the datasheet's boot sequence asks for the store to be read and 3.2 us to pass
+       before the first read. Code 11111 on a part that does not need it occurs only during a trim,
+       with EN low.
+     - rail_peak; rail_code_change on full-scale changes each way
+
+The reviewer could not decide three cases. Gate voltages with VDDH at 3.6 V and the rail near 0 V
+are judged by hv_gate_startup in both supply orders, with VREF and IBIAS present from the start, as
+the datasheet requires; a late reference was not run. RAILOK drives only an hv PMOS gate in the
+address buffer, so its rail swing meets no LV gate. The hold's comparator outputs do not float once
+their tails are cut, because a PMOS on ARMED pulls each to the rail.

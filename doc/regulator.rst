@@ -76,6 +76,32 @@ The own rows row_kept and rail_peak take a selected row through a 1 mA release a
 3.0 to 3.6 V and back in 100 ns each, with VREF raised so that the rail sits 45 mV above 2.50 V:
 the selected row's far end never falls below 90% of the rail, and the rail stays at or under 2.75 V.
 
+Supplies of the extra circuits
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - From VDDH
+     - From the rail (VHOLD or VWL)
+   * - VDDH detector
+     - divider and comparator, about 0.5 uA, always
+     - output stage, static CMOS
+   * - row hold
+     - nothing
+     - window comparators and timer while armed; leakage once disarmed, with every
+       comparator output pulled to the rail by a PMOS on ARMED
+   * - rail sink
+     - detector, mirror and the fixed 3 uA, always
+     - the sink device, off at rest
+   * - pass replica and minimum current
+     - 1.5 uA at no load, 23 uA at 1 mA
+     - nothing
+
+The idle row counts every current from the rail, the hold's among them while it draws. The VDDH
+figures of the power row and of the characterisation record count the rest.
+
 Operating points
 ----------------
 
