@@ -540,7 +540,7 @@ reviewer ran five small decks of kit devices and worked the rest by hand, and fo
      - a gap in the tests
      - None. A development copy of the hold_steps deck stepped the load by 50 uA in 1 ns each way
        while the sink carried the released current (0.2 ns steps, fast_cold and slow_hot, schematic
-       with the extracted slice): the rail moved 4 to 31 mV with one overshoot and settled within
+       with the extracted slice): the rail moved 8 to 31 mV over 150 ns with one overshoot and settled within
        about 20 ns, with no ringing. That deck is not kept in CI.
      - that run; rows row_kept and rail_peak through the release at every corner
    * - N3

@@ -293,8 +293,11 @@ fast corners with a 5% derate, and runs the bench and the reset test again on th
 `make linearity` runs all 32 trim codes on the transistors at the five corners beside the model's
 rail and writes doc/linearity.rst, and `make mismatch` trims 300 mismatch seeds at tt with the
 model, from a short transistor run of the regulator and comparator for each seed, and writes
-doc/mismatch.rst. After a whole sign-off, `make datasheet` writes the figures table of
-doc/datasheet.rst and its plot of the rise against corner. `bash .ci/run` builds everything, runs the
+doc/mismatch.rst. `make characterise` runs the timing, supply current and pin capacitance benches
+of benches/characterise.toml at the five corners and writes doc/characterisation.rst, whose tables
+the datasheet includes. After a whole sign-off, `make datasheet` writes the figures table of
+doc/datasheet.rst, the results table of this README and the plot of the rise against corner, and
+`python3 -m ridvane.runtimes build/signoff/ridvane` sums the time of its runs by bench. `bash .ci/run` builds everything, runs the
 tests and the whole sign-off of both configurations, and prints signoff/pending with its own wall
 and CPU time.
 
