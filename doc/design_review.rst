@@ -555,7 +555,10 @@ reviewer ran five small decks of kit devices and worked the rest by hand, and fo
        threshold mismatch of four pairs exponentially, and the loop bench has no mismatch run.
      - a gap in the tests, may cost phase margin
      - None. The loop bench was run once outside CI with 10 fixed mismatch seeds at no load, at
-       slow_cold and fast_hot (LOOP_MISMATCH_RESULT).
+       slow_cold and fast_hot, schematic, with the deck of commit 0338014. Over the 19 seeds that ran,
+       the phase margin was 71.9 to 82.9 degrees and the smallest \|1+L\| 0.859 to 0.937, each with
+       one unity crossing (sigma 1.2 degrees and 0.013 at fast_hot). The operating point of one seed
+       at slow_cold failed, so that seed gave no figure.
      - that run; rows phase_margin and loop_vm without mismatch at every corner
    * - N5
      - The plan gave no supply for the VDDH detector, the sink's detector and its fixed 3 uA, so
