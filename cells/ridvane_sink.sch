@@ -4,6 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {MEAN FOLLOWS A RISING TARGET} -1160 -600 0 0 0.3 0.3 {}
+T {FB side 1.5 times wider, so the output stays high until FB is about 16 mV under VREF} -1160 -560 0 0 0.2 0.2 {}
+T {about 0.2 uA from the rail} -1160 -40 0 0 0.2 0.2 {}
+T {65 kOhm each, keeps the pair's gate charge off FB and VREF} -1300 -330 0 0 0.2 0.2 {}
+T {REF follows the rail while the rail is below its target, after an upward code step or a load step} -660 -360 0 0 0.2 0.2 {}
 T {MEAN OF THE RAIL} -420 -140 0 0 0.3 0.3 {}
 T {about 1.1 MOhm, and with CL a mean over about 2.6 us} -180 -230 0 0 0.2 0.2 {}
 T {40 by 40 um MIM} -180 90 0 0 0.2 0.2 {}
@@ -65,7 +70,8 @@ N 680 180 680 300 {lab=VSS}
 N 820 180 820 300 {lab=VSS}
 N -320 -480 -200 -480 {lab=VWL}
 N -200 -480 260 -480 {lab=VWL}
-N -600 -480 -320 -480 {lab=VWL}
+N -600 -480 -460 -480 {lab=VWL}
+N -460 -480 -320 -480 {lab=VWL}
 N -600 -400 20 -400 {lab=VDDH}
 N 20 -400 180 -400 {lab=VDDH}
 N -200 -170 -200 -130 {lab=REF}
@@ -81,6 +87,36 @@ N -200 300 100 300 {lab=VSS}
 N 100 300 420 300 {lab=VSS}
 N 420 300 540 300 {lab=VSS}
 N 540 300 680 300 {lab=VSS}
+N -1000 -480 -980 -480 {lab=VWL}
+N -980 -480 -780 -480 {lab=VWL}
+N -780 -480 -600 -480 {lab=VWL}
+N -980 -430 -980 -480 {lab=VWL}
+N -780 -430 -780 -480 {lab=VWL}
+N -940 -400 -820 -400 {lab=CG}
+N -980 -370 -980 -340 {lab=CG}
+N -980 -340 -980 -230 {lab=CG}
+N -980 -340 -940 -340 {lab=CG}
+N -940 -340 -940 -400 {lab=CG}
+N -780 -370 -780 -300 {lab=FOLLOWB}
+N -780 -300 -780 -230 {lab=FOLLOWB}
+N -780 -300 -500 -300 {lab=FOLLOWB}
+N -980 -170 -980 -140 {lab=CT}
+N -980 -140 -880 -140 {lab=CT}
+N -880 -140 -780 -140 {lab=CT}
+N -780 -170 -780 -140 {lab=CT}
+N -920 -110 -940 -110 {lab=NBIAS}
+N -940 -110 -940 200 {lab=NBIAS}
+N -940 200 -600 200 {lab=NBIAS}
+N -880 -80 -880 300 {lab=VSS}
+N -880 300 -600 300 {lab=VSS}
+N -1200 -260 -1100 -260 {lab=FB}
+N -1100 -200 -1020 -200 {lab=FBR}
+N -740 -200 -700 -200 {lab=VREFR}
+N -700 -140 -700 0 {lab=VREF}
+N -1200 0 -700 0 {lab=VREF}
+N -460 -330 -460 -480 {lab=VWL}
+N -460 -270 -460 -130 {lab=REF}
+N -460 -130 -320 -130 {lab=REF}
 C {iopin.sym} -600 -400 0 1 {name=p1 lab=VDDH sim_pinnumber=1}
 C {iopin.sym} -600 -480 0 1 {name=p2 lab=VWL sim_pinnumber=2}
 C {iopin.sym} -600 300 0 1 {name=p3 lab=VSS sim_pinnumber=3}
@@ -108,3 +144,19 @@ C {lab_pin.sym} 420 -250 0 1 {name=l5 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 540 150 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 150 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 150 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {ipin.sym} -1200 -260 0 0 {name=p7 lab=FB sim_pinnumber=7}
+C {ipin.sym} -1200 0 0 0 {name=p8 lab=VREF sim_pinnumber=8}
+C {sg13g2_pr/rhigh.sym} -1100 -230 0 0 {name=RF w=0.5u l=23u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -700 -170 0 0 {name=RV w=0.5u l=23u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 -400 0 1 {name=MCD l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 -400 0 0 {name=MCO l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -200 0 0 {name=MCF l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -760 -200 0 1 {name=MCV l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -110 0 0 {name=MCT l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -480 -300 0 0 {name=MPF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 -400 0 0 {name=l10 sig_type=std_logic lab=VWL}
+C {lab_pin.sym} -780 -400 0 1 {name=l11 sig_type=std_logic lab=VWL}
+C {lab_pin.sym} -980 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -780 -200 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -880 -110 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -460 -300 0 1 {name=l15 sig_type=std_logic lab=VWL}

@@ -495,6 +495,16 @@ once the rail rises about 60 mV above its own 2.6 us mean, and is held off while
   at that moment and the loop sees it as a load release. The addressed row peaks at 2.556 to 2.567 V
   over the corners against 2.75 V.
 
+* The sink held the rail back after every upward trim code step, because its mean follows the rail
+  over about 2.6 us and a step up looks to it like a load release. After the step from 00000 to 11111
+  its gate sat fully on for about 1 us while the OTA drove the pass gate down against it, and the rail
+  passed its level once the sink let go (rail steps deck at tt with the sink's nodes saved, development
+  copy, schematic). The rail was still moving by 2.6 to 8.9 mV in the 100 ns before the next code
+  change of the rail_steps bench at every corner, and in the transient trim the comparator cleared
+  bit 3 on a rail held 17 mV high. The mean now follows the rail through a PMOS while a comparator sees
+  FB more than about 16 mV under VREF, that is while the rail is below its target, so only a rise
+  above the target turns the sink on (signoff sim rail_steps and hold_steps, tt, schematic).
+
 Power-up decks
 --------------
 

@@ -72,6 +72,11 @@ sinks 1 mA at 107 to 151 mV and 2 mA at 128 to 199 mV above the mean over the co
 is armed the sink is off and its mean follows the rail through a PMOS, so it does not act at power-up.
 It is linear, not switched, so that the OTA sees the error and takes the current back over.
 
+An upward trim code step, or the recovery from a load step, also lifts the rail above a lagging mean.
+A small comparator of FB against VREF, whose FB device is 1.5 times wider so that it flips only once
+FB is about 16 mV under VREF, therefore lets the mean follow the rail through a PMOS whenever the rail
+is below its target. It draws about 0.2 uA from the rail and reaches FB and VREF through 65 kOhm each.
+
 The own rows row_kept and rail_peak take a selected row through a 1 mA release and a VDDH step from
 3.0 to 3.6 V and back in 100 ns each, with VREF raised so that the rail sits 45 mV above 2.50 V:
 the selected row's far end never falls below 90% of the rail, and the rail stays at or under 2.75 V.
@@ -94,7 +99,7 @@ Supplies of the extra circuits
        comparator output pulled to the rail by a PMOS on ARMED
    * - rail sink
      - detector, mirror and the fixed 3 uA, always
-     - the sink device, off at rest
+     - the sink device, off at rest; the target comparator, about 0.2 uA
    * - pass replica and minimum current
      - 1.5 uA at no load, 23 uA at 1 mA
      - nothing
