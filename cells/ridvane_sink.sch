@@ -6,7 +6,7 @@ S {}
 E {}
 T {MEAN FOLLOWS A RISING TARGET} -1160 -600 0 0 0.3 0.3 {}
 T {FB side 1.5 times wider, so the output stays high until FB is about 16 mV under VREF} -1160 -560 0 0 0.2 0.2 {}
-T {about 0.2 uA from the rail} -1160 -40 0 0 0.2 0.2 {}
+T {about 0.2 uA from the rail through VHOLD, which counts with the rows} -1160 -40 0 0 0.2 0.2 {}
 T {65 kOhm each, keeps the pair's gate charge off FB and VREF} -1300 -330 0 0 0.2 0.2 {}
 T {REF follows the rail while the rail is below its target, after an upward code step or a load step} -660 -360 0 0 0.2 0.2 {}
 T {MEAN OF THE RAIL} -420 -140 0 0 0.3 0.3 {}
@@ -87,11 +87,10 @@ N -200 300 100 300 {lab=VSS}
 N 100 300 420 300 {lab=VSS}
 N 420 300 540 300 {lab=VSS}
 N 540 300 680 300 {lab=VSS}
-N -1000 -480 -980 -480 {lab=VWL}
-N -980 -480 -780 -480 {lab=VWL}
-N -780 -480 -600 -480 {lab=VWL}
-N -980 -430 -980 -480 {lab=VWL}
-N -780 -430 -780 -480 {lab=VWL}
+N -1200 -480 -980 -480 {lab=VHOLD}
+N -980 -480 -780 -480 {lab=VHOLD}
+N -980 -430 -980 -480 {lab=VHOLD}
+N -780 -430 -780 -480 {lab=VHOLD}
 N -940 -400 -820 -400 {lab=CG}
 N -980 -370 -980 -340 {lab=CG}
 N -980 -340 -980 -230 {lab=CG}
@@ -154,9 +153,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -200 0 0 {name=MCF l=1u w=3u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} -760 -200 0 1 {name=MCV l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 -110 0 0 {name=MCT l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -480 -300 0 0 {name=MPF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -980 -400 0 0 {name=l10 sig_type=std_logic lab=VWL}
-C {lab_pin.sym} -780 -400 0 1 {name=l11 sig_type=std_logic lab=VWL}
+C {lab_pin.sym} -980 -400 0 0 {name=l10 sig_type=std_logic lab=VHOLD}
+C {lab_pin.sym} -780 -400 0 1 {name=l11 sig_type=std_logic lab=VHOLD}
 C {lab_pin.sym} -980 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -780 -200 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -880 -110 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 -300 0 1 {name=l15 sig_type=std_logic lab=VWL}
+C {iopin.sym} -1200 -480 0 1 {name=p9 lab=VHOLD sim_pinnumber=9}

@@ -30,3 +30,6 @@ T {FB} -125 36 0 0 0.2 0.2 {}
 B 5 -152.5 -42.5 -147.5 -37.5 {name=VREF dir=in sim_pinnumber=8}
 L 4 -150 -40 -130 -40 {}
 T {VREF} -125 -44 0 0 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=VHOLD dir=inout sim_pinnumber=9}
+L 7 130 40 150 40 {}
+T {VHOLD} 125 36 0 1 0.2 0.2 {}

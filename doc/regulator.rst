@@ -75,7 +75,8 @@ It is linear, not switched, so that the OTA sees the error and takes the current
 An upward trim code step, or the recovery from a load step, also lifts the rail above a lagging mean.
 A small comparator of FB against VREF, whose FB device is 1.5 times wider so that it flips only once
 FB is about 16 mV under VREF, therefore lets the mean follow the rail through a PMOS whenever the rail
-is below its target. It draws about 0.2 uA from the rail and reaches FB and VREF through 65 kOhm each.
+is below its target. It draws about 0.2 uA from the rail through VHOLD, so that it counts with the
+rows, and reaches FB and VREF through 65 kOhm each.
 
 The own rows row_kept and rail_peak take a selected row through a 1 mA release and a VDDH step from
 3.0 to 3.6 V and back in 100 ns each, with VREF raised so that the rail sits 45 mV above 2.50 V:

@@ -10,7 +10,7 @@ xvddh VDDH VHOLD VSS NBIAS VREF VDDHOK ridvane_vddhdet
 xrailok VHOLD VSS NBIAS VREF FB VDDHOK RAILOK ARMED ridvane_railok
 
 * RAIL SINK
-xsink VDDH VWL VSS NBIAS ARMED RAILOK FB VREF ridvane_sink
+xsink VDDH VWL VSS NBIAS ARMED RAILOK FB VREF VHOLD ridvane_sink
 
 * TRIM SHIFTERS
 xtrim0 VDD VDDH VSS TRIM0 T0 T0B NBIAS ridvane_trimls
