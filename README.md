@@ -147,9 +147,10 @@ swapped in the engine fails trim_engine_bench, and a via left out of the slice's
 two circuit faults run their bench at the corner that catches them (fast_hot and slow_hot), as an
 own test of the fault check, because the row's check would run every corner of the bench.
 
-The benches of `make crossings`, startup_row among them, were run once more outside CI at four
-crossings of the specification's ranges, with the row hold in. Every row was met there, and
-doc/crossings.rst keeps the figures. That run found the gain margin at 9.46 dB at the crossing
+The benches of `make crossings`, startup_row among them, were run outside CI at four crossings of
+the specification's ranges on the netlists of commit 0a04f55, with the first row hold and before the
+repairs of the last review (the hold, the sink, the loop's zero and the DC paths). They were not run
+again since. Every row was met there, and doc/crossings.rst keeps the figures. That run found the gain margin at 9.46 dB at the crossing
 fast_slow_passives with 1 mA, taken by the row hold's input on FB; a series resistor on that input
 brought it to 11.3 dB (doc/design_notes.rst, Regulator).
 
