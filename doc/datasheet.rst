@@ -223,6 +223,22 @@ A pin's capacitance is the charge that an ideal source delivers to it over a 200
    :start-after: .. pins table begins
    :end-before: .. pins table ends
 
+Trim
+----
+
+The trim divider is monotonic by construction, because its tap tree carries no current. ``make
+linearity`` ran every code on the transistors at the five corners beside the model's rail
+(doc/linearity.rst, on the netlists of commit 47ce6ee, before the repairs of the last review): every
+step rose, from 12.6 to 19.9 mV. ``make mismatch`` trimmed 300 mismatch seeds at tt with the model,
+from a short transistor run of the regulator and comparator for each seed (doc/mismatch.rst, commit
+58346bc): the trimmed rail was 0.53 mV low on average with a sigma of 4.63 mV. Neither record was run
+again on the present circuits. The sign-off's own trim rows (rail_trim_27, rail_trim_full and their
+mismatch rows, trim_reach, trim_transient) were.
+
+.. image:: linearity.png
+
+.. image:: mismatch.png
+
 Trim engine
 -----------
 
