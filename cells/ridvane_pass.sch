@@ -17,6 +17,7 @@ T {1:1} 40 640 0 0 0.2 0.2 {}
 T {cascode, keeps MWC under 3.3 V} 660 470 0 0 0.2 0.2 {}
 T {0.25 uA from NBIAS} 780 560 0 0 0.2 0.2 {}
 T {1:160, keeps MP above about 15 uA} 470 660 0 0 0.2 0.2 {}
+T {trickle of a few nA, sets the cascode's source while MWC is off} 940 650 0 0 0.2 0.2 {}
 T {fast rise} -120 -880 0 0 0.2 0.2 {}
 T {1 MOhm, slow fall} -60 -730 0 0 0.2 0.2 {}
 N 220 -400 220 -330 {}
@@ -148,6 +149,8 @@ N 480 600 500 600 {}
 N 620 600 640 600 {}
 N 620 510 640 510 {}
 N 620 540 620 570 {}
+N 620 555 920 555 {}
+N 920 555 920 570 {}
 N 340 570 340 540 {}
 N 340 540 480 540 {}
 N 480 570 480 540 {}
@@ -344,3 +347,7 @@ C {lab_pin.sym} 1300 -830 0 1 {name=l165 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1320 -800 0 1 {name=l166 sig_type=std_logic lab=VDDH}
 C {sg13g2_pr/rhigh.sym} 1360 -770 1 0 {name=RD4B w=0.5u l=368u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1390 -770 0 1 {name=l167 sig_type=std_logic lab=T4B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MWT l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 600 0 0 {name=l168 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 920 630 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 600 0 1 {name=l170 sig_type=std_logic lab=VSS}

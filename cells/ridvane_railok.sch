@@ -19,6 +19,7 @@ T {A rising edge of VDDHOK through CK discharges CT and arms the hold. A second 
 T {20 by 20 um MIM, about 0.6 pF} 1040 210 0 0 0.2 0.2 {}
 T {8 by 8 um MIM, pulse of about 1 us} 1000 270 0 0 0.2 0.2 {}
 T {long, 0.16 uA} 1300 290 0 0 0.2 0.2 {}
+T {trickle of a few nA, sets CH while MMT and MPS are both off} 1140 -40 0 0 0.2 0.2 {}
 T {OUTPUT} 1380 -620 0 0 0.3 0.3 {}
 N -700 -520 1620 -520 {lab=VWL}
 N -180 -520 -180 -180 {lab=VWL}
@@ -143,6 +144,7 @@ N 940 -60 940 100 {lab=OUT}
 N 940 100 1080 100 {lab=OUT}
 N 780 -30 780 30 {lab=NN}
 N 1020 -120 1020 -90 {lab=CH}
+N 1020 -110 1120 -110 {lab=CH}
 N 1020 -30 1020 170 {lab=T}
 N 1020 40 1360 40 {lab=T}
 N 1120 40 1120 70 {lab=T}
@@ -229,3 +231,7 @@ C {lab_pin.sym} 1020 -60 0 1 {name=l26 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 1300 -100 0 1 {name=l27 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 1420 -100 0 1 {name=l28 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 1620 -100 0 1 {name=l29 sig_type=std_logic lab=VWL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -80 0 0 {name=MCT l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -80 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 1120 -50 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -80 0 1 {name=l32 sig_type=std_logic lab=VSS}
