@@ -53,7 +53,6 @@ xslice vdd vwl 0 a0t a0c a1t a1c a2 a3 hold wl0 wl1 wl2 wl3 ridvane_slice4
 * the outer two are held low at their near ends.
 xarray 0 wl0 wl1 wl2 wl3 0 0 ridvane_array
 
-.nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85
 
 .save v(vdd) v(vwl) v(a0c) v(a0t) v(wl0) v(wl1) v(wl2) v(wl3)
 + v(xarray.w1_16) v(xarray.w2_16) v(xarray.w3_16) v(xarray.w4_16)

@@ -1,8 +1,6 @@
 Ridvane supply current: EN low, row 5 selected, then rows 5 and 6 alternating at 20 MHz
 .include lib/macro.sp
 
-* KLU stops on a timestep too small at the first accesses once the row hold is in, as in the power bench.
-.options sparse
 .param tselect=1u talternate=2u taccess=25n
 
 * SUPPLIES

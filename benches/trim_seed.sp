@@ -30,9 +30,6 @@ xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vw
 xcmp vdd vddh 0 nbias vwl vtest cmpen cmpout ridvane_cmp
 xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
 
-.options noopiter gminfactor=3 sparse
-.nodeset v(vwl)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85
-
 * At tt the comparator's output swings rail to rail within 0.25 mV of VTEST, so the trip is swept in 0.5 mV steps and
 * interpolated. The window holds the trip with the rail at 10000 up to 25 mV off either way, and one
 * sweep costs a single operating point.
