@@ -18,6 +18,7 @@ T {cascode, keeps MWC under 3.3 V} 660 470 0 0 0.2 0.2 {}
 T {0.25 uA from NBIAS} 780 560 0 0 0.2 0.2 {}
 T {1:160, keeps MP above about 15 uA} 470 660 0 0 0.2 0.2 {}
 T {trickle of a few nA, sets the cascode's source while MWC is off} 940 650 0 0 0.2 0.2 {}
+T {off in regulation, holds the node between CC and MZ while GATE sits near VSS} 220 -30 0 0 0.2 0.2 {}
 T {fast rise} -120 -880 0 0 0.2 0.2 {}
 T {1 MOhm, slow fall} -60 -730 0 0 0.2 0.2 {}
 N 220 -400 220 -330 {}
@@ -123,6 +124,11 @@ N 1300 260 1560 260 {}
 N 1560 260 1820 260 {}
 N 1820 260 2080 260 {}
 N 120 -180 120 -160 {}
+N 60 -180 60 -40 {}
+N 60 -40 90 -40 {}
+N 150 -40 200 -40 {}
+N 200 -40 200 -180 {}
+N 120 -40 120 -20 {}
 N 20 420 40 420 {}
 N 20 600 40 600 {}
 N 20 450 20 570 {}
@@ -351,3 +357,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MWT l=150u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} 880 600 0 0 {name=l168 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 920 630 0 1 {name=l169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -60 1 0 {name=MZT l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -80 3 0 {name=l171 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 120 -20 0 1 {name=l172 sig_type=std_logic lab=VSS}

@@ -19,7 +19,8 @@ T {A rising edge of VDDHOK through CK discharges CT and arms the hold. A second 
 T {20 by 20 um MIM, about 0.6 pF} 1040 210 0 0 0.2 0.2 {}
 T {8 by 8 um MIM, pulse of about 1 us} 1000 270 0 0 0.2 0.2 {}
 T {long, 0.16 uA} 1300 290 0 0 0.2 0.2 {}
-T {trickle of a few nA, sets CH while MMT and MPS are both off} 1140 -40 0 0 0.2 0.2 {}
+T {trickles of a few nA, set DR and DF while their side of the pair is off} -460 -20 0 0 0.2 0.2 {}
+T {twice the trickle that MMT copies from MDT, sets CH while MPS is off} 1140 -40 0 0 0.2 0.2 {}
 T {OUTPUT} 1380 -620 0 0 0.3 0.3 {}
 N -700 -520 1620 -520 {lab=VWL}
 N -180 -520 -180 -180 {lab=VWL}
@@ -75,6 +76,7 @@ N -180 -120 -180 -30 {lab=DR}
 N -220 -150 -240 -150 {lab=DR}
 N -240 -150 -240 -90 {lab=DR}
 N -240 -90 -180 -90 {lab=DR}
+N -320 -90 -240 -90 {lab=DR}
 N -240 -150 -240 -240 {lab=DR}
 N -240 -240 960 -240 {lab=DR}
 N 960 -240 960 -150 {lab=DR}
@@ -95,6 +97,8 @@ N 220 -120 220 -30 {lab=DF}
 N 180 -150 160 -150 {lab=DF}
 N 160 -150 160 -90 {lab=DF}
 N 160 -90 220 -90 {lab=DF}
+N 100 -80 100 -90 {lab=DF}
+N 100 -90 160 -90 {lab=DF}
 N 160 -150 160 -290 {lab=DF}
 N 160 -290 360 -290 {lab=DF}
 N 360 -290 360 -150 {lab=DF}
@@ -231,7 +235,15 @@ C {lab_pin.sym} 1020 -60 0 1 {name=l26 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 1300 -100 0 1 {name=l27 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 1420 -100 0 1 {name=l28 sig_type=std_logic lab=VWL}
 C {lab_pin.sym} 1620 -100 0 1 {name=l29 sig_type=std_logic lab=VWL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -80 0 0 {name=MCT l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -80 0 0 {name=MCT l=150u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -80 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1120 -50 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -80 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -340 -60 0 0 {name=MDT l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -360 -60 0 0 {name=l33 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} -320 -30 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -320 -60 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 -50 0 0 {name=MFT l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -50 0 0 {name=l36 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 100 -20 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 -50 0 1 {name=l38 sig_type=std_logic lab=VSS}
