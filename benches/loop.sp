@@ -1,8 +1,6 @@
 Ridvane regulator loop gain, loop broken between the rail and the string
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../netlist/ridvane_rows.spice
 .include ../netlist/ridvane_ldo.spice
-.include lib/ridvane_array.sp
 
 .param iload=0
 
@@ -27,14 +25,10 @@ xbuf_t2 trim2 t2_in vdd 0 sg13g2_buf_4
 xbuf_t3 trim3 t3_in vdd 0 sg13g2_buf_4
 xbuf_t4 trim4 t4_in vdd 0 sg13g2_buf_4
 
-* IDLE ROWS, EN LOW
-xbuf_a0 a0 0 vdd 0 sg13g2_buf_4
-xbuf_a1 a1 0 vdd 0 sg13g2_buf_4
-xbuf_a2 a2 0 vdd 0 sg13g2_buf_4
-xbuf_a3 a3 0 vdd 0 sg13g2_buf_4
-xbuf_en en 0 vdd 0 sg13g2_buf_4
-xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane_rows
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
+* IDLE ROWS
+* The idle rows stand in as their rail load, the idle bench's 0.11 uA at fast_hot and 0.8 pF, as in the trim frame.
+iidle vwl 0 0.11u
+cidle vwl 0 0.8p
 
 * REGULATOR AND LOAD
 xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl str nbias railok vwl ridvane_ldo
@@ -46,10 +40,9 @@ lbreak vwl str 1e3
 cinject str inject 1e3
 vinject inject 0 dc 0 ac 1
 
-* The operating point fails at slow_cold with the rows present unless Newton starts near the regulated state.
-* With KLU, the solver of the other benches, it still fails at slow_cold and fast_cold, so this bench keeps Sparse.
+* With KLU the operating point of code 00000 at slow_cold fails both kinds of gmin stepping and source stepping at no
+* load and 10 uA, and the transient fallback ends with the pass gate at VSS. Sparse finds it by gmin stepping.
 .options sparse
-.nodeset v(vwl)=2.5 v(str)=2.5 v(xldo.fb)=1.2 v(nbias)=0.85
 
 * Each code costs one operating point, the one of its AC analysis, which keepopinfo keeps as a plot of its own
 * for the DC figures.

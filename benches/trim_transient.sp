@@ -1,8 +1,6 @@
 Ridvane trim transient: the trim engine's RTL trims the regulator with VREF 5% low, and the store keeps its code
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../netlist/ridvane_ldo.spice
-.include ../netlist/ridvane_rows.spice
-.include lib/ridvane_array.sp
 
 * SUPPLIES, REFERENCE AND BIAS
 vvdd vdd 0 {vdd}
@@ -55,25 +53,15 @@ xbuf_t3 trim3 t3_in vdd 0 sg13g2_buf_4
 xbuf_t4 trim4 t4_in vdd 0 sg13g2_buf_4
 xbuf_cmpen cmpen cmpen_in vdd 0 sg13g2_buf_4
 
-* ROWS IDLE
-xbuf_a0 a0 0 vdd 0 sg13g2_buf_4
-xbuf_a1 a1 0 vdd 0 sg13g2_buf_4
-xbuf_a2 a2 0 vdd 0 sg13g2_buf_4
-xbuf_a3 a3 0 vdd 0 sg13g2_buf_4
-xbuf_en en 0 vdd 0 sg13g2_buf_4
+* IDLE ROWS
+* The idle rows stand in as their rail load, the idle bench's 0.11 uA at fast_hot and 0.8 pF, as in the trim frame.
+iidle vwl 0 0.11u
+cidle vwl 0 0.8p
 
-* REGULATOR, ROWS AND COMPARATOR
+* REGULATOR AND COMPARATOR
 xldo vdd vddh 0 trim0 trim1 trim2 trim3 trim4 vref ibias vwl vwl nbias railok vwl ridvane_ldo
-xrows vdd vwl 0 a0 a1 a2 a3 en railok wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ridvane_rows
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 xcmp vdd vddh 0 nbias vwl vtest cmpen cmpout ridvane_cmp
 xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
-
-* The operating point needs gmin stepping and Sparse, as in the trim frame, because KLU lost it at slow_cold. Every
-* node has a 1 TOhm shunt, as in the row benches, because without it the transient stopped on 'timestep too small'
-* at VREF while the rail overshot after a code change.
-.options noopiter gminfactor=3 rshunt=1e12
-.options sparse
 
 * The engine starts at the first clock with START high (250 ns) and ends 192 clocks later. The store loads the code
 * as DONE rises, and the rail is averaged from 3.5 to 4.0 us after that. libvvp runs once in a process, so the deck
