@@ -66,13 +66,15 @@ xcmpload cmpout_load cmpout vdd 0 sg13g2_inv_1
 * The engine starts at the first clock with START high (250 ns) and ends 192 clocks later. The store loads the code
 * as DONE rises, and the rail is averaged from 3.5 to 4.0 us after that. libvvp runs once in a process, so the deck
 * has a single analysis, and its operating point is the transient's own. XSPICE cuts trtol to 1 for the whole
-* circuit, and xtrtol keeps the default of the other benches.
+* circuit, and xtrtol keeps the default of the other benches. The step is held to 10 ns, because Icarus cannot go
+* back in time: at fast_hot and fast_cold a 20 ns step that ngspice rejected after the engine's clock edge at 9.85 us
+* stopped the run ('time reversal').
 .control
 set num_threads=1
 set xtrtol=7
 save v(vwl) v(vdd) v(start) v(done) v(cmpout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 50n 23.6u
+tran 50n 23.6u 0 10n
 if length(time) > 1 and time[length(time)-1] > 23.59e-6
 else
   echo "trim_transient: the transient did not reach 23.6 us"
