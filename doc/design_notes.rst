@@ -611,3 +611,139 @@ schematic with the extracted slice, and copies of each deck that take the operat
   the other four corners 3.9 minutes in hand runs of the decks that signoff wrote), against 37 in the
   last clean-clone run. Every run took its eight operating points by gmin stepping, and none fell
   back to the transient operating point on KLU.
+
+Operating points of the row hold and the pass cell
+--------------------------------------------------
+
+The row hold, the rail sink and the new parts of the pass cell were searched in the same way, with a 100
+GOhm shunt against none at slow_cold (development decks of ridvane_ldo with its trim buffers, schematic).
+We took three states: regulated at VDDH 3.0 V with the hold disarmed, the rail pushed 0.8 V above its level
+by 2 mA, and VDDH at 2.3 V with the rail in dropout. Armed, the hold's own PMOS on ARMED was tied off in a
+copy of the cell, because an operating point may otherwise settle on the disarmed state, which is always
+consistent. Four nodes were set by leakage alone:
+
+* the source of MWK, the cascode above the minimum-current pull-down in ridvane_pass (net15), 1.93 V without
+  a shunt and 1.75 V with one while regulating, so every deck met it;
+* the timer's charge node between MMT and MPS in ridvane_railok, armed with the rail above the window (1.03 V
+  against 3.31 V);
+* the diode nodes DR and DF of the window pair, each while its side of the pair is off (DR moved 0.39 V);
+* the node between the Miller capacitor and MZ in dropout, where the pass gate sits at VSS and MZ is off (0.26 V
+  against 0).
+
+Each got a DC path of the kind that the trim shifter has, a 0.3 um by 150 um hv NMOS on NBIAS:
+
+* MWT from net15 to VSS. Its few nA reach the pass gate through MWK, and the OTA supplies them.
+* MDT and MFT on DR and DF. They add about 1% to the current that each diode carries inside the window.
+* MCT, twice as wide, on the charge node. MMT copies MDT's trickle when the VREF side of the pair is off, and a
+  sink of the same size left the node between two equal currents (2.5 mV without a shunt and 3.25 V with one).
+  Inside the window MMT carries about 0.3 uA, so the timer runs about 1% slower.
+* MZT from the Miller node to the pass gate. The regulated pass gate sits well above NBIAS, so MZT is off and
+  the tracking zero does not move. It conducts only while the gate is near VSS.
+
+With these the regulated state moved by at most 0.6 mV under the shunt. Armed above the window, DR still
+moved 0.11 V and the charge node 45 mV, because MR then runs just under threshold and the whole state shifted
+(the rail by 5 mV). The inner node of the hold's NAND moved 60 mV in dropout and is left, like the NAND4 stacks.
+Disarmed, the trickles draw from the rail through MU1, MU2, MPS and MPH, and idle_rail_current rose from 0.110
+to 0.131 uA at fast_hot (signoff sim idle at the five corners, schematic with the extracted slice).
+
+Regulator decks without the rows
+--------------------------------
+
+The trim frame (trim, trim_offset and linearity), the loop deck and the transient trim now simulate ridvane_ldo
+and the comparator without the idle rows, as the regulator figures already did. The rows stand in as a 0.11 uA
+source and 0.8 pF on the rail, the rows' current at fast_hot in the idle bench and their capacitance. Each
+operating point of the trim frame took about a third of the time without them.
+
+The same figures were run on the last commit with the rows (the decks as they were, with their node sets,
+shunt and Sparse) and on the new decks with the new cells, so each difference holds both changes (signoff sim
+at tt, slow_cold and fast_hot, schematic). The largest change of each figure over the three corners stands
+against its smallest margin in the new runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Largest change
+     - Margin
+   * - rail_trim_27
+     - at most 20 mV
+     - +0.16 mV
+     - 18.4 mV
+   * - rail_trim_full
+     - at most 45 mV
+     - +0.25 mV
+     - 41.0 mV
+   * - trim_reach_up
+     - at least 200 mV
+     - +0.26 mV
+     - 60.1 mV
+   * - trim_reach_down
+     - at least 200 mV
+     - -0.22 mV
+     - 24.1 mV
+   * - railok_regulated
+     - at least 0.9
+     - under 1e-5
+     - 0.1
+   * - phase_margin
+     - at least 50 deg
+     - -0.08 deg
+     - 24.2 deg
+   * - gain_margin
+     - at least 10 dB
+     - -0.003 dB
+     - 25.3 dB
+   * - loop_vm
+     - at least 0.7
+     - -0.0003
+     - 0.18
+   * - trim_offset
+     - at most 20 mV
+     - +0.17 mV
+     - 14.4 mV
+   * - trim_transient
+     - at most 20 mV
+     - -0.17 mV
+     - 4.1 mV
+
+Every change is under a tenth of its margin. Most of the trim's shift comes from the new cells, because the
+rows alone moved rail_trim_27 at tt by 0.0007 mV.
+
+* The loop deck loses its operating point under KLU without the rows as it did with them. At slow_cold the
+  point of code 00000 at no load and at 10 uA fails both kinds of gmin stepping and source stepping, and the
+  transient fallback ends with the pass gate at VSS and the rail at VDDH. The deck keeps Sparse, which finds it
+  by gmin stepping, and drops its node sets.
+* The transient trim without its shunt and Sparse stopped at fast_hot and fast_cold with 'time reversal in
+  Icarus Shim VPI'. A 20 ns step that ngspice rejected just after the engine's clock edge at 9.85 us took it
+  behind the time that the engine had reached. Sparse and slower bridge edges both failed the same way at 27 C.
+  The step is now held to 10 ns.
+* The CPU time of the benches that CI runs, before (the last commit with the rows) and after, both measured
+  on this machine while other runs shared it (signoff sim with -j 2):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench and runs
+       - Before (CPU min)
+       - After (CPU min)
+     * - trim, 35
+       - about 31 (53 s a run at three corners)
+       - 6.4
+     * - loop, 20
+       - about 10.9 (392 s at three corners)
+       - 1.7
+     * - trim_transient, 5
+       - 4.9
+       - 1.6
+     * - trim_offset, 5
+       - 4.3
+       - 1.1
+
+* Every run above and the slice, trim seed, hold and idle runs at the five corners found its operating points by
+  ngspice's dynamic gmin stepping, with no fallback to source stepping or to the transient.
+
+The transient trim lands on 10111 at every corner (11.2 to 15.9 mV), as it did on the last commit with the rows
+(11.3 to 16.1 mV), while the settled search of trim_offset keeps 11000. After the step from 10000 to 11000 the
+rail rises past its settled level and is still 12 to 18 mV above it when the bit is decided 3.2 us later
+(2.519 V at 9.5 us against about 2.502 V at tt), so the comparator clears bit 3. The cause is not found yet.

@@ -57,7 +57,7 @@ regulated, and must not act in normal operation.
   level to about 120 mV over it (VREF and FB each reach the pair through 65 kOhm). Once FB has sat in
   the window for about 2 us the timer node flips, the state latches through a PMOS on ARMED, the
   comparators' tails are cut by a series switch, and RAILOK rises. Disarmed, the hold draws only
-  leakage.
+  leakage and the few nA of its trickles (about 20 nA at fast_hot).
 * The VDD-absent detector in the address buffer keeps holding the rows while VDD is absent, in either
   supply order.
 
@@ -84,7 +84,11 @@ Every node has a DC path, so each deck finds its operating point without a shunt
 * each trim shifter sinks 3 to 5 nA from its off clamp node through a long hv NMOS on NBIAS;
 * the comparator clamps its mirror gates while CMPEN is low, and a 4 nA trickle from NBIAS holds its
   tail and pair;
-* the address bit pulls its stacked nodes to VDD and VSS while EN is low.
+* the address bit pulls its stacked nodes to VDD and VSS while EN is low;
+* in the pass cell, a trickle from NBIAS holds the source of the minimum-current cascode, and a long NMOS on
+  NBIAS joins the Miller node to the pass gate, off in regulation, for dropout;
+* in the row hold, trickles from NBIAS hold both diode nodes of the window pair and the timer's charge node,
+  which would otherwise float with their side of the pair off.
 
 The inner nodes of each NAND4 with its inputs low, and the idle stack of the address bit with EN
 high, are ordinary static CMOS stacks and are left to leakage.
