@@ -746,4 +746,11 @@ rows alone moved rail_trim_27 at tt by 0.0007 mV.
 The transient trim lands on 10111 at every corner (11.2 to 15.9 mV), as it did on the last commit with the rows
 (11.3 to 16.1 mV), while the settled search of trim_offset keeps 11000. After the step from 10000 to 11000 the
 rail rises past its settled level and is still 12 to 18 mV above it when the bit is decided 3.2 us later
-(2.519 V at 9.5 us against about 2.502 V at tt), so the comparator clears bit 3. The cause is not found yet.
+(2.519 V at 9.5 us against about 2.502 V at tt), so the comparator clears bit 3. The rail sink causes it. Its
+mean follows the rail over about 2.6 us, so an upward code step looks to it like a load release. In the rail
+steps deck at tt with the sink's nodes saved (development copy, schematic), the sink's gate sat at 1.90 V, fully
+on, from 0.6 to 1.6 us after the step from 00000 to 11111, while its mean rose from 2.27 to only 2.41 V, and it
+sat at 0.7 to 0.85 V for 1.2 us after the step from 00000 to 10000, while the rail crept from 2.415 to 2.49 V.
+The OTA meanwhile drives the pass gate down against the sink, and the rail passes its level as the sink lets go.
+The rail steps bench fails at every corner for the same reason, on the last commit with the rows as well, since
+the rail is still moving by 2.6 to 8.9 mV in the 100 ns before the next code change. No change was made here.
