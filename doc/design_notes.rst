@@ -751,6 +751,7 @@ mean follows the rail over about 2.6 us, so an upward code step looks to it like
 steps deck at tt with the sink's nodes saved (development copy, schematic), the sink's gate sat at 1.90 V, fully
 on, from 0.6 to 1.6 us after the step from 00000 to 11111, while its mean rose from 2.27 to only 2.41 V, and it
 sat at 0.7 to 0.85 V for 1.2 us after the step from 00000 to 10000, while the rail crept from 2.415 to 2.49 V.
-The OTA meanwhile drives the pass gate down against the sink, and the rail passes its level as the sink lets go.
+Meanwhile the OTA drives the pass gate down against the sink (2.05 V in that deck), which is the likely source
+of the overshoot once the sink lets go.
 The rail steps bench fails at every corner for the same reason, on the last commit with the rows as well, since
 the rail is still moving by 2.6 to 8.9 mV in the 100 ns before the next code change. No change was made here.
