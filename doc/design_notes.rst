@@ -636,7 +636,8 @@ Each got a DC path of the kind that the trim shifter has, a 0.3 um by 150 um hv 
 * MDT and MFT on DR and DF. They add about 1% to the current that each diode carries inside the window.
 * MCT, twice as wide, on the charge node. MMT copies MDT's trickle when the VREF side of the pair is off, and a
   sink of the same size left the node between two equal currents (2.5 mV without a shunt and 3.25 V with one).
-  Inside the window MMT carries about 0.3 uA, so the timer runs about 1% slower.
+  Inside the window MMT carries about 0.3 uA, so the timer runs about 1% slower. hold_release went from 3.13
+  to 3.16 us at tt and from 3.50 to 3.54 us at slow_hot (signoff sim hold, FB 8 mV over VREF, schematic).
 * MZT from the Miller node to the pass gate. The regulated pass gate sits well above NBIAS, so MZT is off and
   the tracking zero does not move. It conducts only while the gate is near VSS.
 
