@@ -765,4 +765,7 @@ sat at 0.7 to 0.85 V for 1.2 us after the step from 00000 to 10000, while the ra
 Meanwhile the OTA drives the pass gate down against the sink (2.05 V in that deck), which is the likely source
 of the overshoot once the sink lets go.
 The rail steps bench fails at every corner for the same reason, on the last commit with the rows as well, since
-the rail is still moving by 2.6 to 8.9 mV in the 100 ns before the next code change. No change was made here.
+the rail is still moving by 2.6 to 8.9 mV in the 100 ns before the next code change. No change was made to the
+decks for it. The sink's target comparator (Row hold and rail sink) mends both: the transient trim now lands on
+11000 at every corner (0.17 to 5.7 mV, signoff sim trim_transient at the five corners, schematic), and rail_steps
+completes at every corner.
