@@ -1,8 +1,6 @@
 Ridvane power: rows 5 and 6 alternating at 20 MHz, comparator disabled
 .include lib/macro.sp
 
-* KLU stops on a timestep too small at the first accesses once the row hold is in, and Sparse does not.
-.options sparse
 .param tstart=1u taccess=25n
 
 * SUPPLIES
@@ -26,11 +24,13 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 
 .save v(vdd) v(vddh) v(vwl) v(xarray.w5_16) v(xarray.w6_16) i(vvdd) i(vvddh)
 
+* The print step bounds the time step. At 10 ns a step that ends on an address edge leaves no point after it
+* that converges, and the run stops with 'timestep too small', so the accesses are printed every 5 ns as in the walk.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 1.85u
+tran 5n 1.85u
 meas tran vdd_a avg i(vvdd) from=1.35u to=1.85u
 meas tran vddh_a avg i(vvddh) from=1.35u to=1.85u
 meas tran vdd_v avg v(vdd) from=1.35u to=1.85u
