@@ -1,6 +1,6 @@
-Ridvane walk: address 0 to 15 at 200 ns a step with EN high, then EN low
+Ridvane walk: address 0 to 15 at 100 ns a step with EN high, then EN low
 .include lib/macro.sp
-.param tstart=1u tstep=200n
+.param tstart=1u tstep=100n
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -29,7 +29,7 @@ ven en_in 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd} {tstart+16*tstep} {vdd} {tsta
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 4.4u
+tran 5n 2.7u
 wrdata walk.dat v(vwl) v(xarray.w0_16) v(xarray.w1_16) v(xarray.w2_16) v(xarray.w3_16) v(xarray.w4_16) v(xarray.w5_16) v(xarray.w6_16) v(xarray.w7_16) v(xarray.w8_16) v(xarray.w9_16) v(xarray.w10_16) v(xarray.w11_16) v(xarray.w12_16) v(xarray.w13_16) v(xarray.w14_16) v(xarray.w15_16)
 .endc
 
