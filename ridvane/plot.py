@@ -96,15 +96,14 @@ def loop(folder, output, label):
 
 
 def powerup(folder, output, label, row):
-    columns = read_wrdata(Path(folder) / "startup.dat")
-    time = column(columns, "time") * 1e6
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2))
-    for axis, suffix, supplies, title in ((axes[0], "ovr", ("vdd_ov", "vddh_hf"), "VDD 1 us after VDDH"),
-                                          (axes[1], "lfr", ("vdd_lf", "vddh_lf"), "VDD first")):
-        axis.plot(time, column(columns, f"v({supplies[1]})"), label="VDDH", color="grey", linewidth=0.8)
-        axis.plot(time, column(columns, f"v({supplies[0]})"), label="VDD", color="tab:green", linewidth=0.8)
-        axis.plot(time, column(columns, f"v(vwl_{suffix})"), label="VWL", color="black", linewidth=0.8)
-        axis.plot(time, column(columns, f"v(wl{row}_{suffix})"), label=f"row {row} far end", color="tab:red", linewidth=0.8)
+    for axis, order, title in ((axes[0], "ovr", "VDD 1 us after VDDH"), (axes[1], "lfr", "VDD first")):
+        columns = read_wrdata(Path(folder) / f"startup_{order}.dat")
+        time = column(columns, "time") * 1e6
+        axis.plot(time, column(columns, "v(vddh)"), label="VDDH", color="grey", linewidth=0.8)
+        axis.plot(time, column(columns, "v(vdd)"), label="VDD", color="tab:green", linewidth=0.8)
+        axis.plot(time, column(columns, "v(vwl)"), label="VWL", color="black", linewidth=0.8)
+        axis.plot(time, column(columns, f"v(wl{row})"), label=f"row {row} far end", color="tab:red", linewidth=0.8)
         axis.axhline(2.75, color="grey", linewidth=0.6, linestyle="--")
         axis.set_ylabel(f"{title} (V)", fontsize=8)
     axes[0].legend(fontsize=7, loc="upper left")

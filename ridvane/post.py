@@ -190,40 +190,44 @@ def hold_steps(columns, row, start, until, band=0.005, high=0.9):
 
 # START-UP
 
-def startup_settle(columns, suffix, band=0.02, low=0.1):
+def startup_settle(columns, order, band=0.02, low=0.1):
     """Settle time from the later supply at 90% until the rail is within band of its end value and every row low.
 
     A supply that is up from the start of the record is ready at its start."""
     time = column(columns, "time")
-    rail = column(columns, f"v(vwl_{suffix})")
-    supplies = [column(columns, f"v(vdd_{suffix})"), column(columns, f"v(vddh_{suffix})")]
+    rail = column(columns, "v(vwl)")
+    supplies = [column(columns, "v(vdd)"), column(columns, "v(vddh)")]
     ready = max(time[0] if supply[0] >= 0.9 * supply[-1] else crossing(time, supply, 0.9 * supply[-1], 1)
                 for supply in supplies)
     final = rail[-1]
     settled = settled_at(time, rail, final, band, ready)
     for row in range(ROWS):
-        wave = column(columns, f"v(wl{row}_{suffix})")
+        wave = column(columns, f"v(wl{row})")
         high = wave > low * np.maximum(rail, final)
         if high[-1]:
-            raise MeasureError(f"row {row} of supply order {suffix} is still high at the end")
+            raise MeasureError(f"row {row} of supply order {order} is still high at the end")
         late = np.nonzero(high & (time >= ready))[0]
         if len(late):
             settled = max(settled, time[late[-1] + 1] - ready)
     return settled
 
 
-def powerup_peak(columns, suffix, row, high=0.9, low=0.1):
+def powerup_peak(columns, order, row, high=0.9, low=0.1):
     """Highest level of any wordline through power-up with `row` addressed, which must end selected and alone."""
-    final = column(columns, f"v(vwl_{suffix})")[-1]
+    final = column(columns, "v(vwl)")[-1]
     peak = -np.inf
     for other in range(ROWS):
-        wave = column(columns, f"v(wl{other}_{suffix})")
+        wave = column(columns, f"v(wl{other})")
         if other == row and wave[-1] < high * final:
-            raise MeasureError(f"row {row} of supply order {suffix} is not selected at the end")
+            raise MeasureError(f"row {row} of supply order {order} is not selected at the end")
         if other != row and wave[-1] > low * final:
-            raise MeasureError(f"row {other} of supply order {suffix} is still high at the end")
+            raise MeasureError(f"row {other} of supply order {order} is still high at the end")
         peak = max(peak, float(np.max(wave)))
     return peak
+
+
+STARTUP_ORDERS = ("hf", "lf")
+POWERUP_ORDERS = ("ovr", "lfr")
 
 
 # LOOP
@@ -499,9 +503,8 @@ def run(args, folder, vdd):
         sag, lowest = access_figures(columns, args.start, args.step, args.count)
         figures |= {"sag_mv": sag * 1e3, "row_level_pct": lowest}
     elif args.bench == "startup":
-        columns = read_wrdata(folder / "startup.dat")
-        orders = {suffix: startup_settle(columns, suffix) for suffix in ("hf", "lf")}
-        figures["settle_us"] = max(orders.values()) * 1e6
+        settle = [startup_settle(read_wrdata(folder / f"startup_{order}.dat"), order) for order in STARTUP_ORDERS]
+        figures["settle_us"] = max(settle) * 1e6
     elif args.bench == "hold_steps":
         if args.row is None or args.start is None or args.until is None:
             raise MeasureError("hold_steps needs --row, --start and --until")
@@ -511,8 +514,8 @@ def run(args, folder, vdd):
     elif args.bench == "startup_row":
         if args.row is None:
             raise MeasureError("startup_row needs --row")
-        columns = read_wrdata(folder / "startup.dat")
-        figures["wl_peak_v"] = max(powerup_peak(columns, suffix, args.row) for suffix in ("ovr", "lfr"))
+        figures["wl_peak_v"] = max(powerup_peak(read_wrdata(folder / f"startup_{order}.dat"), order, args.row)
+                                   for order in POWERUP_ORDERS)
     return figures
 
 

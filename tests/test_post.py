@@ -123,78 +123,105 @@ def test_edge_text():
         post.parse_edges("7-8@1e-6")
 
 
-def startup_record(late_row=None):
+def startup_record(rail_delay=12e-6, late_row=None):
+    """One supply order: both supplies at 90% at 9 us, the rail at 2.48 V 16 ns before rail_delay."""
     time = np.arange(0, 40e-6, 10e-9)
     ramp = np.clip(time / 10e-6, 0, 1)
-    columns = {"time": time}
-    for suffix, rail_delay in (("hf", 12e-6), ("lf", 14e-6)):
-        columns[f"v(vdd_{suffix})"] = 1.2 * ramp
-        columns[f"v(vddh_{suffix})"] = 3.3 * ramp
-        columns[f"v(vwl_{suffix})"] = 2.5 * np.clip((time - rail_delay + 2e-6) / 2e-6, 0, 1)
-        for row in range(16):
-            columns[f"v(wl{row}_{suffix})"] = np.zeros_like(time)
+    columns = {"time": time, "v(vdd)": 1.2 * ramp, "v(vddh)": 3.3 * ramp,
+               "v(vwl)": 2.5 * np.clip((time - rail_delay + 2e-6) / 2e-6, 0, 1)}
+    for row in range(16):
+        columns[f"v(wl{row})"] = np.zeros_like(time)
     if late_row is not None:
-        columns[f"v(wl{late_row}_lf)"] = np.where((time > 20e-6) & (time < 21e-6), 2.5, 0.0)
+        columns[f"v(wl{late_row})"] = np.where((time > 20e-6) & (time < 21e-6), 2.5, 0.0)
     return columns
 
 
 def test_startup_settle_known_answer():
-    # supplies at 90% at 9 us; rails reach 2.48 V at 11.984 and 13.984 us
-    assert post.startup_settle(startup_record(), "hf") == pytest.approx(2.984e-6, abs=0.02e-6)
-    assert post.startup_settle(startup_record(), "lf") == pytest.approx(4.984e-6, abs=0.02e-6)
+    assert post.startup_settle(startup_record(12e-6), "hf") == pytest.approx(2.984e-6, abs=0.02e-6)
+    assert post.startup_settle(startup_record(14e-6), "lf") == pytest.approx(4.984e-6, abs=0.02e-6)
 
 
 def test_startup_supply_up_from_the_start():
-    columns = startup_record()
-    columns["v(vdd_lf)"] = np.full_like(columns["time"], 1.2)
-    columns["v(vddh_lf)"] = 3.3 * np.clip((columns["time"] - 2e-6) / 10e-6, 0, 1)
+    columns = startup_record(14e-6)
+    columns["v(vdd)"] = np.full_like(columns["time"], 1.2)
+    columns["v(vddh)"] = 3.3 * np.clip((columns["time"] - 2e-6) / 10e-6, 0, 1)
     # VDDH at 90% at 11 us, rail at 2.48 V at 13.984 us
     assert post.startup_settle(columns, "lf") == pytest.approx(2.984e-6, abs=0.02e-6)
 
 
 def test_startup_late_wordline_counts():
-    assert post.startup_settle(startup_record(late_row=3), "lf") == pytest.approx(12e-6, abs=0.02e-6)
+    assert post.startup_settle(startup_record(14e-6, late_row=3), "lf") == pytest.approx(12e-6, abs=0.02e-6)
 
 
-def powerup_record(peaks, ends=None):
+def test_startup_row_high_at_the_end_fails():
+    columns = startup_record()
+    columns["v(wl7)"][-5:] = 2.5
+    with pytest.raises(MeasureError):
+        post.startup_settle(columns, "hf")
+
+
+def write_record(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
+
+
+def test_startup_takes_the_later_order_in_both_orders(tmp_path, capsys):
+    for delays, expected in (((12e-6, 14e-6), 4.984), ((14e-6, 12e-6), 4.984)):
+        for order, delay in zip(post.STARTUP_ORDERS, delays):
+            write_record(tmp_path / f"startup_{order}.dat", startup_record(delay))
+        assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+        assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(expected, abs=0.02)
+
+
+def test_startup_missing_order_fails(tmp_path, capsys):
+    write_record(tmp_path / "startup_hf.dat", startup_record())
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "startup_lf.dat" in capsys.readouterr().err
+
+
+def powerup_record(peak, ends=None):
     time = np.arange(0, 30e-6, 10e-9)
-    columns = {"time": time}
-    ends = ends or {}
-    for suffix, peak in peaks.items():
-        columns[f"v(vwl_{suffix})"] = np.full_like(time, 2.5)
-        for row in range(16):
-            columns[f"v(wl{row}_{suffix})"] = np.zeros_like(time)
-        overshoot = np.where((time > 10e-6) & (time < 11e-6), peak, 2.5)
-        columns[f"v(wl5_{suffix})"] = np.where(time > 5e-6, overshoot, 0.0)
-        for row, level in ends.get(suffix, {}).items():
-            columns[f"v(wl{row}_{suffix})"][-10:] = level
+    columns = {"time": time, "v(vwl)": np.full_like(time, 2.5)}
+    for row in range(16):
+        columns[f"v(wl{row})"] = np.zeros_like(time)
+    overshoot = np.where((time > 10e-6) & (time < 11e-6), peak, 2.5)
+    columns["v(wl5)"] = np.where(time > 5e-6, overshoot, 0.0)
+    for row, level in (ends or {}).items():
+        columns[f"v(wl{row})"][-10:] = level
     return columns
 
 
 def test_powerup_peak_known_answer():
-    assert post.powerup_peak(powerup_record({"hfr": 2.6}), "hfr", 5) == pytest.approx(2.6)
+    assert post.powerup_peak(powerup_record(2.6), "ovr", 5) == pytest.approx(2.6)
 
 
-def test_powerup_peak_worst_order_both_ways():
-    for peaks in ({"hfr": 2.6, "lfr": 2.9}, {"hfr": 2.9, "lfr": 2.6}):
-        columns = powerup_record(peaks)
-        worst = max(post.powerup_peak(columns, suffix, 5) for suffix in ("hfr", "lfr"))
-        assert worst == pytest.approx(2.9)
+def test_powerup_peak_worst_order_both_ways(tmp_path, capsys):
+    for peaks in ((2.6, 2.9), (2.9, 2.6)):
+        for order, peak in zip(post.POWERUP_ORDERS, peaks):
+            write_record(tmp_path / f"startup_{order}.dat", powerup_record(peak))
+        assert post.main(["startup_row", "--row", "5", "--dir", str(tmp_path)]) == 0
+        assert capsys.readouterr().out.strip() == "wl_peak_v = 2.9"
 
 
 def test_powerup_row_never_selected_fails():
     with pytest.raises(MeasureError):
-        post.powerup_peak(powerup_record({"hfr": 2.6}, ends={"hfr": {5: 0.0}}), "hfr", 5)
+        post.powerup_peak(powerup_record(2.6, ends={5: 0.0}), "ovr", 5)
 
 
 def test_powerup_other_row_left_high_fails():
     with pytest.raises(MeasureError):
-        post.powerup_peak(powerup_record({"hfr": 2.6}, ends={"hfr": {4: 2.5}}), "hfr", 5)
+        post.powerup_peak(powerup_record(2.6, ends={4: 2.5}), "ovr", 5)
 
 
 def test_powerup_wrong_row_fails():
     with pytest.raises(MeasureError):
-        post.powerup_peak(powerup_record({"hfr": 2.6}), "hfr", 6)
+        post.powerup_peak(powerup_record(2.6), "ovr", 6)
+
+
+def test_powerup_garbled_record_fails(tmp_path, capsys):
+    write_record(tmp_path / "startup_ovr.dat", powerup_record(2.6))
+    (tmp_path / "startup_lfr.dat").write_text("time v(vwl)\n0 2.5\nnot numbers\n")
+    assert post.main(["startup_row", "--row", "5", "--dir", str(tmp_path)]) == 1
 
 
 def hold_steps_record(first=0.15, second=0.17, dips=(), late=False):

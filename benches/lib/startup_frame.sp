@@ -1,4 +1,4 @@
-* Ridvane in its power-up bench: logic drivers, reference, bias, test pad, wordline array and the two supply orders
+* Ridvane in its power-up bench: logic drivers, reference, bias, test pad, wordline array and supplies
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../netlist/ridvane.spice
 .include ridvane_array.sp
@@ -35,11 +35,8 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 r
 * The detector flips as VDD passes 0.8 V, where the default tolerances stop on a timestep too small.
 .options trtol=1
 
-* SUPPLY ORDERS
-* VDDH ramps from 1 to 11 us in both orders, so their power-up events fall together and the run is short. In the
-* VDD-first order VDD leads by 1 us and passes the VDD-absent detector's 0.8 V while VDDH is still under 2.5 V, so the
-* overshoot meets the row hold alone.
-vvdd_hf vdd_hf 0 pwl(0 0 11u 0 21u {vdd})
-vvddh_hf vddh_hf 0 pwl(0 0 1u 0 11u {vddh})
-vvdd_lf vdd_lf 0 pwl(0 0 10u {vdd})
-vvddh_lf vddh_lf 0 pwl(0 0 1u 0 11u {vddh})
+* SUPPLIES
+* VDDH ramps from 1 to 11 us in every order, and vdd_start sets where the 10 us ramp of VDD begins, so that a deck
+* runs one order after the other by alterparam.
+vvdd vdd 0 pulse(0 {vdd} {vdd_start} 10u 10u 1 2)
+vvddh vddh 0 pwl(0 0 1u 0 11u {vddh})
