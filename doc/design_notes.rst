@@ -511,6 +511,52 @@ Power-up decks
   device models take 85% of the run (ngspice rusage: 130 of 154 s in loading, 10,593 equations, 28% of
   the time points rejected), so the cost follows the time points.
 
+Bench cost
+----------
+
+The power-up decks, the walk and the power bench were cut in CPU time without a change to what their
+rows judge. Each power-up deck now holds one macro and runs its two supply orders one after the other,
+by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
+
+* The power bench stopped at tt with 'timestep too small; trouble with node vref' at 1.55 us (1.8 us
+  in the last clean-clone sign-off), on the address edge of the 19th access (signoff sim power, tt,
+  Sparse, 10 ns print step). A copy of the deck with every node saved showed VREF within 0.2 mV of
+  1.2 V up to the last accepted point, which ends on the edge's breakpoint after a step of 2.4 ns; the
+  sink's gate and the pass device's gate moved fastest there, as the rail recovered from the previous
+  access. ngspice names the first node of its list that fails the convergence test, and VREF is the
+  first node after those that ideal sources fix, so once the step has collapsed to 1e-20 s every
+  free node fails and VREF is named whatever the cause. The same copy with output from 1.45 us, where
+  ngspice's default maximum step falls to 3 ns, ran through. The print step bounds the time step, and
+  a long step that ends on an address edge leaves no point after it that converges. The bench now
+  prints every 5 ns, as the walk does, and runs on KLU: 0.585 mW in 202 s of CPU time (Sparse 236 s,
+  same figure and time points). No change was made to the circuit.
+* With the two orders apart, the default trtol stopped the VDD-1-us-after-VDDH order at tt at
+  9.85 us with the same message, as VDDH passed the row hold's detector. trtol 3 (1,148 time points
+  against 1,594 at tt) stopped the VDDH-first order at fast_cold at 10.3 us and the VDD-first order
+  with EN high at slow_cold. trtol 2 completes every order at the five corners and moves the settle
+  time by 0.1 ns at tt, so the frame uses it.
+* The startup deck ends the VDDH-first order at 22.5 us and the VDD-first order at 16 us, and the
+  startup_row deck ends both at 16 us. At slow_hot and slow_cold the rail's last movement of 2 mV
+  and the last wordline movement fall at 14.8 us at the latest in the 16 us orders and at 18.9 us in
+  the VDDH-first order, where VDD reaches 90% at 20 us. The quiet tail costs about 20 time points a
+  microsecond, so these cuts save a few percent. Most time points fall where VDDH brings the rail
+  up (9 to 11 us) and where the hold releases (12 to 14 us).
+* In the VDDH-first order the trim shifters' off clamp node (net2 of ridvane_trimls) rises to 6.3 to
+  7.9 V as VDD comes up and the shifter is first written, about 16 us into the record (7.08 V at
+  16.3 us at tt, every trim bit, signoff sim startup). It rises while net3 is pulled to ground, which
+  reaches net2 through the channel of the bleed device XMSK (0.3 by 150 um, gate on NBIAS), and
+  nothing else holds net2 once its switch and its clamp are both off. It then decays through XMSK in
+  about 3 us. hv_gate_startup reads it as the gate-drain voltage of XMNA and fails at every corner,
+  in the old paired deck as well (6.32 to 7.85 V). It is a fault of the cell and is open.
+* The walk steps every 100 ns instead of 200 ns. The rows reach their level within a few ns of each
+  step, and the rail's droop on one charge is back within 20 mV in under 42 ns at every corner
+  (recovery row), so each step is still judged on its rows and on the rail. The walk's cost is in
+  its 17 address edges, about 130 time points in the first 5 ns of each, so it fell from 155 s a run
+  to 118 s at tt rather than by half.
+* The wordline deck spends 145 of its 180 time points an edge within 5 ns of the edge, and 20 in the
+  rest of the 300 ns spacing (signoff sim wordline, tt, 67.7 s). Closer edges would save about 5%
+  and were not made.
+
 Characterisation
 ----------------
 
