@@ -546,8 +546,9 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   16.3 us at tt, every trim bit, signoff sim startup). It rises while net3 is pulled to ground, which
   reaches net2 through the channel of the bleed device XMSK (0.3 by 150 um, gate on NBIAS), and
   nothing else holds net2 once its switch and its clamp are both off. It then decays through XMSK in
-  about 3 us. hv_gate_startup reads it as the gate-drain voltage of XMNA and fails at every corner,
-  in the old paired deck as well (6.32 to 7.85 V). It is a fault of the cell and is open.
+  about 3 us. A copy of the tt deck without XMSK gives 3.07 V in that order (ridvane_railok's MPI1).
+  hv_gate_startup reads net2 against the gate of XMNA and fails at every corner, in the old paired
+  deck as well (6.32 to 7.85 V). It is a fault of the cell and is open.
 * The walk steps every 100 ns instead of 200 ns. The rows reach their level within a few ns of each
   step, and the rail's droop on one charge is back within 20 mV in under 42 ns at every corner
   (recovery row), so each step is still judged on its rows and on the rail. The walk's cost is in
