@@ -547,13 +547,16 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   reaches net2 through the channel of the bleed device XMSK (0.3 by 150 um, gate on NBIAS), and
   nothing else holds net2 once its switch and its clamp are both off. It then decays through XMSK in
   about 3 us. A copy of the tt deck without XMSK gives 3.07 V in that order (ridvane_railok's MPI1).
-  hv_gate_startup reads net2 against the gate of XMNA and fails at every corner, in the old paired
-  deck as well (6.32 to 7.85 V). It is a fault of the cell and is open.
+  hv_gate_startup reads net2 against the gate of XMNA and fails at every corner, with the old paired
+  deck on the same cells as well (6.32 to 7.85 V). It is a fault of the cell and is open.
 * The walk steps every 100 ns instead of 200 ns. The rows reach their level within a few ns of each
-  step, and the rail's droop on one charge is back within 20 mV in under 42 ns at every corner
-  (recovery row), so each step is still judged on its rows and on the rail. The walk's cost is in
-  its 17 address edges, about 130 time points in the first 5 ns of each, so it fell from 155 s a run
-  to 118 s at tt rather than by half.
+  step, and the rail's droop on one charge is back within 20 mV in at most 42 ns (recovery row,
+  slow_hot, last recorded sign-off), so each step is still judged on its rows and on the rail. The access cycle, a walk
+  over rows 4 to 11 with the same checks, passes at 30 to 50 ns over the corners (Characterisation),
+  so 100 ns keeps a margin of two. The rail's largest excursion in the walk is 45.3 mV at fast_hot
+  against 60 mV (signoff sim walk, five corners). The walk's cost is in its 17 address edges, about
+  130 time points in the first 5 ns of each, so a run fell from 155 s to 118 s on average over the
+  corners rather than by half.
 * The wordline deck spends 145 of its 180 time points an edge within 5 ns of the edge, and 20 in the
   rest of the 300 ns spacing (signoff sim wordline, tt, 67.7 s). Closer edges would save about 5%
   and were not made.
