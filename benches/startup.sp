@@ -20,6 +20,8 @@ wrdata startup_hf.dat v(vdd) v(vddh) v(vwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v
 .include ../build/bench/hv_startup.inc
 
 * VDD FIRST
+* VDD passes the VDD-absent detector's 0.8 V while VDDH is still under 2.5 V, so the overshoot meets the row
+* hold alone.
 .control
 alterparam vdd_start=0
 reset
