@@ -555,8 +555,9 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   over rows 4 to 11 with the same checks, passes at 30 to 50 ns over the corners (Characterisation),
   so 100 ns keeps a margin of two. The rail's largest excursion in the walk is 45.3 mV at fast_hot
   against 60 mV (signoff sim walk, five corners). The walk's cost is in its 17 address edges, about
-  130 time points in the first 5 ns of each, so a run fell from 155 s to 118 s on average over the
-  corners rather than by half.
+  130 time points in the first 5 ns of each, so a run at tt fell only from 126 s to 116 s (signoff sim
+  walk, tt, the 200 ns and the 100 ns deck on the same machine), and the five corners take 9.8 CPU
+  minutes.
 * The wordline deck spends 145 of its 180 time points an edge within 5 ns of the edge, and 20 in the
   rest of the 300 ns spacing (signoff sim wordline, tt, 67.7 s). Closer edges would save about 5%
   and were not made.
