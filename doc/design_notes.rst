@@ -533,8 +533,10 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
 * With the two orders apart, the default trtol stopped the VDD-1-us-after-VDDH order at tt at
   9.85 us with the same message, as VDDH passed the row hold's detector. trtol 3 (1,148 time points
   against 1,594 at tt) stopped the VDDH-first order at fast_cold at 10.3 us and the VDD-first order
-  with EN high at slow_cold. trtol 2 completes every order at the five corners and moves the settle
-  time by 0.1 ns at tt, so the frame uses it.
+  with EN high at slow_cold. trtol 2 (1,296 time points) completed every order at the five corners,
+  14.5 CPU minutes for both decks, but stopped the VDD-1-us-after-VDDH order at the crossing
+  slow_cold_apart at 7.8 us (signoff sim benches/crossings.toml startup_row), where trtol 1 completes.
+  The frame keeps trtol 1.
 * The startup deck ends the VDDH-first order at 22.5 us and the VDD-first order at 16 us, and the
   startup_row deck ends both at 16 us. At slow_hot and slow_cold the rail's last movement of 2 mV
   and the last wordline movement fall at 14.8 us at the latest in the 16 us orders and at 18.9 us in
@@ -558,6 +560,9 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   130 time points in the first 5 ns of each, so a run at tt fell only from 126 s to 116 s (signoff sim
   walk, tt, the 200 ns and the 100 ns deck on the same machine), and the five corners take 9.8 CPU
   minutes.
+* A 10 ns print step in the walk saved nothing (fast_cold 127 s against 125 s at 5 ns). With reltol
+  1e-3 in the deck the walk took 67 s at tt against 116 s, with no error and hv_gate_walk 8.5 mV
+  lower. Every deck runs at the reltol of 1e-4 that signoff/ridvane.toml sets, so neither was made.
 * The wordline deck spends 145 of its 180 time points an edge within 5 ns of the edge, and 20 in the
   rest of the 300 ns spacing (signoff sim wordline, tt, 67.7 s). Closer edges would save about 5%
   and were not made.

@@ -32,8 +32,9 @@ xdut vdd vddh 0 a0 a1 a2 a3 en trim0 trim1 trim2 trim3 trim4 vref ibias cmpen vt
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 ridvane_array
 .ends startup_bench
 
-* The default trtol and trtol 3 stop on a timestep too small in some orders and corners, where a detector flips.
-.options trtol=2
+* A detector's flip stops the run on a timestep too small with the default trtol at tt, with trtol 3 at fast_cold and
+* with trtol 2 at the crossing slow_cold_apart.
+.options trtol=1
 
 * SUPPLIES
 * VDDH ramps from 1 to 11 us in every order, and vdd_start sets where the 10 us ramp of VDD begins, so that a deck
