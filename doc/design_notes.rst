@@ -553,9 +553,9 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   deck on the same cells as well (6.32 to 7.85 V). It is a fault of the cell and is open.
 * The walk steps every 100 ns instead of 200 ns. The rows reach their level within a few ns of each
   step, and the rail's droop on one charge is back within 20 mV in at most 42 ns (recovery row,
-  slow_hot, last recorded sign-off), so each step is still judged on its rows and on the rail. The access cycle, a walk
-  over rows 4 to 11 with the same checks, passes at 30 to 50 ns over the corners (Characterisation),
-  so 100 ns keeps a margin of two. The rail's largest excursion in the walk is 45.3 mV at fast_hot
+  slow_hot, last recorded sign-off), so each step is still judged on its rows and on the rail. The
+  access cycle, a walk over rows 4 to 11 with the same checks, passes at 30 to 50 ns over the corners
+  (Characterisation), so 100 ns keeps a margin of two. The rail's largest excursion in the walk is 45.3 mV at fast_hot
   against 60 mV (signoff sim walk, five corners). The walk's cost is in its 17 address edges, about
   130 time points in the first 5 ns of each, so a run at tt fell only from 126 s to 116 s (signoff sim
   walk, tt, the 200 ns and the 100 ns deck on the same machine), and the five corners take 9.8 CPU
