@@ -537,7 +537,8 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   14.5 CPU minutes for both decks, but stopped the VDD-1-us-after-VDDH order at the crossing
   slow_cold_apart at 7.8 us (signoff sim benches/crossings.toml startup_row), where trtol 1 completes.
   The frame keeps trtol 1, with which both decks complete at the five corners and at the four
-  crossings, in 17.7 CPU minutes at the five corners against 29.2 for the paired decks.
+  crossings. At tt the two decks took 215 s against 338 s for the paired decks (signoff sim, same
+  machine), and 17.7 CPU minutes at the five corners against 29.2 in the last clean-clone sign-off.
 * The startup deck ends the VDDH-first order at 22.5 us and the VDD-first order at 16 us, and the
   startup_row deck ends both at 16 us. At slow_hot and slow_cold the rail's last movement of 2 mV
   and the last wordline movement fall at 14.8 us at the latest in the 16 us orders and at 18.9 us in
