@@ -1,4 +1,4 @@
-Ridvane rail steps: 1 mA load release, then VDDH 3.0 to 3.6 V and back, row 5 selected, rail 45 mV high
+Ridvane rail steps: 1 mA load release, VDDH 3.0 to 3.6 V and back, then 1 mA pulses of 0.5 and 0.3 us, row 5 selected, rail 45 mV high
 .include lib/macro.sp
 .param ten=100n trelease=300n tup=1.2u tdown=2.2u
 
@@ -22,6 +22,9 @@ ven en_in 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 * RAIL LOAD
 iload vwl 0 pwl(0 1m {trelease} 1m {trelease+10n} 0)
 
+* A release while the rail still recovers from a load step, when the sink's mean is following the rail up
+ipulse vwl 0 pwl(0 0 3.2u 0 3.21u 1m 3.7u 1m 3.71u 0 4.5u 0 4.51u 1m 4.8u 1m 4.81u 0)
+
 .save v(vwl) v(xarray.w5_16)
 
 .control
@@ -37,7 +40,7 @@ let vref_high = 1.2*2.545/v(vwl)
 alter vref dc=$&vref_high
 destroy all
 
-tran 10n 3.0u
+tran 10n 5.6u
 wrdata hold_steps.dat v(vwl) v(xarray.w5_16)
 .endc
 .end

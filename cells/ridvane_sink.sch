@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {MEAN FOLLOWS A RISING TARGET} -1160 -600 0 0 0.3 0.3 {}
-T {FB side 1.5 times wider, so the output stays high until FB is about 16 mV under VREF} -1160 -560 0 0 0.2 0.2 {}
+T {FB side 1.5 times wider, so the output stays high until FB is about 16 mV under VREF; 12 um2 each against offset} -1160 -560 0 0 0.2 0.2 {}
 T {about 0.2 uA from the rail through VHOLD, which counts with the rows} -1160 -40 0 0 0.2 0.2 {}
 T {65 kOhm each, keeps the pair's gate charge off FB and VREF} -1300 -330 0 0 0.2 0.2 {}
 T {REF follows the rail while the rail is below its target, after an upward code step or a load step} -660 -360 0 0 0.2 0.2 {}
@@ -149,8 +149,8 @@ C {sg13g2_pr/rhigh.sym} -1100 -230 0 0 {name=RF w=0.5u l=23u model=rhigh body=VS
 C {sg13g2_pr/rhigh.sym} -700 -170 0 0 {name=RV w=0.5u l=23u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} -960 -400 0 1 {name=MCD l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -800 -400 0 0 {name=MCO l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -200 0 0 {name=MCF l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -760 -200 0 1 {name=MCV l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -200 0 0 {name=MCF l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -760 -200 0 1 {name=MCV l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 -110 0 0 {name=MCT l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -480 -300 0 0 {name=MPF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -400 0 0 {name=l10 sig_type=std_logic lab=VHOLD}
