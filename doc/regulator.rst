@@ -75,12 +75,14 @@ It is linear, not switched, so that the OTA sees the error and takes the current
 An upward trim code step, or the recovery from a load step, also lifts the rail above a lagging mean.
 A small comparator of FB against VREF, whose FB device is 1.5 times wider so that it flips only once
 FB is about 16 mV under VREF, therefore lets the mean follow the rail through a PMOS whenever the rail
-is below its target. It draws about 0.2 uA from the rail through VHOLD, so that it counts with the
+is below its target. Its pair is 12 um2 a side, so that its offset stays well inside those 16 mV. It draws about 0.2 uA from the rail through VHOLD, so that it counts with the
 rows, and reaches FB and VREF through 65 kOhm each.
 
 The own rows row_kept and rail_peak take a selected row through a 1 mA release and a VDDH step from
 3.0 to 3.6 V and back in 100 ns each, with VREF raised so that the rail sits 45 mV above 2.50 V:
 the selected row's far end never falls below 90% of the rail, and the rail stays at or under 2.75 V.
+The same bench then draws 1 mA for 0.5 us and for 0.3 us, so that each release comes while the rail
+still recovers and the mean may still follow it.
 
 Supplies of the extra circuits
 ------------------------------
