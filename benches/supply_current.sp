@@ -28,7 +28,9 @@ ven en_in 0 pwl(0 0 {tselect} 0 {tselect+100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 2.36u
+* The print step bounds the time step. At 10 ns a step that ends on an address edge can leave no point after it
+* that converges, as in the power bench, so the accesses are printed every 5 ns.
+tran 5n 2.36u
 wrdata supply_current.dat v(vwl) v(vddh) v(ibias) v(xarray.w5_16) v(xarray.w6_16) i(vvdd) i(vvddh)
 .endc
 .end

@@ -8,7 +8,7 @@ T {long and weak} 530 -380 0 0 0.2 0.2 {}
 T {standing current for clamp} 300 -380 0 0 0.2 0.2 {}
 T {clamp, one threshold} 460 -120 0 0 0.2 0.2 {}
 T {wins at VDD 1.08 V} 460 0 0 0 0.2 0.2 {}
-T {sink on the off clamp node, 4 nA against 0.24 nA of switch leakage at fast_hot} 690 -170 0 0 0.2 0.2 {}
+T {sink on each clamp node to VSS, 4 nA against 0.24 nA of switch leakage at fast_hot; a sink across the two nodes floated them before VDD} 690 -170 0 0 0.2 0.2 {}
 N 680 -320 880 -250 {}
 N 640 -250 840 -320 {}
 N 20 -360 20 -290 {}
@@ -99,14 +99,18 @@ N -240 -360 20 -360 {}
 N 20 -360 40 -360 {}
 N -240 60 20 60 {}
 N 20 60 640 60 {}
-N 760 60 880 60 {}
-N 640 -90 730 -90 {}
-N 790 -90 880 -90 {}
-N 760 -90 760 60 {}
-N 760 -150 760 -130 {}
 N 640 -110 640 -90 {}
 N 880 -110 880 -90 {}
-N 640 60 760 60 {}
+N 640 -90 720 -90 {}
+N 720 -90 720 -70 {}
+N 800 -90 880 -90 {}
+N 800 -90 800 -70 {}
+N 760 -150 760 -40 {}
+N 720 -10 720 60 {}
+N 800 -10 800 60 {}
+N 640 60 720 60 {}
+N 720 60 800 60 {}
+N 800 60 880 60 {}
 C {iopin.sym} -240 -360 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -240 -440 0 1 {name=p2 lab=VDDH sim_pinnumber=2}
 C {iopin.sym} -240 60 0 1 {name=p3 lab=VSS sim_pinnumber=3}
@@ -124,4 +128,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 860 -320 0 0 {name=MPB l=4u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -320 0 0 {name=MKA l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -320 0 1 {name=MKB l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {ipin.sym} 760 -150 1 0 {name=p7 lab=NBIAS sim_pinnumber=7}
-C {sg13g2_pr/sg13_hv_nmos.sym} 760 -110 1 0 {name=MSK l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -40 0 1 {name=MSA l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 -40 0 0 {name=MSB l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -40 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -40 0 1 {name=l21 sig_type=std_logic lab=VSS}

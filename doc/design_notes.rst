@@ -562,7 +562,12 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   nothing else holds net2 once its switch and its clamp are both off. It then decays through XMSK in
   about 3 us. A copy of the tt deck without XMSK gives 3.07 V in that order (ridvane_railok's MPI1).
   hv_gate_startup reads net2 against the gate of XMNA and fails at every corner, with the old paired
-  deck on the same cells as well (6.32 to 7.85 V). It is a fault of the cell and is open.
+  deck on the same cells as well (6.32 to 7.85 V). The bleed device joined the two clamp nodes, so
+  with VDD absent both floated together, and the charge of its long channel reached the off node as
+  the other was pulled down. Each clamp node now has its own bleed device of the same size to VSS,
+  whose source and gate stay still while VDD comes up. The worst gate voltage of the power-up is then
+  3.07 V at tt and 3.20 V at fast_hot (signoff sim startup, both orders), and trim_write still writes
+  every shifter within 41 ns at slow_cold and fast_cold.
 * The walk steps every 100 ns instead of 200 ns. The rows reach their level within a few ns of each
   step, and the rail's droop on one charge is back within 20 mV in at most 42 ns (recovery row,
   slow_hot, last recorded sign-off), so each step is still judged on its rows and on the rail. The
@@ -623,10 +628,11 @@ the extracted slice), so only leakage defined them:
 
 Each now has a DC path:
 
-* The trim shifter has a 0.3 um by 150 um hv NMOS between its two clamp nodes with its gate on
-  NBIAS. It sinks 3.0 to 5.0 nA from whichever clamp node is off (slow_cold to fast_hot), against
+* The trim shifter had a 0.3 um by 150 um hv NMOS between its two clamp nodes with its gate on
+  NBIAS. It sank 3.0 to 5.0 nA from whichever clamp node was off (slow_cold to fast_hot), against
   0.24 nA of switch leakage at fast_hot, and draws nothing while IBIAS is off. The shifter takes
-  NBIAS as a seventh port.
+  NBIAS as a seventh port. That device was later split into one from each clamp node to VSS
+  (Bench cost, the VDDH-first power-up).
 * The comparator clamps both VSS mirror gates to VSS and the VDD mirror gate to VDD while CMPEN is
   low, and a 0.3 um by 150 um trickle from NBIAS in its tail holds the input pair and the VDDH loads
   at about 4 nA. The VDD current 0.2 us after CMPEN falls was 311 to 583 nA over the five corners and

@@ -115,7 +115,7 @@ Operating points
 
 Every node has a DC path, so each deck finds its operating point without a shunt:
 
-* each trim shifter sinks 3 to 5 nA from its off clamp node through a long hv NMOS on NBIAS;
+* each clamp node of each trim shifter sinks 3 to 5 nA to VSS through a long hv NMOS on NBIAS;
 * the comparator clamps its mirror gates while CMPEN is low, and a 4 nA trickle from NBIAS holds its
   tail and pair;
 * the address bit pulls its stacked nodes to VDD and VSS while EN is low;

@@ -338,7 +338,7 @@ def record_text(summary, values, failures):
                 "level before the walk (bench access_cycle). The eight rows hold the edge 7 to 8, on which every "
                 "address bit moves. Steps of " + ", ".join(step.rstrip("n") for step in CYCLE_STEPS) + " ns were "
                 "searched by bisection, at most three walks a corner, on the assumption that a walk which passes "
-                "at one step also passes at every longer one. The walk bench itself passes at 200 ns. "
+                "at one step also passes at every longer one. The walk bench itself steps every 100 ns. "
                 + lowest_sentence(summary), 100),
             "",
             "The comparator bench finds VTEST's trip point in a DC sweep with CMPEN high, then steps VTEST 5 mV",

@@ -146,7 +146,8 @@ def test_record_names_the_commit_and_the_deepest_sag(tmp_path):
     values, failures = characterisation.corner_values(summary, tmp_path)
     text = characterisation.record_text(summary, values, failures)
     assert "was not recorded" in text
-    assert "lowest in step 1 or earlier of the" in text and "highest in the last" in text
+    words = " ".join(text.split())
+    assert "lowest in step 1 or earlier of the" in words and "highest in the last" in words
     summary["source"] = {"commit": "abc1234", "changed": True}
     text = characterisation.record_text(summary, values, failures)
     assert "commit abc1234, with changes that were not committed" in text

@@ -128,6 +128,12 @@ condition.
 | rise_by_model (own row): the model's rise, worst of 240 edges | at most 6 ns | 3.36 ns | slow_hot | model | met |
 <!-- end of the results table -->
 
+The walk steps through the 16 rows at 100 ns a step after a 1 us lead with EN low, then lowers EN.
+Each step is judged on every row 98 ns after it starts, and over the whole step on third-row pulses
+and on the rail, which must stay within 60 mV of its level before the walk. The power-up benches run
+their two supply orders one after the other on one macro, so each prints its largest hv gate voltage
+for each order.
+
 The trim_offset searches land on 11000 with VREF 1.14 V and on 01000 with VREF 1.26 V at every
 corner, at 27 C and VDDH 3.3 V. The trim_write row runs at VDDH 3.0 V and 3.6 V at each corner, so
 slow_cold with VDDH 3.6 V is ss, -40 C, VDD 1.08 V and VDDH 3.6 V. The trim_transient row runs the
@@ -276,7 +282,7 @@ Run the walk of the whole macro at the typical corner and print its figures:
     make walk
 
 It builds the netlists and the slice's layout (about 10 s) and then runs one ngspice job that prints
-nothing for about 3 minutes on one core of this machine.
+nothing for about 2 minutes on one core of this machine.
 
 `make bench BENCH=wordline CORNER=slow_hot` runs any bench of signoff/ridvane.toml at any of its
 corners (several corners separated by commas). The names are checked before signoff is called,
