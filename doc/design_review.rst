@@ -583,3 +583,53 @@ are judged by hv_gate_startup in both supply orders, with VREF and IBIAS present
 the datasheet requires; a late reference was not run. RAILOK drives only an hv PMOS gate in the
 address buffer, so its rail swing meets no LV gate. The hold's comparator outputs do not float once
 their tails are cut, because a PMOS on ARMED pulls each to the rail.
+
+Review of the rail sink's target comparator
+-------------------------------------------
+
+The first transient runs of the merged regulator showed that the rail sink held the rail back after
+every upward trim code step (design notes, Row hold and rail sink). The plan was changed so that the
+sink's mean follows the rail while FB is under VREF, and the changed plan was given, with the
+specification alone, to one more reviewer who had no part in it. The reviewer ran kit devices for
+the comparator and a behavioural loop and sink around them, and found M1 to M3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A 1 mA load for 0.3 to 0.75 us, then its release. While the rail recovers the mean follows it,
+       and the 0.2 uA comparator frees the mean 42 to 64 ns after the rail passes its threshold, so a
+       release inside that window carries the mean up with the rail. The reviewer's behavioural model
+       peaked at 2.76 to 2.80 V.
+     - breaks rail_peak in a case its bench did not run
+     - None in the circuit. A series resistor of 40 kOhm that limits how fast the mean follows was
+       tried and taken out, because the rail then had not settled 1.6 us after a full-scale code step
+       (signoff sim rail_steps at tt and slow_hot). The hold_steps bench now draws 1 mA for 0.5 us and
+       for 0.3 us after its VDDH steps, and the releases set the rail's peak at tt (2.719 against
+       2.689 V before).
+     - rows row_kept and rail_peak (2.706 to 2.730 V at the five corners, signoff sim hold_steps,
+       schematic with the extracted slice)
+   * - M2
+     - The comparator trips 15 to 23 mV under VREF with a sigma of 5.4 mV for the reviewer's sizes,
+       and the OTA's offset adds to it, so on a tail part the mean could follow the rail always and
+       blind the sink.
+     - costs margin, breaks rail_peak on tail parts
+     - The comparator's pair is four times the area (12 um2 a side). A run of hold_steps with 10
+       mismatch seeds at fast_cold and at fast_hot, outside CI, on commit 50ee259, gave a peak of
+       2.712 to 2.732 V and 2.712 to 2.749 V (sigma 8 and 12 mV). The margin left at fast_hot is
+       1 mV, so a longer mismatch run may exceed 2.75 V; rail_peak has no mismatch row.
+     - that run
+   * - M3
+     - While it conducts, the sink closes a second loop of 11 to 48 mS on the rail, and its gate pole
+       may leave it 14 to 21 degrees by hand.
+     - a gap in the tests
+     - None. The development run of N2 stepped the load by 50 uA in 1 ns while the sink carried the
+       released current and saw one overshoot and no ringing. No small-signal run of that loop was
+       made.
+     - the run of N2
