@@ -356,6 +356,10 @@ Known limits
 * Supply ramps faster than 10 us were not simulated. The rail's overshoot grows with the ramp rate.
 * The row hold's detector arms on VDDH rising through about 2.7 V. A VDDH that dips below that and
   comes back holds the rows for about 3 us, as at power-up.
+* The rail's peak through a load release has little margin with mismatch. The own row rail_peak
+  (at most 2.75 V, rail trimmed 45 mV high) is met at every corner without mismatch, but a run with
+  10 mismatch seeds at fast_hot, outside CI, peaked at 2.749 V on a 1 mA pulse of 0.3 or 0.5 us
+  (design review, M2). A longer mismatch run may exceed 2.75 V.
 * The macro's area beyond the column is not known, because the regulator and its companions are not
   drawn.
 * The flow times both corners of the engine on one typical RC extraction.
