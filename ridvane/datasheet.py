@@ -126,8 +126,11 @@ def table(rows, values):
 
 
 def worst_where(row, figures):
-    """The worst figure of a row with a limit, and where it was taken."""
-    value = worst(row, [number for _, number, _, _ in figures])
+    """The worst figure of a row with a limit, and where it was taken, or every run where all agree."""
+    numbers = [number for _, number, _, _ in figures]
+    value = worst(row, numbers)
+    if len(numbers) > 1 and min(numbers) == max(numbers):
+        return value, f"all {len(numbers)} runs"
     return value, next(where for where, number, _, _ in figures if number == value)
 
 
@@ -151,7 +154,7 @@ def readme_table(rows, values):
             where, status = "tt", "recorded"
             if value is None:
                 raise MeasureError(f"row {name} has no limit and no figure at tt")
-        label = name + (" (stretch)" if row.get("stretch") else "")
+        label = name + (" (stretch)" if row.get("stretch") and ("min" in row or "max" in row) else "")
         lines.append(f"| {label} | {limit_text(row)} | {value:.4g} {unit} | {where} | {sources(values[name])} "
                      f"| {status} |")
     return lines

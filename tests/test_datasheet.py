@@ -143,3 +143,16 @@ def test_readme_markers_replace_only_the_table():
 def test_readme_without_its_markers_fails(text):
     with pytest.raises(MeasureError):
         datasheet.replace_between(text, ["new"])
+
+
+def test_readme_where_is_every_run_when_all_agree():
+    figures = [("tt", 0.0, "count", "schematic"), ("slow_hot", 0.0, "count", "schematic")]
+    assert datasheet.readme_table([{"name": "function", "max": 0, "unit": "count"}], {"function": figures}) == \
+        ["| function | at most 0 | 0 count | all 2 runs | schematic | met |"]
+
+
+def test_readme_stretch_label_only_with_a_limit():
+    figures = [("tt", 2.0, "dB", "schematic")]
+    rows = [{"name": "psrr", "unit": "dB", "stretch": True}, {"name": "rise", "max": 4, "unit": "dB", "stretch": True}]
+    lines = datasheet.readme_table(rows, {"psrr": figures, "rise": figures})
+    assert lines[0].startswith("| psrr |") and lines[1].startswith("| rise (stretch) |")
