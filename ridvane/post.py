@@ -175,7 +175,7 @@ def hold_steps(columns, row, start, until, band=0.005, high=0.9):
     rail = column(columns, "v(vwl)")
     wave = column(columns, far(row))
     if time[-1] <= until or not time[0] <= start < until:
-        raise MeasureError(f"the record from {time[0]:g} to {time[-1]:g} s does not hold the lead-in {start:g} to {until:g} s")
+        raise MeasureError(f"the record from {time[0]:g} to {time[-1]:g} s does not hold the settled stretch from {start:g} to {until:g} s")
     lead = (time >= start) & (time <= until)
     swing = np.max(rail[lead]) - np.min(rail[lead])
     if swing > band:
