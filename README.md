@@ -352,4 +352,4 @@ and CPU time.
 | ridvane | Python measurements that ngspice's meas cannot make, the model bench and its records, the array generator, the hv gate probe, the datasheet table, the plots and the layout picture |
 | signoff | the sign-off configurations of the macro and of the slice, the locked limits and the pending list |
 | tests | pytest tests of the measurements; own inputs in tests/cases, planted faults in tests/faults |
-| doc | datasheet, design review, design notes, crossings, model, linearity and mismatch records, and plots |
+| doc | datasheet, regulator description, design review, design notes, characterisation, crossings, model, linearity, mismatch and slice resistance records, and plots |
