@@ -118,7 +118,8 @@ def table(rows, values):
         least, typical, greatest = summary(row, values[name])
         shown = "" if typical is None else f"{typical:.4g}"
         label = name + (" (stretch)" if row.get("stretch") and ("min" in row or "max" in row) else "")
-        lines += [f"   * - {label}", f"     - {row.get('about', '')}", f"     - {conditions(row)}",
+        about = row.get("about", "").replace("|", "\\|")
+        lines += [f"   * - {label}", f"     - {about}", f"     - {conditions(row)}",
                   f"     - {limit_text(row)}", f"     - {least:.4g}", f"     - {shown}",
                   f"     - {greatest:.4g}", f"     - {row.get('unit', values[name][0][2])}",
                   f"     - {sources(values[name])}"]

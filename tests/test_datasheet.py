@@ -156,3 +156,9 @@ def test_readme_stretch_label_only_with_a_limit():
     rows = [{"name": "psrr", "unit": "dB", "stretch": True}, {"name": "rise", "max": 4, "unit": "dB", "stretch": True}]
     lines = datasheet.readme_table(rows, {"psrr": figures, "rise": figures})
     assert lines[0].startswith("| psrr |") and lines[1].startswith("| rise (stretch) |")
+
+
+def test_bars_in_a_row_description_are_escaped(config, tmp_path):
+    rows = [{"name": "loop_vm", "min": 0.7, "unit": "1", "about": "smallest |1+L| over frequency"}]
+    text = datasheet.table(rows, {"loop_vm": [("tt", 0.9, "1", "schematic")]})
+    assert "smallest \\|1+L\\| over frequency" in text
