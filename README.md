@@ -195,7 +195,8 @@ The run of .ci/run on a clean clone of commit 50b6b28 with an empty HOME, with t
 exited 0 and took 92.4 CPU minutes (user and system time of every process, as .ci/run prints it) and
 853 s of wall time on 8 cores. Both configurations ended SIGNOFF PASS, and signoff/pending held no
 row. The lock check was not applicable there, because the clone had no ../shared/lock beside it. Later
-commits changed documents only. On a 2-core machine the wall time would be about half the CPU time,
+commits changed documents, the generators of the datasheet table and of the characterisation record,
+the wording of one error message of the post and their tests; the tests passed on the last commit. On a 2-core machine the wall time would be about half the CPU time,
 about 46 minutes, which is derived and was not measured; it is inside the 120 minutes that CI has
 there and outside the 30 minutes that the specification aims at.
 
