@@ -107,10 +107,41 @@ def conditions(row):
     return where
 
 
-def table(rows, values):
+# Figures of the project's own commands, which leave no deck whose netlist tells what was simulated
+COMMAND_FIGURES = {
+    "model.rise_ns": "model",
+    "model.rise_err_pct": "model against the macro with the extracted slice",
+    "model.bbm_gap_ns": "address buffer schematic",
+    "trim_engine.failures": "RTL and model",
+    "trim_engine.reset_unknowns": "RTL",
+    "flow.gate_failures": "routed netlist",
+}
+EXTRACTED = "extracted by Magic"
+
+
+def made_from(row, spec):
+    """What a row's runs simulated, from the cells of its run folders under a run's spec folder."""
+    figure = row["figure"]
+    bench = figure.split(".")[0]
+    if figure in COMMAND_FIGURES:
+        return COMMAND_FIGURES[figure]
+    if bench == "flow":
+        return "routed layout"
+    decks = sorted(Path(spec).glob(f"{bench}/*/cells.spice"))
+    if not decks:
+        raise MeasureError(f"row {row['name']}: no run of {bench} under {spec}")
+    if any(EXTRACTED in deck.read_text() for deck in decks):
+        return "schematic with the extracted slice"
+    return "schematic"
+
+
+def table(rows, values, made=None):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 30 16 9 8 8 8 6 12", "",
              "   * - Row", "     - Figure and condition", "     - Runs at", "     - Limit", "     - Least",
              "     - Typical", "     - Greatest", "     - Unit", "     - From"]
+    if made is not None:
+        lines[2] = "   :widths: 13 27 14 8 7 7 7 5 10 12"
+        lines.append("     - Simulated")
     for row in rows:
         name = row["name"]
         if name not in values:
@@ -123,6 +154,8 @@ def table(rows, values):
                   f"     - {limit_text(row)}", f"     - {least:.4g}", f"     - {shown}",
                   f"     - {greatest:.4g}", f"     - {row.get('unit', values[name][0][2])}",
                   f"     - {sources(values[name])}"]
+        if made is not None:
+            lines.append(f"     - {made[name]}")
     return "\n".join(lines) + "\n"
 
 
@@ -139,7 +172,7 @@ def met(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def readme_table(rows, values):
+def readme_table(rows, values, made=None):
     """Markdown table of each row's worst figure, for the README's results."""
     lines = []
     for row in rows:
@@ -156,8 +189,9 @@ def readme_table(rows, values):
             if value is None:
                 raise MeasureError(f"row {name} has no limit and no figure at tt")
         label = name + (" (stretch)" if row.get("stretch") and ("min" in row or "max" in row) else "")
-        lines.append(f"| {label} | {limit_text(row)} | {value:.4g} {unit} | {where} | {sources(values[name])} "
-                     f"| {status} |")
+        simulated = "" if made is None else f" {made[name]} |"
+        lines.append(f"| {label} | {limit_text(row)} | {value:.4g} {unit} | {where} | {sources(values[name])} |"
+                     f"{simulated} {status} |")
     return lines
 
 
@@ -182,16 +216,20 @@ def main(argv=None):
         print("datasheet: give one --values for each --config", file=sys.stderr)
         return 1
     try:
-        text = "\n".join(table(read_rows(config, Path(args.root)), read_values(values))
-                       for config, values in zip(args.config, args.values))
+        tables, made = [], []
+        for config, values in zip(args.config, args.values):
+            rows = read_rows(config, Path(args.root))
+            made.append({row["name"]: made_from(row, Path(values).parent) for row in rows})
+            tables.append(table(rows, read_values(values), made[-1]))
+        text = "\n".join(tables)
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     if args.readme:
         try:
-            lines = ["| Row | Limit | Worst | Where | From | Status |", "|---|---|---|---|---|---|"]
-            for config, values in zip(args.config, args.values):
-                lines += readme_table(read_rows(config, Path(args.root)), read_values(values))
+            lines = ["| Row | Limit | Worst | Where | From | Simulated | Status |", "|---|---|---|---|---|---|---|"]
+            for (config, values), simulated in zip(zip(args.config, args.values), made):
+                lines += readme_table(read_rows(config, Path(args.root)), read_values(values), simulated)
             readme = Path(args.readme)
             readme.write_text(replace_between(readme.read_text(), lines))
         except (MeasureError, OSError) as error:

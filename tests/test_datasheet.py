@@ -162,3 +162,39 @@ def test_bars_in_a_row_description_are_escaped(config, tmp_path):
     rows = [{"name": "loop_vm", "min": 0.7, "unit": "1", "about": "smallest |1+L| over frequency"}]
     text = datasheet.table(rows, {"loop_vm": [("tt", 0.9, "1", "schematic")]})
     assert "smallest \\|1+L\\| over frequency" in text
+
+
+# WHAT A ROW SIMULATED
+
+def deck(spec, bench, corner, text):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+
+
+def test_made_from_reads_the_run_folders(tmp_path):
+    deck(tmp_path, "walk", "tt", "* ridvane_slice4, extracted by Magic\n")
+    deck(tmp_path, "loop", "tt", "* ridvane_pass\n")
+    deck(tmp_path, "loop", "slow_hot", "* ridvane_pass\n")
+    assert datasheet.made_from({"name": "function", "figure": "walk.errors"}, tmp_path) == \
+        "schematic with the extracted slice"
+    assert datasheet.made_from({"name": "phase_margin", "figure": "loop.pm_deg"}, tmp_path) == "schematic"
+
+
+def test_made_from_commands_by_figure(tmp_path):
+    assert datasheet.made_from({"name": "rise_by_model", "figure": "model.rise_ns"}, tmp_path) == "model"
+    assert datasheet.made_from({"name": "break_before_make", "figure": "model.bbm_gap_ns"}, tmp_path) == \
+        "address buffer schematic"
+    assert datasheet.made_from({"name": "setup", "figure": "flow.setup_slack_slow_ns"}, tmp_path) == "routed layout"
+
+
+def test_made_from_without_a_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.made_from({"name": "glitch", "figure": "wordline.glitch_mv"}, tmp_path)
+
+
+def test_readme_row_with_what_it_simulated():
+    figures = [("tt", 2.0, "ns", "schematic"), ("slow_hot", 3.0, "ns", "schematic")]
+    assert datasheet.readme_table([{"name": "rise", "max": 6, "unit": "ns"}], {"rise": figures},
+                                  {"rise": "schematic with the extracted slice"}) == \
+        ["| rise | at most 6 | 3 ns | slow_hot | schematic | schematic with the extracted slice | met |"]
