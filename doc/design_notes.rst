@@ -505,6 +505,13 @@ once the rail rises about 60 mV above its own 2.6 us mean, and is held off while
   FB more than about 16 mV under VREF, that is while the rail is below its target, so only a rise
   above the target turns the sink on (signoff sim rail_steps and hold_steps, tt, schematic).
 
+* A resistor of 40 kOhm in series with the follow switch was tried, so that the mean could follow
+  the rail only within about 0.1 us and a release that came while it followed would still outrun it
+  (design review, M1). The rail had then not settled 1.6 us after the full-scale code step up, and
+  rail_steps failed at tt and slow_hot (signoff sim rail_steps, schematic), because the mean lagged
+  the rising rail again. It was taken out. The hold_steps bench instead draws 1 mA pulses of 0.5 and
+  0.3 us, whose releases come while the rail recovers, and rail_peak holds over them.
+
 Power-up decks
 --------------
 
@@ -568,6 +575,9 @@ by alterparam on the start of the VDD ramp. The walk steps every 100 ns.
   whose source and gate stay still while VDD comes up. The worst gate voltage of the power-up is then
   3.07 V at tt and 3.20 V at fast_hot (signoff sim startup, both orders), and trim_write still writes
   every shifter within 41 ns at slow_cold and fast_cold.
+* The supply current deck, printed every 10 ns, stopped at slow_cold with 'timestep too small' at
+  2.15 us, on the access edges, as the power bench had (make characterise on cf6a2ba). It now prints
+  every 5 ns and completes at the five corners (make characterise on b7d0f64).
 * The walk steps every 100 ns instead of 200 ns. The rows reach their level within a few ns of each
   step, and the rail's droop on one charge is back within 20 mV in at most 42 ns (recovery row,
   slow_hot, last recorded sign-off), so each step is still judged on its rows and on the rail. The

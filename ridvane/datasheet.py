@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .characterisation import EXTRACTED
 from .measure import MeasureError
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -116,7 +117,6 @@ COMMAND_FIGURES = {
     "trim_engine.reset_unknowns": "RTL",
     "flow.gate_failures": "routed netlist",
 }
-EXTRACTED = "extracted by Magic"
 
 
 def made_from(row, spec):
