@@ -5,9 +5,10 @@ The rail VWL is regulated from VDDH by an hv PMOS pass device (ridvane_pass) und
 OTA (ridvane_ota) that compares the tap of a 32-tap rppd string with VREF. The rail carries 50 pF of
 cap_cmim and the wordline charge of one row at a time. Around the loop sit three circuits that act
 only at the edges of normal operation: the row hold (ridvane_railok with its VDDH detector
-ridvane_vddhdet), which keeps every row deselected until the rail regulates, the rail sink
-(ridvane_sink), which limits how far the rail rises when the load is released, and the trim
-shifters with their tap tree drivers, which change the code without leaving the tap open.
+ridvane_vddhdet), which keeps every row deselected until the rail regulates, once the rail is high
+enough for its devices to act; the rail sink (ridvane_sink), which limits how far the rail rises
+when the load is released; and the trim shifters with their tap tree drivers, which change the code
+without leaving the tap open.
 
 Loop and compensation
 ---------------------
@@ -45,7 +46,8 @@ Row hold
 --------
 
 The row hold keeps every wordline low (RAILOK low at the address buffer) while the rail is not yet
-regulated, and must not act in normal operation.
+regulated, once the rail is high enough for its devices to act, and must not act in normal
+operation.
 
 * It runs from VHOLD, which the macro ties to the rail, so its current counts in the rail's idle
   current while it draws.

@@ -3,7 +3,7 @@ xbias VDDH VSS IBIAS NBIAS ridvane_bias
 xota VDDH VSS NBIAS VREF FB GATE ridvane_ota
 xpass VDDH VSS GATE VWL STR FB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B NBIAS ridvane_pass
 
-* ROW HOLD FROM POWER-UP UNTIL THE RAIL REGULATES
+* ROW HOLD
 * The hold runs from VHOLD, which the macro ties to the rail, so that a bench can count its rail current with the
 * rows.
 xvddh VDDH VHOLD VSS NBIAS VREF VDDHOK ridvane_vddhdet

@@ -19,7 +19,7 @@ complementary-source level shifter and an hv CMOS driver.
          ridvane_ota <-- VREF       ^                                                 +-> ridvane_cmp <-- VTEST (pad)
             ^ bias     TRIM[4:0] -> 5 x ridvane_trimls on VDDH                              |      ^ CMPEN
          ridvane_bias <-- IBIAS                                                            v CMPOUT
- ridvane_vddhdet and ridvane_railok (rows held from power-up and after VDDH rises) --> RAILOK --> addrbuf
+ ridvane_vddhdet and ridvane_railok (rows held until the rail regulates and after VDDH rises) --> RAILOK --> addrbuf
  ridvane_sink (rail to VSS above the rail's recent mean while the rail is above its target)
 ```
 
@@ -42,13 +42,15 @@ complementary-source level shifter and an hv CMOS driver.
 | WL[15:0] | output | 0 or VWL | wordlines |
 
 VDD and VDDH may come up in either order, each ramping in 10 us or more, with VREF and IBIAS present
-first. Every row is held low from power-up until the rail has sat in a window around its regulated
-level for about 2 us, and again whenever VDDH rises through about 2.7 V (ridvane_railok with
-ridvane_vddhdet). In normal operation the hold is disarmed, so a load release or a VDDH step inside
-3.0 to 3.6 V deselects no row, and a rail sink (ridvane_sink) limits how far a release lifts the
-rail. doc/regulator.rst describes the regulator, the hold and the sink. The address bits must reach
-the pins within 0.2 ns of each other. The predecoded lines are built to rise after they fall, and
-the wordline bench applies 0.2 ns of skew on A3.
+first. The row hold (ridvane_railok with ridvane_vddhdet) keeps every row low during power-up, once the
+rail is high enough for its devices to act, until the rail has sat in a window around its regulated
+level for about 2 us, and again whenever VDDH rises through about 2.7 V. With VDD up before VDDH ramps
+and EN high, the addressed row follows the rail early in the VDDH ramp, until the rail is high enough
+for the hold to act, and is held low from then until the release. In normal operation the hold is
+disarmed, so a load release or a VDDH step inside 3.0 to 3.6 V deselects no row, and a rail sink
+(ridvane_sink) limits how far a release lifts the rail. doc/regulator.rst describes the regulator, the
+hold and the sink. The address bits must reach the pins within 0.2 ns of each other. The predecoded
+lines are built to rise after they fall, and the wordline bench applies 0.2 ns of skew on A3.
 
 The subcircuit `ridvane` in netlist/ridvane.spice has the ports in this order: VDD VDDH VSS A0 A1 A2
 A3 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS CMPEN VTEST CMPOUT VWL WL0 ... WL15.
