@@ -197,12 +197,15 @@ brought it to 11.3 dB (doc/design_notes.rst, Regulator).
 
 The run of .ci/run on a clean clone of commit 50b6b28 with an empty HOME, with the machine to itself,
 exited 0 and took 92.4 CPU minutes (user and system time of every process, as .ci/run prints it) and
-853 s of wall time on 8 cores. Both configurations ended SIGNOFF PASS, and signoff/pending held no
-row. The lock check was not applicable there, because the clone had no ../shared/lock beside it. Later
-commits changed documents, the generators of the datasheet table and of the characterisation record,
-the wording of one error message of the post and their tests; the tests passed on the last commit. On a 2-core machine the wall time would be about half the CPU time,
-about 46 minutes, which is derived and was not measured; it is inside the 120 minutes that CI has
-there and outside the 30 minutes that the specification aims at.
+853 s of wall time on 8 cores. Both configurations ended SIGNOFF PASS, and signoff/pending held no row.
+The lock check was not applicable there, because the clone had no ../shared/lock beside it. On a
+2-core machine the wall time would be about half the CPU time, about 46 minutes, which is derived and
+was not measured; it is inside the 120 minutes that CI has there and outside the 30 minutes that the
+specification aims at. The last run of .ci/run, on a clean clone of commit 3a4a3bb with an empty HOME on
+8 cores, after changes to documents, the datasheet and characterisation generators, one error message of
+the post and tests, exited 0 with both configurations SIGNOFF PASS and signoff/pending empty, make
+datasheet there left the results tables unchanged, and it took 62.3 CPU minutes and 593 s of wall time;
+the table below is from the run of 50b6b28.
 
 The table adds up, for each bench, the wall time of each of its runs from the run folder's deck to
 its last file (`python3 -m ridvane.runtimes`), which is the CPU time of a single-thread run while the
