@@ -24,9 +24,8 @@ Operation
 * Every row is held low during power-up, once the rail is high enough for the hold to act, until the
   rail has regulated for about 2 us, and again for about 3 us whenever VDDH rises through about 2.7 V.
   With VDD up before VDDH ramps and EN high, the addressed row follows the rail early in the VDDH ramp,
-  until the rail is high enough for the hold to act, and is held low from then until the release. In
-  normal operation the hold is disarmed and draws no current, so a load release or a VDDH step inside
-  3.0 to 3.6 V never deselects a row.
+  until the rail is high enough for the hold to act. In normal operation the hold is disarmed and draws
+  no current, so a load release or a VDDH step inside 3.0 to 3.6 V never deselects a row.
 * A rail sink limits how far the rail rises when the load is released. It turns on in proportion
   once the rail is about 60 mV above its own mean of the last few microseconds.
 * While VDD is absent every row is held low by a detector on the rail, in either supply order.
@@ -313,9 +312,9 @@ The figures assume VREF and IBIAS present, at their levels, before either supply
 benches drive them from ideal sources from time zero. A reference that comes up with VDDH delays the
 rail's regulation and with it the release of the rows.
 
-1. Ramp VDD and VDDH in either order, each in 10 us or more. The rows are held as Operation says,
-   once the rail is high enough for the hold to act (own row powerup_row bounds the addressed row's
-   peak, and startup, run with EN low, has every wordline low until the rail has settled).
+1. Ramp VDD and VDDH in either order, each in 10 us or more. The rows are held as Operation says (own
+   row powerup_row bounds the addressed row's peak, and startup, run with EN low, has every wordline low
+   until the rail has settled).
 2. Hold RSTN low until both supplies are up, so that the engine starts with TRIM equal to STORED.
 3. Drive STORED with 10000 until the store has been read. The rail then sits at its untrimmed level,
    within trim_reach of 2.50 V.

@@ -46,11 +46,11 @@ first. The row hold (ridvane_railok with ridvane_vddhdet) keeps every row low du
 rail is high enough for its devices to act, until the rail has sat in a window around its regulated
 level for about 2 us, and again whenever VDDH rises through about 2.7 V. With VDD up before VDDH ramps
 and EN high, the addressed row follows the rail early in the VDDH ramp, until the rail is high enough
-for the hold to act, and is held low from then until the release. In normal operation the hold is
-disarmed, so a load release or a VDDH step inside 3.0 to 3.6 V deselects no row, and a rail sink
-(ridvane_sink) limits how far a release lifts the rail. doc/regulator.rst describes the regulator, the
-hold and the sink. The address bits must reach the pins within 0.2 ns of each other. The predecoded
-lines are built to rise after they fall, and the wordline bench applies 0.2 ns of skew on A3.
+for the hold to act. In normal operation the hold is disarmed, so a load release or a VDDH step inside
+3.0 to 3.6 V deselects no row, and a rail sink (ridvane_sink) limits how far a release lifts the rail.
+doc/regulator.rst describes the regulator, the hold and the sink. The address bits must reach the pins
+within 0.2 ns of each other. The predecoded lines are built to rise after they fall, and the wordline
+bench applies 0.2 ns of skew on A3.
 
 The subcircuit `ridvane` in netlist/ridvane.spice has the ports in this order: VDD VDDH VSS A0 A1 A2
 A3 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VREF IBIAS CMPEN VTEST CMPOUT VWL WL0 ... WL15.
@@ -201,11 +201,10 @@ exited 0 and took 92.4 CPU minutes (user and system time of every process, as .c
 The lock check was not applicable there, because the clone had no ../shared/lock beside it. On a
 2-core machine the wall time would be about half the CPU time, about 46 minutes, which is derived and
 was not measured; it is inside the 120 minutes that CI has there and outside the 30 minutes that the
-specification aims at. The last run of .ci/run, on a clean clone of commit 3a4a3bb with an empty HOME on
-8 cores, after changes to documents, the datasheet and characterisation generators, one error message of
-the post and tests, exited 0 with both configurations SIGNOFF PASS and signoff/pending empty, make
-datasheet there left the results tables unchanged, and it took 62.3 CPU minutes and 593 s of wall time;
-the table below is from the run of 50b6b28.
+specification aims at. The last run, on a clean clone of commit 3a4a3bb with an empty HOME on 8 cores,
+exited 0 in 62.3 CPU minutes and 593 s of wall time, with both configurations SIGNOFF PASS and
+signoff/pending empty; make datasheet there left the results tables unchanged. The table below is from
+the run of 50b6b28.
 
 The table adds up, for each bench, the wall time of each of its runs from the run folder's deck to
 its last file (`python3 -m ridvane.runtimes`), which is the CPU time of a single-thread run while the
